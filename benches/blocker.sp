@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* blocker.sp  3 MHz gain drop under a 0 dBm blocker at +80 MHz
+* ----------------------------------------------------------------------------
+
+.include spice/aldpole_lo.spice
+.include spice/aldpole_bb.spice
+.include spice/aldpole_rx.spice
+.include benches/rx_bench.spice
+
+.param flo     = 9e8
+.param vtone   = {sqrt(8*50*1e-3*10**(-40/10))}
+.param vblock  = 0
+
+* supply and bias
+vdd    vdd    0      {vdd}
+iib    vdd    ibias  20u
+
+* clock at 2 flo, 40 ps edges
+vckp   ckps   0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
+vckn   ckns   0      pulse({vdd} 0 {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
+
+* wanted tone at +3 MHz, blocker at +80 MHz
+vt3    src    mid    sin(0 {vtone} {flo+3e6})
+vblk   mid    0      sin(0 {vblock} {flo+80e6})
+rsrc   src    port   50
+
+xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
+
+.save v(src) v(outip) v(outin) v(outqp) v(outqn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* small signal alone
+tran 5p 1.3u 0.3u 5p
+linearize v(src) v(outip) v(outin) v(outqp) v(outqn)
+wrdata small.txt src outip outin outqp outqn
+
+* with the 0 dBm blocker, sqrt(8 R P) peak
+alterparam vblock = 0.632456
+reset
+tran 5p 1.3u 0.3u 5p
+linearize v(src) v(outip) v(outin) v(outqp) v(outqn)
+wrdata blocked.txt src outip outin outqp outqn
+.endc
+
+.end

@@ -1,0 +1,122 @@
+* ----------------------------------------------------------------------------
+* lo.sp  LO chain into mixer switch gates, 1.8 GHz clock
+* ----------------------------------------------------------------------------
+
+.include spice/aldpole_lo.spice
+
+.param fclock = 1.8e9
+.param tedge  = 40p
+.param tramp  = 1n
+
+* ---- supply from power-up, clocks through 50 ohm ----------------------------
+vsupply  vdd 0 pwl(0 0 {tramp} {vdd})
+vground  vss 0 0
+vckp     ckp_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fclock-tedge} {1/fclock})
+vckn     ckn_source 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclock-tedge} {1/fclock})
+rckp     ckp_source ckp 50
+rckn     ckn_source ckn 50
+
+xlo vdd vss ckp ckn lo0 lo1 lo2 lo3 aldpole_lo
+
+* ---- switch common mode: replica of the amplifier input device ---------------
+* The buffer keeps the gate kick-back of the switches off the replica, as the
+* mixer's baseband capacitors do in the receiver.
+ireplica 0 replica 15u
+xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+ecm cm 0 replica 0 1
+
+* ---- threshold of an on switch with its source at the common mode ------------
+* Same geometry as a mixer switch (20 fingers of 10 um): the kit bins lvt devices
+* by finger width, so the threshold follows the finger.
+vgate    gate_on 0 {vdd}
+xthreshold cm gate_on cm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
++ nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* ---- the mixer as load: two switches per phase, every terminal at vcm --------
+xmixer rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vss aldpole_mixer
+rrfp  cm rfp  5
+rrfn  cm rfn  5
+rbbip cm bbip 5
+rbbin cm bbin 5
+rbbqp cm bbqp 5
+rbbqn cm bbqn 5
+
+.save v(cm) v(vdd) v(lo0) v(lo1) v(lo2) v(lo3) i(vsupply)
+
+.control
+set num_threads=1
+
+* ---- switch threshold from the operating point --------------------------------
+op
+let vcm_v        = v(cm)
+let vth_switch_v = @m.xthreshold.msky130_fd_pr__nfet_01v8_lvt[vth]
+let threshold    = vcm_v + vth_switch_v
+print vcm_v vth_switch_v
+
+* ---- power-up, then three LO periods in steady state ---------------------------
+tran 1p 12.5n 0 5p
+let threshold = op1.threshold
+let period  = 2/1.8e9
+let quarter = period/4
+let start   = 8n
+let stop    = start + 3*period
+
+let supply = -1
+meas tran supply find v(vdd) at=10n
+let low  = 0.1*supply
+let high = 0.9*supply
+
+* adjacent phases: rise of the next one against the fall of this one at the threshold
+let spacing = vector(4)
+let width   = vector(4)
+let edges   = vector(8)
+let failed  = 0
+foreach k 0 1 2 3
+  let up = -1
+  let down = -1
+  let next_up = -1
+  let edge_rise = -1
+  let edge_fall = -1
+  meas tran up when v(lo$k)=$&threshold rise=1 from=$&start
+  meas tran down when v(lo$k)=$&threshold fall=1 from=$&up
+  let search = down - quarter
+  if $k = 3
+    meas tran next_up when v(lo0)=$&threshold rise=1 from=$&search
+  else
+    let n = $k + 1
+    meas tran next_up when v(lo{$&n})=$&threshold rise=1 from=$&search
+  end
+  let before_up = up - quarter
+  let before_down = down - quarter
+  meas tran edge_rise trig v(lo$k) val=$&low rise=1 td=$&before_up targ v(lo$k) val=$&high rise=1 td=$&before_up
+  meas tran edge_fall trig v(lo$k) val=$&high fall=1 td=$&before_down targ v(lo$k) val=$&low fall=1 td=$&before_down
+  if up lt 0 | down lt 0 | next_up lt 0 | edge_rise lt 0 | edge_fall lt 0
+    let failed = 1
+  end
+  let spacing[$k]    = next_up - down
+  let width[$k]      = down - up
+  let edges[2*$k]    = edge_rise
+  let edges[2*$k+1]  = edge_fall
+end
+
+let supply_current = 1
+meas tran supply_current avg i(vsupply) from=$&start to=$&stop
+if supply lt 0 | supply_current gt 0
+  let failed = 1
+end
+if failed gt 0
+  echo "lo: a measurement failed"
+  quit 1
+end
+
+let overlap_ps  = 1e12*max(0, -vecmin(spacing))
+let gap_pct     = 100*max(0, vecmax(spacing))/period
+let edge_ps     = 1e12*vecmax(edges)
+let lo_power_mw = -1e3*supply*supply_current
+let duty_pct    = 100*vecmin(width)/period
+let vth_switch_v = op1.vth_switch_v
+print vth_switch_v overlap_ps gap_pct edge_ps lo_power_mw duty_pct
+.endc
+
+.end

@@ -1,0 +1,46 @@
+* ----------------------------------------------------------------------------
+* offstate.sp  clock and bias stopped, supply on, then restart
+* ----------------------------------------------------------------------------
+
+.include spice/aldpole_lo.spice
+.include spice/aldpole_bb.spice
+.include spice/aldpole_rx.spice
+.include benches/rx_bench.spice
+
+.param flo = 9e8
+
+* supply; bias on, off at 0.5 us, on again at 1.5 us
+vdd    vdd    0      {vdd}
+iib    vdd    ibias  pwl(0 20u 0.5u 20u 0.501u 0 1.5u 0 1.501u 20u)
+
+* clock gated with the bias; stopped with ckp low, ckn high
+ven    en     0      pwl(0 1 0.5u 1 0.501u 0 1.5u 0 1.501u 1)
+vckr   ckr    0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
+bckp   ckps   0      v = v(ckr)*v(en)
+bckn   ckns   0      v = {vdd} - v(ckr)*v(en)
+
+* quiet 50 ohm port
+rsrc   port   0      50
+
+xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
+
+.save v(vdd) i(vdd) v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3)
++     v(outip) v(outin) v(outqp) v(outqn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 4u 0 20p
+meas tran ioff avg i(vdd) from=1.2u to=1.5u
+let off_ua = -ioff*1e6
+echo "off_ua = $&off_ua"
+linearize v(vdd) v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3) v(outip) v(outin) v(outqp) v(outqn)
+let lo0 = v(xb.xrx.lo0)
+let lo1 = v(xb.xrx.lo1)
+let lo2 = v(xb.xrx.lo2)
+let lo3 = v(xb.xrx.lo3)
+wrdata restart.txt vdd lo0 lo1 lo2 lo3 outip outin outqp outqn
+.endc
+
+.end

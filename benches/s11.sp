@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* s11.sp  input reflection at 3 MHz offset, LO at {flo}
+* ----------------------------------------------------------------------------
+
+.include spice/aldpole_lo.spice
+.include spice/aldpole_bb.spice
+.include spice/aldpole_rx.spice
+.include benches/rx_bench.spice
+
+.param vtone = {sqrt(8*50*1e-3*10**(-40/10))}
+
+* supply and bias
+vdd    vdd    0      {vdd}
+iib    vdd    ibias  20u
+
+* clock at 2 flo, 40 ps edges
+vckp   ckps   0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
+vckn   ckns   0      pulse({vdd} 0 {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
+
+* -40 dBm at +3 MHz, port current through vsense
+vt3    src    0      sin(0 {vtone} {flo+3e6})
+rsrc   src    srcr   50
+vsense srcr   port   0
+
+xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
+
+.save v(port) i(vsense)
+
+* 5 ps step at 0.9 GHz, 10 ps at 0.4 GHz
+.param tstep = {flo > 5e8 ? 5e-12 : 10e-12}
+.tran {tstep} 1.3u 0.3u {tstep}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(port) i(vsense)
+let vport = v(port)
+let iport = i(vsense)
+wrdata s11.txt vport iport
+.endc
+
+.end

@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* startup.sp  power-up to settled LO and output common modes
+* ----------------------------------------------------------------------------
+
+.include spice/aldpole_lo.spice
+.include spice/aldpole_bb.spice
+.include spice/aldpole_rx.spice
+.include benches/rx_bench.spice
+
+.param flo = 9e8
+
+* supply and bias ramp in 100 ns
+vdd    vdd    0      pwl(0 0 100n {vdd})
+iib    vdd    ibias  pwl(0 0 100n 20u)
+
+* clock at 2 flo, 40 ps edges
+vckp   ckps   0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
+vckn   ckns   0      pulse({vdd} 0 {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
+
+* quiet 50 ohm port
+rsrc   port   0      50
+
+xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
+
+.save v(vdd) v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3)
++     v(outip) v(outin) v(outqp) v(outqn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 2.5u 0 20p
+linearize
+let lo0 = v(xb.xrx.lo0)
+let lo1 = v(xb.xrx.lo1)
+let lo2 = v(xb.xrx.lo2)
+let lo3 = v(xb.xrx.lo3)
+wrdata startup.txt vdd lo0 lo1 lo2 lo3 outip outin outqp outqn
+.endc
+
+.end

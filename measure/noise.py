@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# noise.py  noise figure from the .noise output densities
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+
+import numpy as np
+
+from measure.wrdata import MeasureError, emit, folder, parser, read, run
+
+
+def noise_figure(directory, frequency):
+    table = read(directory, "noise.txt", "frequency")
+    total = table.column("onoise_spectrum")
+    source = table.column("onoise_rsrc")
+    if np.iscomplexobj(total) or np.iscomplexobj(source):
+        raise MeasureError(f"{table.path}: noise densities must be real")
+
+    row = int(np.argmin(np.abs(table.scale - frequency)))
+    found = table.scale[row]
+    if abs(found - frequency) > 1e-3 * frequency:
+        raise MeasureError(f"{table.path}: no row within 0.1% of {frequency:.6g} Hz "
+                           f"(nearest {found:.6g} Hz)")
+    if not source[row] > 0:
+        raise MeasureError(f"{table.path}: source noise at {found:.6g} Hz is not positive")
+    # the whole circuit's noise includes the source's; less is a broken deck
+    if total[row] < source[row] * (1 - 1e-6):
+        raise MeasureError(f"{table.path}: total output noise {total[row]:.4g} is below the "
+                           f"source's own {source[row]:.4g} at {found:.6g} Hz")
+    return 10 * math.log10(total[row] ** 2 / source[row] ** 2)
+
+
+def main(argv=None):
+    arguments = parser("DSB noise figure from onoise_spectrum and onoise_rsrc.")
+    arguments.add_argument("--freq", type=float, default=3e6, help="frequency, Hz")
+
+    def body(argv):
+        options = arguments.parse_args(argv)
+        directory = folder(options)
+        if options.freq <= 0:
+            raise MeasureError("--freq must be positive")
+        emit("nf_db", noise_figure(directory, options.freq))
+
+    return run("measure.noise", body, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# tone.py  tone amplitudes: conversion gain, I/Q and blocker drop
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+
+import numpy as np
+
+from measure.wrdata import MeasureError, emit, folder, parser, read, run
+
+SIGNAL_OFFSET = 3e6
+BLOCKER_OFFSET = 80e6
+
+
+# ---- single-bin DFT -------------------------------------------------------------
+
+def step(time, path="data"):
+    """The fixed time step; a file that is not uniformly sampled is refused."""
+    count = len(time)
+    delta = (time[-1] - time[0]) / (count - 1)
+    # wrdata prints nine digits, so a linearized 5 ps step can read 0.2% off
+    worst = np.max(np.abs(np.diff(time) - delta))
+    if worst > 0.01 * delta:
+        row = int(np.argmax(np.abs(np.diff(time) - delta)))
+        raise MeasureError(f"{path}: non-uniform time step near t = {time[row]:.6g} s "
+                           f"({worst:.3g} s off a {delta:.3g} s step); linearize first")
+    return delta
+
+
+def window_samples(time, window, path="data"):
+    delta = step(time, path)
+    samples = round(window / delta)
+    if samples < 2 or abs(samples * delta - window) > 0.01 * delta:
+        raise MeasureError(f"{path}: window {window:.6g} s is not a whole number of "
+                           f"{delta:.6g} s steps")
+    if samples > len(time) - 1:
+        raise MeasureError(f"{path}: file spans {time[-1] - time[0]:.6g} s, "
+                           f"shorter than the {window:.6g} s window")
+    return samples, delta
+
+
+def amplitude(time, values, frequency, window, path="data"):
+    """Complex amplitude A exp(j phi) of A cos(2 pi f t + phi) over the last WINDOW."""
+    samples, delta = window_samples(time, window, path)
+    if not 0 < frequency < 0.5 / delta:
+        raise MeasureError(f"{path}: {frequency:.6g} Hz is not below the Nyquist frequency "
+                           f"{0.5 / delta:.6g} Hz")
+    periods = frequency * samples * delta
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasureError(f"{path}: the {samples * delta:.6g} s window holds {periods:.6g} "
+                           f"periods of {frequency:.6g} Hz, not a whole number")
+    start = time[-1] - (samples - 1) * delta
+    instants = start + delta * np.arange(samples)
+    phasor = np.exp(-2j * math.pi * frequency * instants)
+    return 2.0 / samples * np.sum(values[-samples:] * phasor)
+
+
+def magnitude(value, what):
+    size = abs(value)
+    if not size > 0:
+        raise MeasureError(f"no tone in {what}")
+    return size
+
+
+def db(ratio):
+    return 20 * math.log10(ratio)
+
+
+# ---- receiver outputs -----------------------------------------------------------
+
+def tones(directory, filename, flo, window):
+    """Source tones and I and Q outputs at the 3 and 80 MHz offsets."""
+    table = read(directory, filename, "time")
+    time = table.scale
+    source = table.column("src")
+    channel = {"I": table.column("outip") - table.column("outin"),
+               "Q": table.column("outqp") - table.column("outqn")}
+    found = {"src3": amplitude(time, source, flo + SIGNAL_OFFSET, window, table.path),
+             "src80": amplitude(time, source, flo + BLOCKER_OFFSET, window, table.path)}
+    for name, values in channel.items():
+        found[name + "3"] = amplitude(time, values, SIGNAL_OFFSET, window, table.path)
+        found[name + "80"] = amplitude(time, values, BLOCKER_OFFSET, window, table.path)
+    return found, table.path
+
+
+def gain(options):
+    found, path = tones(options.directory, "gain.txt", options.flo, options.window)
+    source3 = magnitude(found["src3"], f"src at {options.flo + SIGNAL_OFFSET:.6g} Hz ({path})")
+    source80 = magnitude(found["src80"], f"src at {options.flo + BLOCKER_OFFSET:.6g} Hz ({path})")
+    out3 = {side: magnitude(found[side + "3"], f"{side} at 3 MHz ({path})") for side in "IQ"}
+    out80 = {side: magnitude(found[side + "80"], f"{side} at 80 MHz ({path})") for side in "IQ"}
+
+    gain_db = db(min(out3.values()) / (source3 / 2))
+    rejection = min(db((out3[side] / source3) / (out80[side] / source80)) for side in "IQ")
+    difference = abs(math.degrees(np.angle(found["I3"] / found["Q3"])))
+    phase_error = abs(difference - 90)
+    gain_error = abs(db(out3["I"] / out3["Q"]))
+
+    emit("gain_db", gain_db)
+    emit("rej80_db", rejection)
+    emit("iq_phase_err_deg", phase_error)
+    emit("iq_gain_err_db", gain_error)
+
+
+def blocker(options):
+    small, small_path = tones(options.directory, "small.txt", options.flo, options.window)
+    blocked, blocked_path = tones(options.directory, "blocked.txt", options.flo, options.window)
+    drops = []
+    for side in "IQ":
+        before = magnitude(small[side + "3"], f"{side} at 3 MHz ({small_path})") \
+            / magnitude(small["src3"], f"src at the 3 MHz offset ({small_path})")
+        after = magnitude(blocked[side + "3"], f"{side} at 3 MHz ({blocked_path})") \
+            / magnitude(blocked["src3"], f"src at the 3 MHz offset ({blocked_path})")
+        drops.append(db(before / after))
+    emit("drop_db", max(drops))
+
+
+# ---- command line -----------------------------------------------------------------
+
+def main(argv=None):
+    arguments = parser("Conversion gain, I/Q error and blocker drop from tone files.")
+    arguments.add_argument("command", choices=["gain", "blocker"])
+    arguments.add_argument("--flo", type=float, default=9e8, help="LO frequency, Hz")
+    arguments.add_argument("--window", type=float, default=1e-6, help="window at the end, s")
+
+    def body(argv):
+        options = arguments.parse_args(argv)
+        options.directory = folder(options)
+        if options.window <= 0 or options.flo <= 0:
+            raise MeasureError("--window and --flo must be positive")
+        {"gain": gain, "blocker": blocker}[options.command](options)
+
+    return run("measure.tone", body, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# test_tone.py  known answers of the gain and blocker measurements
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from helpers import edit_line, figures, run_module, write_table
+from measure import tone
+
+FLO = 9e8
+STEP = 0.25e-9
+SPAN = 1.3e-6
+SOURCE = 0.01
+
+
+def receiver(path, gains, flo=FLO, phase_q=-90.0, blocker=2 * SOURCE, source_scale=1.0,
+             names=("time", "src", "outip", "outin", "outqp", "outqn")):
+    """Writes a receiver record: GAINS = (I3, Q3, I80, Q80) per volt of source tone."""
+    time = np.arange(0, SPAN + STEP / 2, STEP)
+    source = (SOURCE * np.cos(2 * math.pi * (flo + 3e6) * time)
+              + blocker * np.cos(2 * math.pi * (flo + 80e6) * time))
+    in_phase = (gains[0] * SOURCE * np.cos(2 * math.pi * 3e6 * time + 0.4)
+                + gains[2] * blocker * np.cos(2 * math.pi * 80e6 * time))
+    quadrature = (gains[1] * SOURCE * np.cos(2 * math.pi * 3e6 * time + 0.4
+                                             + math.radians(phase_q))
+                  + gains[3] * blocker * np.cos(2 * math.pi * 80e6 * time + 1.0))
+    # LO feedthrough and an early transient that the window must leave out
+    feedthrough = 0.05 * np.cos(2 * math.pi * flo * time)
+    transient = np.where(time < 0.3e-6, 0.3, 0.0)
+    columns = [time, source_scale * source]
+    for signal in (in_phase, quadrature):
+        columns += [0.55 + signal / 2 + feedthrough + transient,
+                    0.55 - signal / 2 + feedthrough]
+    write_table(path, names, columns)
+
+
+def measure(capsys, *arguments):
+    code = tone.main(list(arguments))
+    captured = capsys.readouterr()
+    return code, figures(captured.out), captured.err
+
+
+# ---- single bin -------------------------------------------------------------------
+
+def test_amplitude_of_a_known_cosine():
+    time = 0.1e-6 + STEP * np.arange(4001)
+    values = 0.3 * np.cos(2 * math.pi * 5e6 * time - 1.2) + 0.7
+    found = tone.amplitude(time, values, 5e6, 1e-6)
+    assert abs(found) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(found) == pytest.approx(-1.2, abs=1e-9)
+
+
+# ---- gain ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gains", [(5, 4, 0.1, 0.2), (4, 5, 0.2, 0.1)],
+                         ids=["q-worse", "i-worse"])
+def test_gain_rejection_and_gain_error(tmp_path, capsys, gains):
+    receiver(tmp_path / "gain.txt", gains)
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path))
+    assert code == 0
+    assert found["gain_db"] == pytest.approx(20 * math.log10(2 * 4), abs=0.01)
+    assert found["rej80_db"] == pytest.approx(20 * math.log10(4 / 0.2), abs=0.01)
+    assert found["iq_gain_err_db"] == pytest.approx(20 * math.log10(5 / 4), abs=0.01)
+    assert found["iq_phase_err_deg"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("phase_q, error", [(-93, 3), (-87, 3), (90, 0), (270, 0),
+                                            (-120, 30), (150, 60), (-10, 80)])
+def test_phase_error(tmp_path, capsys, phase_q, error):
+    receiver(tmp_path / "gain.txt", (5, 5, 0.1, 0.1), phase_q=phase_q)
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path))
+    assert code == 0
+    assert found["iq_phase_err_deg"] == pytest.approx(error, abs=0.01)
+
+
+def test_other_lo_and_node_names(tmp_path, capsys):
+    names = ("time", "v(src)", "v(outip)", "v(outin)", "v(outqp)", "v(outqn)")
+    receiver(tmp_path / "gain.txt", (8, 8, 0.1, 0.1), flo=4e8, names=names)
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path), "--flo", "4e8")
+    assert code == 0
+    assert found["gain_db"] == pytest.approx(20 * math.log10(16), abs=0.01)
+
+
+def test_runs_as_a_module(tmp_path):
+    receiver(tmp_path / "gain.txt", (5, 4, 0.1, 0.2))
+    result = run_module("measure.tone", "gain", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert set(figures(result.stdout)) == {"gain_db", "rej80_db", "iq_phase_err_deg",
+                                           "iq_gain_err_db"}
+
+
+# ---- blocker ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fall_i, fall_q", [(0.8, 0.3), (0.3, 0.8)])
+def test_blocker_drop_is_the_larger(tmp_path, capsys, fall_i, fall_q):
+    receiver(tmp_path / "small.txt", (5, 5, 0, 0), blocker=0)
+    receiver(tmp_path / "blocked.txt",
+             (5 * 10 ** (-fall_i / 20), 5 * 10 ** (-fall_q / 20), 0.05, 0.05), blocker=0.63)
+    code, found, _ = measure(capsys, "blocker", "--dir", str(tmp_path))
+    assert code == 0
+    assert found["drop_db"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_blocker_needs_both_files(tmp_path, capsys):
+    receiver(tmp_path / "small.txt", (5, 5, 0, 0), blocker=0)
+    code, found, error = measure(capsys, "blocker", "--dir", str(tmp_path))
+    assert code != 0 and not found and "blocked.txt" in error
+
+
+# ---- refused inputs ------------------------------------------------------------------------
+
+def garble(path, kind):
+    if kind == "missing column":
+        receiver(path, (5, 5, 0.1, 0.1), names=("time", "src", "outip", "outin", "outqp", "x"))
+    elif kind == "garbled number":
+        edit_line(path, 4000, lambda line: line.replace("e-", "x-", 1))
+    elif kind == "nan":
+        edit_line(path, 100, lambda line: line[:-16] + " nan")
+    elif kind == "non-uniform step":
+        edit_line(path, 3000, lambda line: " 7.49900000e-07" + line[15:])
+    elif kind == "empty":
+        path.write_text("")
+    elif kind == "one row":
+        path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    elif kind == "short row":
+        edit_line(path, 50, lambda line: line[:-16])
+
+
+@pytest.mark.parametrize("kind", ["missing column", "garbled number", "nan", "non-uniform step",
+                                  "empty", "one row", "short row"])
+def test_garbled_gain_file_fails(tmp_path, capsys, kind):
+    receiver(tmp_path / "gain.txt", (5, 5, 0.1, 0.1))
+    garble(tmp_path / "gain.txt", kind)
+    code, found, error = measure(capsys, "gain", "--dir", str(tmp_path))
+    assert code != 0 and not found and error
+
+
+@pytest.mark.parametrize("arguments", [["--window", "0.9e-6"], ["--window", "2e-6"],
+                                       ["--flo", "9.005e8"]])
+def test_window_that_is_not_whole_periods_fails(tmp_path, capsys, arguments):
+    receiver(tmp_path / "gain.txt", (5, 5, 0.1, 0.1))
+    code, found, error = measure(capsys, "gain", "--dir", str(tmp_path), *arguments)
+    assert code != 0 and not found and error
+
+
+def test_missing_file_and_folder_fail(tmp_path, capsys, monkeypatch):
+    code, found, error = measure(capsys, "gain", "--dir", str(tmp_path))
+    assert code != 0 and not found and "gain.txt" in error
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, found, error = measure(capsys, "gain")
+    assert code != 0 and not found and "SIGNOFF_DIR" in error
+
+
+def test_silent_source_fails(tmp_path, capsys):
+    receiver(tmp_path / "gain.txt", (5, 5, 0.1, 0.1), source_scale=0.0)
+    code, found, error = measure(capsys, "gain", "--dir", str(tmp_path))
+    assert code != 0 and not found and "no tone" in error
