@@ -60,32 +60,33 @@ T {clocked inverters: N 3, P 8 toggle past 3 GHz
 at ss_hot into the gating and the other latch.
 Clock devices sit at the output, so the
 stack node is already charged at the edge.} 90 -165 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -90 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -60 0 0 {name=l34 sig_type=std_logic lab=i}
 C {lab_pin.sym} 920 -60 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -30 0 1 {name=l36 sig_type=std_logic lab=ib}
-C {sky130_fd_pr/nfet_01v8.sym} 900 180 0 0 {name=M10 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 180 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 150 0 1 {name=l37 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 880 180 0 0 {name=l38 sig_type=std_logic lab=i}
 C {lab_pin.sym} 920 180 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 210 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=M11 W=1.2 L=0.15 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=M11 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -90 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 -60 0 0 {name=l42 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 -60 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -30 0 1 {name=l44 sig_type=std_logic lab=i}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 180 0 0 {name=M12 W=0.6 L=0.15 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 180 0 0 {name=M12 W=1.2 L=0.15 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 150 0 1 {name=l45 sig_type=std_logic lab=i}
 C {lab_pin.sym} 1180 180 0 0 {name=l46 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1220 180 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 210 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {keeper: weak, so the clocked
-inverters overwrite it fast.
-The two halves differ by 20% on
-purpose: the symmetric metastable
-state is then no solution and the
-divider starts from power-up.} 960 260 0 0 0.25 0.25 {}
+T {keeper: must split the true and
+complement outputs within one hold
+phase at ss_hot; at half this size
+the divider can lock with i = ib and
+q = qb. The two halves differ by 20%
+so the balanced state is not held by
+symmetry alone.} 960 260 0 0 0.25 0.25 {}
 T {slave latch, transparent while ckn is high} -40 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M13 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 1 {name=l49 sig_type=std_logic lab=vdd}
@@ -131,32 +132,33 @@ T {clocked inverters: N 3, P 8 toggle past 3 GHz
 at ss_hot into the gating and the other latch.
 Clock devices sit at the output, so the
 stack node is already charged at the edge.} 90 535 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 610 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 640 0 0 {name=l82 sig_type=std_logic lab=q}
 C {lab_pin.sym} 920 640 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 670 0 1 {name=l84 sig_type=std_logic lab=qb}
-C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M22 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 850 0 1 {name=l85 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 880 880 0 0 {name=l86 sig_type=std_logic lab=q}
 C {lab_pin.sym} 920 880 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 910 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=M23 W=1.2 L=0.15 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 640 0 0 {name=M23 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 640 0 0 {name=l90 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1220 640 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 670 0 1 {name=l92 sig_type=std_logic lab=q}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=M24 W=0.6 L=0.15 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=M24 W=1.2 L=0.15 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 850 0 1 {name=l93 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1180 880 0 0 {name=l94 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1220 880 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 910 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {keeper: weak, so the clocked
-inverters overwrite it fast.
-The two halves differ by 20% on
-purpose: the symmetric metastable
-state is then no solution and the
-divider starts from power-up.} 960 960 0 0 0.25 0.25 {}
+T {keeper: must split the true and
+complement outputs within one hold
+phase at ss_hot; at half this size
+the divider can lock with i = ib and
+q = qb. The two halves differ by 20%
+so the balanced state is not held by
+symmetry alone.} 960 960 0 0 0.25 0.25 {}
 T {25% gating: lo0 = i.qb = nor(ib, q), lo1 = i.q, lo2 = ib.q, lo3 = ib.qb} -40 1250 0 0 0.4 0.4 {}
 T {Each path from a latch edge to a phase edge crosses one pull-up and one pull-down,
 so N/P skew over the corners cancels to first order. The input that starts a phase's rise

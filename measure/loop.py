@@ -43,11 +43,19 @@ def phase_margin(directory, filename):
 
     # the low-frequency phase lies within +-90 degrees, so unwrap starts in place
     found = crossings(frequency, loop_gain)
-    if not found:
-        raise MeasureError(f"{table.path}: |T| never crosses 1 between {frequency[0]:.4g} and "
-                           f"{frequency[-1]:.4g} Hz (from {abs(loop_gain[0]):.4g} to "
-                           f"{abs(loop_gain[-1]):.4g}): no phase margin")
-    return min(180 + phase for _, phase in found)
+    if found:
+        return min(180 + phase for _, phase in found)
+
+    # no gain crossover: below unity over the whole sweep the margin is unbounded,
+    # printed as 180; above unity at the top the sweep is too short to judge
+    if np.all(np.abs(loop_gain) < 1):
+        print(f"measure.loop: note: {table.path}: |T| stays below 1 from {frequency[0]:.4g} to "
+              f"{frequency[-1]:.4g} Hz (at most {np.abs(loop_gain).max():.4g}): no gain "
+              f"crossover, phase margin printed as 180", file=sys.stderr)
+        return 180.0
+    raise MeasureError(f"{table.path}: |T| never crosses 1 between {frequency[0]:.4g} and "
+                       f"{frequency[-1]:.4g} Hz (from {abs(loop_gain[0]):.4g} to "
+                       f"{abs(loop_gain[-1]):.4g}): no phase margin")
 
 
 def main(argv=None):

@@ -101,12 +101,21 @@ def test_positive_feedback_at_low_frequency_fails(tmp_path, capsys):
     assert code != 0 and "pm_deg" not in found and "not positive" in error
 
 
-@pytest.mark.parametrize("gain", [0.5, 1e9])
-def test_loop_that_never_crosses_fails(tmp_path, capsys, gain):
+def test_loop_above_unity_to_the_end_fails(tmp_path, capsys):
     write_loop(tmp_path / "loop.txt", two_pole(100, 1e5, 2e7))
-    write_loop(tmp_path / "cm_loop.txt", gain * np.ones(len(FREQUENCY), dtype=complex))
+    write_loop(tmp_path / "cm_loop.txt", 1e9 * np.ones(len(FREQUENCY), dtype=complex))
     code, found, error = measure(capsys, "--dir", str(tmp_path))
     assert code != 0 and "cm_pm_deg" not in found and "never crosses" in error
+
+
+def test_loop_below_unity_throughout_has_no_crossover(tmp_path, capsys):
+    # |T| = 0.5 with a phase that passes -180: no gain crossover, margin unbounded
+    below = shaped([np.log10(0.5)] * 9, [0, 0, 0, -30, -120, -200, -250, -270, -270])
+    write_loop(tmp_path / "loop.txt", two_pole(100, 1e5, 2e7))
+    write_loop(tmp_path / "cm_loop.txt", below)
+    code, found, error = measure(capsys, "--dir", str(tmp_path))
+    assert code == 0 and found["cm_pm_deg"] == 180 and "no gain crossover" in error
+    assert found["pm_deg"] == pytest.approx(two_pole_margin(100, 1e5, 2e7), abs=0.1)
 
 
 # ---- refused inputs --------------------------------------------------------------------------

@@ -7,9 +7,24 @@ The CPU time at tt is recorded for every bench, with the run that gave it.
 
 The table below gives the time of one run at tt, on one thread.
 
-| bench | analyses | ngspice CPU | whole `signoff sim` (user) |
-|---|---|---|---|
-| mixer | op, dc (3 points), ac (1 point) | 0.16 s | 1.4 s |
+| bench | analyses | CPU at tt (one thread) |
+|---|---|---|
+| gain | tran 1.3 us, 5 ps step, whole receiver | 5.8 min |
+| blocker | two tran 1.3 us, 5 ps step, whole receiver | 8.3 min |
+| s11, flo 0.9 GHz | tran 1.3 us, 5 ps step, whole receiver | 4.2 min |
+| s11, flo 0.4 GHz | tran 1.3 us, 10 ps step, whole receiver | 2.4 min |
+| startup | tran 2.5 us, 20 ps step, whole receiver | 4.3 min |
+| offstate | tran 4 us, 20 ps step, whole receiver | 5.8 min |
+| noise | op, noise at 3 MHz, time-invariant network | 0.4 s |
+| stab | op, two ac sweeps (Tian), one rs | 0.3 s |
+| amp | op, dc | 0.4 s |
+| lodiv | tran, clock sweep 1.6 to 5 GHz | 14.5 s |
+| lo | tran 30 ns | 3.0 s |
+| mixer | op, dc (3 points), ac (1 point) | 0.16 s (1.4 s with signoff) |
+
+The whole-receiver times are the `time` of one `signoff sim signoff/aldpole.toml BENCH --corner tt`
+while three other ngspice runs shared the machine; the others are ngspice's own user time. No
+bench exceeds 10 minutes at one corner.
 
 ## 2. mixer
 

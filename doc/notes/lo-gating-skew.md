@@ -3,7 +3,7 @@
 A first cut gated the phases with NAND2 and an inverter (lo0 = not nand(i, qb)). In
 an early hand deck of the whole chain (divider, four drivers, two 200 um switches a
 phase; not kept), the gap between adjacent phases at the switch threshold was 5.4% of
-the LO period at ss_cold, against the specification's 5%, while at ff_cold the
+the LO period at ss_cold, against the 5% of the lo_gap row, while at ff_cold the
 crossing of lo0 and lo1 sat only 50 mV under the threshold.
 
 Cause: a phase's fall crossed three pull-ups and four pull-downs, the next phase's rise

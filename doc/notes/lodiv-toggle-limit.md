@@ -2,7 +2,7 @@
 
 With 2 um N and 4 um P clocked inverters in the latches, bench lodiv (drivers and
 switch gates as loads) gave fmax_ghz = 2.2 at ss_hot and 2.0 at ss_cold, under the
-specification's 2.3 GHz. At 2.4 GHz (ss_hot) I and Q rose only 5 times in 7 LO
+2.3 GHz of the divider_fmax row. At 2.4 GHz (ss_hot) I and Q rose only 5 times in 7 LO
 periods.
 
 Cause: each latch output drives two NOR inputs (5 um P and, in that sizing, 3.3 um N

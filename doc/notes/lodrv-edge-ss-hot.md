@@ -1,7 +1,7 @@
 # Switch-gate rise over 60 ps at ss_hot
 
 With a 27 um N in the third driver stage, bench lo at ss_hot gave edge_ps = 60.4, the
-rise of a switch gate, over the specification's 60 ps.
+rise of a switch gate, over the 60 ps of the lo_edge row.
 
 Cause: the last stage's 270 um P turns on only as fast as the third stage pulls its
 gate down, and at ss_hot that pull-down was the slower half of the rise.

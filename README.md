@@ -1,0 +1,82 @@
+# aldpole
+
+aldpole is a SAW-less mixer-first receiver front end for a sub-GHz IoT radio on SKY130
+(sky130A, 1.8 V devices). A double-balanced 4-path NMOS passive mixer feeds two fully
+differential complementary-input baseband amplifiers. Around each amplifier a Miller
+capacitor C1 and a capacitor C2, driven through a cross-wired attenuator of gain 0.5, make a
+Butterworth complex pole pair, and the passive mixer translates that pair to the RF port as
+a steep band-pass (capacitive positive feedback, after "Enhanced-Selectivity High-Linearity
+Low-Noise Mixer-First Receiver with Complex Pole Pair due to Capacitive Positive Feedback",
+Sections II to IV). The receiver takes a 2xLO clock of 0.8 to 1.8 GHz and a 20 uA bias
+current, runs from 1.62 to 1.98 V over -20 to 85 C, and gives differential I and Q baseband
+outputs. It has no enable: stopping the clock and the bias current turns it off.
+
+## 1. Block diagram
+
+```
+  50 ohm port -> balun 1:sqrt2 (bench)              ckp/ckn (2 fLO, 0.8-1.8 GHz)
+                  |  rfp/rfn                                |
+                  v                                 +-------v--------+
+          +---------------+  lo0..lo3 (25%)  +-----+ | aldpole_lodiv  |
+          | aldpole_mixer |<-----------------| 4 x |<| 2 latches, NOR |
+          | 8 NMOS lvt    |                  |lodrv| | gating         |
+          +--+---------+--+                  +-----+ +----------------+
+      bbip/bbin     bbqp/bbqn
+             v         v            ibias (20 uA)
+   +------------------------+       |
+   | aldpole_bbamp (x2)     |<--+---v----------+
+   | + aldpole_fbnet (x2)   |   | aldpole_bias | ib_i, ib_q, vcm
+   +-----------+------------+   +--------------+
+     outip/outin, outqp/outqn
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Getting started
+
+The project needs ngspice 45, xschem, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy
+and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only a last line
+of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that
+failed stands in signoff/pending with its reason.
+
+Run the whole receiver at the typical corner (netlists, then the gain bench):
+
+    make bench BENCH=gain CORNER=tt
+
+Pass the tests (netlists, the measurement tests, then `signoff run signoff/aldpole.toml`):
+
+    make check
+
+`.ci/run` installs what it uses and calls `make check`. Any bench runs alone at any corner with
+`make bench BENCH=NAME CORNER=CORNER` (corners tt, ss_cold, ss_hot, ff_cold).
+
+## 4. Cells
+
+Leaf cells are xschem schematics in design/; the levels above are hand-written SPICE in spice/.
+The table below lists every cell with its ports in netlist order.
+
+| cell | ports | contents |
+|---|---|---|
+| aldpole_lodiv | vdd vss ckp ckn lo0 lo1 lo2 lo3 | two static latches (master on ckp, slave on ckn), NOR gating to four 25% phases |
+| aldpole_lodrv | vdd vss in out | four tapered inverters, drives two switch gates |
+| aldpole_mixer | rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vss | eight nfet_01v8_lvt switches, 200/0.15 um each |
+| aldpole_bbamp | vdd vss inp inn outp outn vcm ib | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB |
+| aldpole_fbnet | inp inn outp outn yp yn | C1, C2, Ca, Co (cap_mim_m3_1 units), RF, Ra1, Ra2, Ro (res_high_po) |
+| aldpole_bias | vdd vss ibias ib_i ib_q vcm | mirrors from 20 uA, vcm from a replica of the NMOS input device |
+| aldpole_lo | vdd vss ckp ckn lo0 lo1 lo2 lo3 | lodiv and four lodrv |
+| aldpole_bb | vdd vss inp inn yp yn vcm ib | bbamp and fbnet |
+| aldpole_rx | vdd vss rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver |
+
+## 5. Repository
+
+| folder | contents |
+|---|---|
+| design/ | leaf cells (xschem) |
+| spice/ | levels above the leaf cells |
+| benches/ | ngspice decks, the bench fixture and benches/README.md (CPU time, bench figures) |
+| measure/ | Python measurements that ngspice cannot make (tone phasors, S11, NF, phase margin, settling) |
+| tests/ | pytest known-answer tests, test decks in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | aldpole.toml, the locked limits aldpole.limits.toml and the pending list |
+| doc/ | design_review.rst and one note per design failure in doc/notes/ |
