@@ -30,28 +30,28 @@ wire loads, corners tt, ss_cold, ss_hot and ff_cold), unless a bench run is name
      - serious
      - NMOS inputs on vss, one PMOS tail set by the CMFB, lvt pairs at about 1.6 uA/um;
        vcm is the Vgs of a replica of the NMOS input device.
-     - Bench amp, row amp_headroom (Vds - Vdsat >= 50 mV with 0.1 V swing): RESULT_R1
+     - Bench amp, row amp_headroom (Vds - Vdsat >= 50 mV with 0.1 V swing): 134 mV at ss_cold (213 mV tt); the PMOS tail keeps Vds = 0.39 V at ss_cold (bench amp); gain, s11 and blocker_drop met at ss_cold.
    * - R2
      - A high vcm gives the switches too little overdrive at ss_cold: Ron rises, the
        0 dBm blocker modulates it and blocker_drop fails; the phases' gap widens.
      - serious
      - Low vcm from R1; 200 um switches; LO phases gated so the N/P skew cancels.
      - Bench mixer (row switch_vov, Vov and Ron printed), bench lo (rows lo_overlap,
-       lo_gap, lo_edge), row blocker_drop at ss_cold: RESULT_R2
+       lo_gap, lo_edge), row blocker_drop at ss_cold: Vov 0.26 V at ss_cold against the plan's 0.3 V, so switch_vov stands in signoff/pending; Ron 6.6 ohm tt, 10.7 ohm ss_cold, 12.0 ohm ss_hot. No overlap at any corner, gap 4.59% at ss_cold, edges 56.1 ps at ss_hot. blocker_drop 0.999 dB at ss_cold: met, with 0.001 dB of margin.
    * - R3
      - The filter sized by f0 ~ 1/sqrt(C1 C2 ro Rs) is 3x off: 9.3 MHz bandwidth and
        28 dB rejection at 80 MHz at tt, 11.9 MHz at ff_cold.
      - serious
      - Network solved node by node at every corner with the amplifier's measured gm and
        ro; output pole Ro/Co after the feedback taps.
-     - Row rejection_80mhz at every corner: RESULT_R3
+     - Row rejection_80mhz at every corner: 34.1 dB at ff_cold, 38.4 dB at tt. The bandwidth row waits for the model (pending); the time-invariant network in bench stab gives 5.2 to 8.8 MHz.
    * - R4
      - S11 was budgeted at DC; at +3 MHz Z_BB is reactive and a 0.9 pF port gives
        -7.9 dB at ss_hot.
      - serious
      - RF centres the match at +3 MHz; switches of 200 um keep the port at about
        0.5 pF a side; the output pole instead of input capacitance.
-     - Row s11 at 0.4 and 0.9 GHz at every corner: RESULT_R4
+     - Row s11 at 0.4 and 0.9 GHz at every corner: -11.4 dB worst (ss_hot, 0.9 GHz), -14.9 dB at tt and 0.4 GHz.
    * - R5
      - In .noise and .ac the coupled-inductor balun is 3.8 ohm across the port at 3 MHz:
        NF reads about 15 dB and stab measures a source of a few ohm.
@@ -60,7 +60,7 @@ wire loads, corners tt, ss_cold, ss_hot and ff_cold), unless a bench run is name
        with winding resistance, the port capacitance folded into Rsh, the RF side
        AC-coupled.
      - tests/test_noise_known_answer.py (noiseless amplifiers give
-       F = 1 + Rsw/Rs + (Rs+Rsw)/(4.3 Rs)): RESULT_R5
+       F = 1 + Rsw/Rs + (Rs+Rsw)/(4.3 Rs)): 1.326 dB against 1.322 dB from the formula at Rsw 5 ohm; stab's loop gain at tt is 0.65, 1.05 and 1.69 at low frequency for rs = 25, 50 and 100 ohm. noise_figure 5.26 dB worst (ss_hot).
    * - M1
      - The planted fault "C1 from a quarter of its units" oscillates, so it would move no
        model figure.
@@ -71,31 +71,31 @@ wire loads, corners tt, ss_cold, ss_hot and ff_cold), unless a bench run is name
      - The LO chain takes about 17 mW at 1.8 V, not 15 mW.
      - minor
      - Budget raised; total about 43 mW at tt.
-     - Row power: RESULT_M2
+     - Row power: 42.3 mW at tt; bench lo gives 18.0 mW for the LO chain at tt.
    * - M3
      - About 12 M time points in all; a 3 us start-up at 5 ps takes up to 11.5 min.
      - minor
      - Start-up runs 2.5 us at 20 ps, s11 at 0.4 GHz at 10 ps; each bench's CPU time is
        recorded.
-     - benches/README.md: RESULT_M3
+     - benches/README.md: the longest bench at one corner is blocker, 8.3 min at tt; the whole run took 29 min on 8 cores.
    * - M4
      - The divider needs a latch three times faster than the kit's at ss_hot, with its
        real loads.
      - minor
      - Own clocked-inverter latches sized for the load of the NOR gates and the first
        driver stage.
-     - Bench lodiv, row divider_fmax (>= 2.3 GHz): RESULT_M4
+     - Bench lodiv, row divider_fmax (>= 2.3 GHz): 2.8 GHz at ss_hot and ss_cold, latch delay at most 120 ps (ss_cold).
    * - M5
      - The feedback is negative only if outp is the drain of the inp devices.
      - minor
      - Port table and aldpole_bbamp follow it.
-     - Rows function_tt and stability: RESULT_M5
+     - Rows function_tt and stability: function_tt 0.0006 deg at tt; stability at least 107.5 deg. The planted fault with Ra1 shorted reads -12.7 deg (ss_cold, rs = 100).
    * - M6
      - The amplifier output carries 0.12-0.13 V of the 80 MHz blocker a side in the first
        sizing.
      - minor
      - Rechecked with the new sizing.
-     - Row blocker_drop: RESULT_M6
+     - Row blocker_drop: 0.29 dB at tt, 0.999 dB at ss_cold; the output swing at 80 MHz was not printed.
    * - S1
      - With the supply on, clock stopped and ibias at 0, a CMFB error amplifier with PMOS
        inputs and NMOS loads discharges the PMOS tail's gate to vss; the tail turns fully
@@ -104,7 +104,7 @@ wire loads, corners tt, ss_cold, ss_hot and ff_cold), unless a bench run is name
      - A detector on the amplifier's bias pulls the tail gate to vdd and clamps the error
        amplifier's output while ib is 0 (aldpole_bbamp).
      - Bench offstate (operation, clock and bias stopped at 0.5 us, restarted at 1.5 us),
-       rows off_current (<= 100 uA) and restart (<= 2 us): RESULT_S1
+       rows off_current (<= 100 uA) and restart (<= 2 us): 0.97 uA at most (ss_hot) with clock and bias stopped after operation; restart within 0.090 us at every corner.
 
 2. Checked and holding
 ======================
@@ -113,3 +113,40 @@ The review also checked, and found holding: the C2 cross-wiring (positive in dif
 mode, negative in common mode), the order lo0..lo3 and the mixer's I/Q wiring, the port lists
 between cells, the positive-loop bound, and the absence of a stuck common-mode state at
 start-up. Rows stability, cm_stability, function_tt and startup cover them in the runs.
+
+3. Design failures met
+======================
+
+Each failure met while building the first cut has a short note in doc/notes/ with its
+failing case, cause and fix. The table below lists them.
+
+.. list-table:: Design failures and their notes
+   :header-rows: 1
+   :widths: 40 60
+
+   * - note
+     - failure
+   * - cmfb-polarity.md
+     - CMFB error amplifier wired as positive feedback held the amplifier off
+   * - cmfb-off-state.md
+     - off state drew 41 uA at ss_cold before the error amplifier's output was clamped
+   * - narrow-nfet-no-operating-point.md
+     - a 0.42 um nfet_01v8 gave no operating point at the ss corner
+   * - lti-quadrature-loading.md
+     - the time-invariant network loaded I with Q, so the loop gain never reached 1
+   * - lodiv-toggle-limit.md
+     - divider toggled only to 2.2 GHz at ss_hot with its first latch sizes
+   * - lodiv-symmetric-start.md
+     - divider operating point on its balanced state
+   * - lodiv-false-mode.md
+     - divider locked with i = ib and q = qb after power-up at ss_hot
+   * - lo-gating-skew.md
+     - NAND gating made the phase skew follow the N/P ratio of the corner
+   * - lodrv-edge-ss-hot.md
+     - switch-gate rise of 60.4 ps at ss_hot
+   * - lo-bench-replica-kickback.md
+     - gate kick-back pulled the bench's vcm replica down
+   * - mixer-switch-overdrive.md
+     - switch overdrive 0.24 V at ss_cold with 5 um fingers, 0.26 V with 10 um (still open)
+   * - mixer-on-resistance.md
+     - switch on-resistance about 30% above its budget (open, not gating)

@@ -26,7 +26,32 @@ The whole-receiver times are the `time` of one `signoff sim signoff/aldpole.toml
 while three other ngspice runs shared the machine; the others are ngspice's own user time. No
 bench exceeds 10 minutes at one corner.
 
-## 2. mixer
+## 2. Benches and figures
+
+Every whole-receiver bench drives aldpole_rx through benches/rx_bench.spice: a 50 ohm port into
+the coupled-inductor balun (200 nH and 400 nH, k = 0.999, 0.5 and 1 ohm windings), the clock
+rail to rail through 50 ohm with 40 ps edges, 20 uA into ibias, and 1 pF on each output with
+10 kohm across each pair. Tones sit on a 1 MHz grid, and the measurement window is the last
+1 us after 0.3 us of settling. The table below lists what each bench prints.
+
+| bench | circuit | analysis | prints |
+|---|---|---|---|
+| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran, then measure.tone gain | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw |
+| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran, then measure.tone blocker | drop_db |
+| s11 | aldpole_rx, LO {flo}, -40 dBm at +3 MHz | tran, port voltage and current, then measure.s11 | s11_db |
+| noise | time-invariant network (ideal 1:sqrt2 balun, Rsh, Rsw, ideal translation) with aldpole_bb and aldpole_bias | .noise at 3 MHz, then measure.noise | nf_db (an estimate from .noise, not a periodic noise analysis) |
+| stab | the same network, source {rs} | .ac, Tian's double injection at the amplifier input and at the CMFB input, then measure.loop | pm_deg, cm_pm_deg |
+| startup | aldpole_rx, supply and bias ramp 0 to {vdd} in 100 ns, clock on | tran 2.5 us, then measure.settle | settle_us |
+| offstate | aldpole_rx in operation; clock and bias stopped at 0.5 us, restarted at 1.5 us | tran 4 us, then measure.settle | off_ua, restart_us |
+| lodiv | aldpole_lodiv with its drivers and switch gates | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
+| lo | aldpole_lo with the real mixer as load, clock 1.8 GHz | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |
+| amp | aldpole_bbamp with aldpole_bias and its network | op | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, off_ua |
+| mixer | aldpole_mixer, lo0 on | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
+
+A power-up with the clock running is what the startup bench checks. The offstate bench covers
+the case where the SoC stops the clock and takes ibias to 0 with the supply on, then restarts.
+
+## 3. mixer
 
 The mixer alone, with lo0 at {vdd} and lo1 to lo3 at 0 V. The RF and baseband ports are held at
 vcm, which a diode-connected nfet_01v8_lvt replica (10/0.3 um at 15 uA, the amplifier input's
