@@ -163,12 +163,12 @@ T {25% gating: lo0 = i.qb = nor(ib, q), lo1 = i.q, lo2 = ib.q, lo3 = ib.qb} -40 
 T {Each path from a latch edge to a phase edge crosses one pull-up and one pull-down,
 so N/P skew over the corners cancels to first order. The input that starts a phase's rise
 sits next to the output, where the series node is already at vdd.} -40 1290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1490 0 0 {name=M25 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1490 0 0 {name=M25 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1460 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1490 0 0 {name=l98 sig_type=std_logic lab=q}
 C {lab_pin.sym} 20 1490 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1520 0 1 {name=l100 sig_type=std_logic lab=lo0_stack}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1610 0 0 {name=M26 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1610 0 0 {name=M26 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1580 0 1 {name=l101 sig_type=std_logic lab=lo0_stack}
 C {lab_pin.sym} -20 1610 0 0 {name=l102 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 1610 0 1 {name=l103 sig_type=std_logic lab=vdd}
@@ -183,12 +183,12 @@ C {lab_pin.sym} 170 1700 0 1 {name=l109 sig_type=std_logic lab=lo0}
 C {lab_pin.sym} 130 1730 0 0 {name=l110 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 170 1730 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 1760 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1490 0 0 {name=M29 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1490 0 0 {name=M29 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1460 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 1490 0 0 {name=l114 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 440 1490 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1520 0 1 {name=l116 sig_type=std_logic lab=lo1_stack}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1610 0 0 {name=M30 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1610 0 0 {name=M30 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1580 0 1 {name=l117 sig_type=std_logic lab=lo1_stack}
 C {lab_pin.sym} 400 1610 0 0 {name=l118 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 440 1610 0 1 {name=l119 sig_type=std_logic lab=vdd}
@@ -203,12 +203,12 @@ C {lab_pin.sym} 590 1700 0 1 {name=l125 sig_type=std_logic lab=lo1}
 C {lab_pin.sym} 550 1730 0 0 {name=l126 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 590 1730 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 590 1760 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1490 0 0 {name=M33 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1490 0 0 {name=M33 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1460 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1490 0 0 {name=l130 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 860 1490 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 1520 0 1 {name=l132 sig_type=std_logic lab=lo2_stack}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1610 0 0 {name=M34 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1610 0 0 {name=M34 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1580 0 1 {name=l133 sig_type=std_logic lab=lo2_stack}
 C {lab_pin.sym} 820 1610 0 0 {name=l134 sig_type=std_logic lab=i}
 C {lab_pin.sym} 860 1610 0 1 {name=l135 sig_type=std_logic lab=vdd}
@@ -223,12 +223,12 @@ C {lab_pin.sym} 1010 1700 0 1 {name=l141 sig_type=std_logic lab=lo2}
 C {lab_pin.sym} 970 1730 0 0 {name=l142 sig_type=std_logic lab=i}
 C {lab_pin.sym} 1010 1730 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1010 1760 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1490 0 0 {name=M37 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1490 0 0 {name=M37 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1460 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 1490 0 0 {name=l146 sig_type=std_logic lab=i}
 C {lab_pin.sym} 1280 1490 0 1 {name=l147 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 1520 0 1 {name=l148 sig_type=std_logic lab=lo3_stack}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1610 0 0 {name=M38 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1610 0 0 {name=M38 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1580 0 1 {name=l149 sig_type=std_logic lab=lo3_stack}
 C {lab_pin.sym} 1240 1610 0 0 {name=l150 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1280 1610 0 1 {name=l151 sig_type=std_logic lab=vdd}
@@ -243,7 +243,49 @@ C {lab_pin.sym} 1430 1700 0 1 {name=l157 sig_type=std_logic lab=lo3}
 C {lab_pin.sym} 1390 1730 0 0 {name=l158 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1430 1730 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1430 1760 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {P 5 in series, N 2.4 in parallel: the N width
-trims a phase's fall against the next one's
-rise (no overlap at ff_cold, gap under 5%
-at ss_hot and ss_cold at the switch threshold)} 1700 1490 0 0 0.25 0.25 {}
+T {P 5.5 in series, N 2.4 in parallel: the two
+widths trim a phase's fall against the next
+one's rise (no overlap at ff_cold, gap under
+5% at ss_hot and ss_cold at the switch
+threshold), wire loads included} 1700 1490 0 0 0.25 0.25 {}
+T {wire loads, 0.15 fF/um} -40 1880 0 0 0.4 0.4 {}
+C {capa.sym} 0 2000 0 0 {name=Cwckp m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1970 0 1 {name=lw0a sig_type=std_logic lab=ckp}
+C {lab_pin.sym} 0 2030 0 1 {name=lw0b sig_type=std_logic lab=vss}
+T {clock trunk, 55 um M2 across both latches} -40 2050 0 0 0.2 0.2 {}
+C {capa.sym} 250 2000 0 0 {name=Cwckn m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 250 1970 0 1 {name=lw1a sig_type=std_logic lab=ckn}
+C {lab_pin.sym} 250 2030 0 1 {name=lw1b sig_type=std_logic lab=vss}
+T {clock trunk, 55 um M2 across both latches} 210 2050 0 0 0.2 0.2 {}
+C {capa.sym} 500 2000 0 0 {name=Cwi m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 500 1970 0 1 {name=lw2a sig_type=std_logic lab=i}
+C {lab_pin.sym} 500 2030 0 1 {name=lw2b sig_type=std_logic lab=vss}
+T {35 um M1/M2 to the slave and two NORs} 460 2050 0 0 0.2 0.2 {}
+C {capa.sym} 750 2000 0 0 {name=Cwib m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 750 1970 0 1 {name=lw3a sig_type=std_logic lab=ib}
+C {lab_pin.sym} 750 2030 0 1 {name=lw3b sig_type=std_logic lab=vss}
+T {35 um M1/M2 to the slave and two NORs} 710 2050 0 0 0.2 0.2 {}
+C {capa.sym} 1000 2000 0 0 {name=Cwq m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 1970 0 1 {name=lw4a sig_type=std_logic lab=q}
+C {lab_pin.sym} 1000 2030 0 1 {name=lw4b sig_type=std_logic lab=vss}
+T {35 um M1/M2 to the master and two NORs} 960 2050 0 0 0.2 0.2 {}
+C {capa.sym} 1250 2000 0 0 {name=Cwqb m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1250 1970 0 1 {name=lw5a sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1250 2030 0 1 {name=lw5b sig_type=std_logic lab=vss}
+T {35 um M1/M2 to the master and two NORs} 1210 2050 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2000 0 0 {name=Cwlo0 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1970 0 1 {name=lw6a sig_type=std_logic lab=lo0}
+C {lab_pin.sym} 1500 2030 0 1 {name=lw6b sig_type=std_logic lab=vss}
+T {25 um M2 to the driver} 1460 2050 0 0 0.2 0.2 {}
+C {capa.sym} 1750 2000 0 0 {name=Cwlo1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 1970 0 1 {name=lw7a sig_type=std_logic lab=lo1}
+C {lab_pin.sym} 1750 2030 0 1 {name=lw7b sig_type=std_logic lab=vss}
+T {25 um M2 to the driver} 1710 2050 0 0 0.2 0.2 {}
+C {capa.sym} 2000 2000 0 0 {name=Cwlo2 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 1970 0 1 {name=lw8a sig_type=std_logic lab=lo2}
+C {lab_pin.sym} 2000 2030 0 1 {name=lw8b sig_type=std_logic lab=vss}
+T {25 um M2 to the driver} 1960 2050 0 0 0.2 0.2 {}
+C {capa.sym} 2250 2000 0 0 {name=Cwlo3 m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2250 1970 0 1 {name=lw9a sig_type=std_logic lab=lo3}
+C {lab_pin.sym} 2250 2030 0 1 {name=lw9b sig_type=std_logic lab=vss}
+T {25 um M2 to the driver} 2210 2050 0 0 0.2 0.2 {}
