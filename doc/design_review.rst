@@ -11,8 +11,9 @@ LO sequence, the CPU time of the longest run) and reported only faults they coul
 second reading of the plan and the specification added the off-state case (S1). The plan
 was fixed, no limit of the specification was eased, and each finding is covered by a bench,
 test or run of the project, as the table below states. Figures are from the whole
-``signoff run signoff/aldpole.toml`` of the first transistor cut (schematics with estimated
-wire loads, corners tt, ss_cold, ss_hot and ff_cold), unless a bench run is named.
+``signoff run signoff/aldpole.toml`` of the first transistor cut on commit 00a7ae0, in the
+``.ci/run`` of a clean clone (schematics with estimated wire loads, corners tt, ss_cold, ss_hot
+and ff_cold), unless a bench run or test is named.
 
 .. list-table:: Findings, fixes and coverage
    :header-rows: 1
@@ -37,7 +38,7 @@ wire loads, corners tt, ss_cold, ss_hot and ff_cold), unless a bench run is name
      - serious
      - Low vcm from R1; 200 um switches; LO phases gated so the N/P skew cancels.
      - Bench mixer (row switch_vov, Vov and Ron printed), bench lo (rows lo_overlap,
-       lo_gap, lo_edge), row blocker_drop at ss_cold: Vov 0.26 V at ss_cold against the plan's 0.3 V, so switch_vov stands in signoff/pending; Ron 6.6 ohm tt, 10.7 ohm ss_cold, 12.0 ohm ss_hot. No overlap at any corner, gap 4.59% at ss_cold, edges 56.1 ps at ss_hot. blocker_drop 0.999 dB at ss_cold: met, with 0.001 dB of margin.
+       lo_gap, lo_edge), row blocker_drop at ss_cold: Vov 0.26 V at ss_cold against the plan's 0.3 V, so switch_vov stands in signoff/pending; Ron 6.6 ohm tt, 10.7 ohm ss_cold, 12.0 ohm ss_hot. No overlap at any corner, gap 4.48% at ss_cold, edges 56.2 ps at ss_hot. blocker_drop 0.997 dB at ss_cold: met, with 0.003 dB of margin.
    * - R3
      - The filter sized by f0 ~ 1/sqrt(C1 C2 ro Rs) is 3x off: 9.3 MHz bandwidth and
        28 dB rejection at 80 MHz at tt, 11.9 MHz at ff_cold.
@@ -71,31 +72,31 @@ wire loads, corners tt, ss_cold, ss_hot and ff_cold), unless a bench run is name
      - The LO chain takes about 17 mW at 1.8 V, not 15 mW.
      - minor
      - Budget raised; total about 43 mW at tt.
-     - Row power: 42.3 mW at tt; bench lo gives 18.0 mW for the LO chain at tt.
+     - Row power: 42.4 mW at tt; bench lo gives 18.1 mW for the LO chain at tt.
    * - M3
      - About 12 M time points in all; a 3 us start-up at 5 ps takes up to 11.5 min.
      - minor
      - Start-up runs 2.5 us at 20 ps, s11 at 0.4 GHz at 10 ps; each bench's CPU time is
        recorded.
-     - benches/README.md: the longest bench at one corner is blocker, 8.3 min at tt; the whole run took 29 min on 8 cores.
+     - benches/README.md: the longest bench at one corner is blocker, 8.3 min at tt; the whole run took 28 min on 8 cores.
    * - M4
      - The divider needs a latch three times faster than the kit's at ss_hot, with its
        real loads.
      - minor
      - Own clocked-inverter latches sized for the load of the NOR gates and the first
        driver stage.
-     - Bench lodiv, row divider_fmax (>= 2.3 GHz): 2.8 GHz at ss_hot and ss_cold, latch delay at most 120 ps (ss_cold).
+     - Bench lodiv, row divider_fmax (>= 2.3 GHz): 2.4 GHz at ss_cold and 2.6 GHz at ss_hot, latch delay at most 135 ps (ss_cold).
    * - M5
      - The feedback is negative only if outp is the drain of the inp devices.
      - minor
      - Port table and aldpole_bbamp follow it.
-     - Rows function_tt and stability: function_tt 0.0006 deg at tt; stability at least 107.5 deg. The planted fault with Ra1 shorted reads -12.7 deg (ss_cold, rs = 100).
+     - Rows function_tt and stability: function_tt 0.002 deg at tt; stability at least 107.5 deg. The planted fault with Ra1 shorted reads -12.7 deg (ss_cold, rs = 100).
    * - M6
      - The amplifier output carries 0.12-0.13 V of the 80 MHz blocker a side in the first
        sizing.
      - minor
      - Rechecked with the new sizing.
-     - Row blocker_drop: 0.29 dB at tt, 0.999 dB at ss_cold; the output swing at 80 MHz was not printed.
+     - Row blocker_drop: 0.29 dB at tt, 0.997 dB at ss_cold; the output swing at 80 MHz was not printed.
    * - S1
      - With the supply on, clock stopped and ibias at 0, a CMFB error amplifier with PMOS
        inputs and NMOS loads discharges the PMOS tail's gate to vss; the tail turns fully

@@ -34,40 +34,40 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
 
 The table below gives, for every row of the specification and the project's own rows, the
 worst figure over the corners tt, ss_cold, ss_hot and ff_cold. Every figure comes from one
-whole `signoff run signoff/aldpole.toml` on commit f31b0e1 (2026-12-19), on the schematics with
-estimated wire loads; nothing is drawn or extracted yet. Rows that are not met, or not built,
+whole `signoff run signoff/aldpole.toml` on commit 00a7ae0, the `.ci/run` of a clean clone
+(2026-12-19, 28 minutes on 8 cores), on the schematics with estimated wire loads; nothing is drawn or extracted yet. Rows that are not met, or not built,
 stand in signoff/pending with their reasons.
 
 | row | limit | figure | corner | from | status |
 |---|---|---|---|---|---|
 | gain | >= 14 dB | 21.8 dB | ff_cold | schematic | met |
 | rejection_80mhz | >= 30 dB | 34.1 dB | ff_cold | schematic | met |
-| blocker_drop | <= 1.0 dB | 0.999 dB | ss_cold | schematic | met, 0.001 dB of margin |
+| blocker_drop | <= 1.0 dB | 0.997 dB | ss_cold | schematic | met, 0.003 dB of margin |
 | s11 (0.4 and 0.9 GHz) | <= -8 dB | -11.4 dB | ss_hot, 0.9 GHz | schematic | met |
 | noise_figure | <= 7 dB | 5.26 dB | ss_hot | schematic, estimate from .noise on the time-invariant network | met |
 | bandwidth | 4 to 10 MHz | not measured | | model not built | pending |
-| power | <= 60 mW | 42.3 mW | tt | schematic | met |
-| function_tt | <= 3 deg | 0.0006 deg | tt | schematic | met |
-| function | <= 3 deg | 0.009 deg | ss_cold | schematic | met |
+| power | <= 60 mW | 42.4 mW | tt | schematic | met |
+| function_tt | <= 3 deg | 0.002 deg | tt | schematic | met |
+| function | <= 3 deg | 0.008 deg | ss_cold | schematic | met |
 | stability (rs 25, 50, 100 ohm) | >= 45 deg | 107.5 deg | ss_cold, rs 100 | schematic amplifiers in the time-invariant network | met |
 | cm_stability | >= 45 deg | 70.9 deg | ff_cold | schematic | met |
 | startup | <= 2 us | 0.062 us | ss_cold | schematic | met |
 | model_agreement | <= 1 dB | not measured | | model not built | pending |
 | iip3_oob (stretch) | >= +20 dBm | not measured | | model not built | pending |
-| iq_mismatch (stretch, 10 samples) | <= 0.3 dB | 0.318 dB | tt, sample 6 | schematic | missed, pending |
-| divider_fmax (own) | >= 2.3 GHz | 2.8 GHz | ss_cold, ss_hot | schematic | met |
+| iq_mismatch (stretch, 10 samples) | <= 0.3 dB | 0.397 dB | tt, sample 6 (sample 7: 0.349 dB) | schematic | missed, pending |
+| divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | schematic | met |
 | lo_overlap (own) | <= 0 ps | 0 ps | every corner | schematic | met |
-| lo_gap (own) | <= 5 % | 4.59 % | ss_cold | schematic | met |
-| lo_edge (own) | <= 60 ps | 56.1 ps | ss_hot | schematic | met |
+| lo_gap (own) | <= 5 % | 4.48 % | ss_cold | schematic | met |
+| lo_edge (own) | <= 60 ps | 56.2 ps | ss_hot | schematic | met |
 | switch_vov (own) | >= 0.3 V | 0.260 V | ss_cold | schematic | missed, pending |
 | amp_headroom (own) | >= 50 mV | 134 mV | ss_cold | schematic | met |
 | off_current (own) | <= 100 uA | 0.97 uA | ss_hot | schematic | met |
 | restart (own) | <= 2 us | 0.090 us | ss_hot | schematic | met |
 
 The same run planted both faults of the parts that exist, and caught each: with the slave
-latch clocked by ckp, function_tt read 79.6 deg at tt; with Ra1 shorted, stability read
--12.7 deg at ss_cold with rs = 100 ohm. Per-corner figures are in the run's
-spec/values.csv, and the block benches' figures are in benches/README.md.
+latch clocked by ckp, function_tt read 83.5 deg at tt; with Ra1 shorted, stability read
+-12.7 deg at ss_cold with rs = 100 ohm. `signoff run` leaves the figure of every corner in
+spec/values.csv; benches/README.md describes each bench and what it prints.
 
 ## 3. Getting started
 
