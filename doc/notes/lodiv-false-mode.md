@@ -17,5 +17,5 @@ Fix: the keepers are twice as wide (2.0/1.0 and 2.4/1.2 um). From the forced fal
 divider now reaches its own mode within a few LO periods at every corner (the same .ic deck,
 keepers 1.5, 2 and 3 times the first size all escape; 2 was kept for margin). Before the
 divider's own wire loads were added (lodiv-wire-loads.md), bench lodiv
-gives fmax_ghz = 4.0 (tt), 2.8 (ss_cold, ss_hot) and 5.0 (ff_cold, the top of its list);
-bench lo gives gap_pct = 4.59 at ss_cold (4.29 before) and no overlap at any corner.
+gave fmax_ghz = 4.0 (tt), 2.8 (ss_cold, ss_hot) and 5.0 (ff_cold, the top of its list),
+and bench lo gave gap_pct = 4.59 at ss_cold (4.29 before) and no overlap at any corner.
