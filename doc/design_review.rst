@@ -38,7 +38,7 @@ and ff_cold), unless a bench run or test is named.
      - serious
      - Low vcm from R1; 200 um switches; LO phases gated so the N/P skew cancels.
      - Bench mixer (row switch_vov, Vov and Ron printed), bench lo (rows lo_overlap,
-       lo_gap, lo_edge), row blocker_drop at ss_cold: Vov 0.26 V at ss_cold against the plan's 0.3 V, so switch_vov stands in signoff/pending; Ron 6.6 ohm tt, 10.7 ohm ss_cold, 12.0 ohm ss_hot. No overlap at any corner, gap 4.48% at ss_cold, edges 56.2 ps at ss_hot. blocker_drop 0.997 dB at ss_cold: met, with 0.003 dB of margin.
+       lo_gap, lo_edge), row blocker_drop at ss_cold: Vov 0.26 V at ss_cold against the 0.3 V of switch_vov, so it stands in signoff/pending; Ron 6.6 ohm tt, 10.7 ohm ss_cold, 12.0 ohm ss_hot. No overlap at any corner, gap 4.48% at ss_cold, edges 56.2 ps at ss_hot. blocker_drop 0.997 dB at ss_cold: met, with 0.003 dB of margin.
    * - R3
      - The filter sized by f0 ~ 1/sqrt(C1 C2 ro Rs) is 3x off: 9.3 MHz bandwidth and
        28 dB rejection at 80 MHz at tt, 11.9 MHz at ff_cold.

@@ -74,5 +74,5 @@ with estimated wire loads (20 fingers of 10 um a switch).
 | ss_hot | 0.560 | 0.427 | 11.95 | 0.557 |
 | ff_cold | 0.562 | 0.783 | 4.30 | 0.446 |
 
-The architecture's switch overdrive of at least 0.3 V at ss_cold is not met (0.26 V), and the on-resistance
+The switch_vov row's 0.3 V at ss_cold is not met (0.26 V), and the on-resistance
 is 6.6 ohm at tt against the 5 ohm budget. Both are described in doc/notes/.

@@ -1,7 +1,7 @@
 # Mixer on-resistance above its budget
 
 The mixer bench measures ron_ohm = 6.58 at tt, 10.66 at ss_cold and 11.95 at ss_hot for the
-200 um switch, that is Ron x W = 1.32, 2.13 and 2.39 kohm um, against the architecture's budget of 1.0,
+200 um switch, that is Ron x W = 1.32, 2.13 and 2.39 kohm um, against the switch budget of 1.0,
 1.9 and 2.2 kohm um (about 5 ohm at tt).
 
 The budget matches 1/gds of the device at its operating point (1.05 kohm um at tt for this

@@ -1,7 +1,7 @@
 # Mixer switch overdrive at ss_cold
 
 The first mixer, with each 200 um switch drawn as 40 fingers of 5 um, gave vov_v = 0.236 V and
-ron_ohm = 11.19 in the mixer bench at ss_cold, against the architecture's overdrive of at least 0.3 V.
+ron_ohm = 11.19 in the mixer bench at ss_cold, against the 0.3 V of the switch_vov row.
 
 The kit's nfet_01v8_lvt is binned by finger width, and the bin that holds 5 um fingers has a
 higher threshold than the wide one: 0.768 V against 0.744 V at ss_cold with the switch source at
