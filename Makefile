@@ -9,9 +9,9 @@ CONFIG   := signoff/aldpole.toml
 BENCH    ?= gain
 CORNER   ?= tt
 
-.PHONY: all netlists bench test signoff check clean
+.PHONY: all netlists layout bench test signoff check clean
 
-all: netlists
+all: netlists layout
 
 # ---- netlists ---------------------------------------------------------------
 
@@ -23,6 +23,12 @@ build/xschem/%.spice: design/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $* ' $@
+
+# ---- drawn cells -------------------------------------------------------------
+# each drawn cell brings its own rules in layout/CELL.mk
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+include $(wildcard layout/*.mk)
 
 # ---- one bench at one corner --------------------------------------------------
 

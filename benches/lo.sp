@@ -34,7 +34,7 @@ xthreshold cm gate_on cm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 
 + nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ---- the mixer as load: two switches per phase, every terminal at vcm --------
-xmixer rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vss aldpole_mixer
+xmixer rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd vss aldpole_mixer
 rrfp  cm rfp  5
 rrfn  cm rfn  5
 rbbip cm bbip 5

@@ -25,7 +25,7 @@ ebbin  bbin   0      vcm    0      1
 ebbqp  bbqp   0      vcm    0      1
 ebbqn  bbqn   0      vcm    0      1
 
-xdut   rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn 0 aldpole_mixer
+xdut   rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd 0 aldpole_mixer
 
 .save v(vcm) v(lo0) i(vrfp)
 

@@ -24,7 +24,7 @@ vibq   ib_q 0  {vdd}
 * it: Rsw is its slope, diffusion resistance included; it carries no signal
 bswd   swd  0  v = v(vcm) + 1m
 bsws   sws  0  v = v(vcm) - 1m
-xsw    swd vdd sws 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1
+xsw    swd vdd sws sws sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1
 
 * ---- port and balun -------------------------------------------------------------
 * controlled sources: the coupled inductors of the transient benches would
@@ -58,20 +58,18 @@ cacp   tp1   bbip  1
 cacn   tn    bbin  1
 
 * ---- amplifier and network, differential probe at the amplifier input -----------
-xamp   vdd 0 gip gin outp outn vcm ib_i aldpole_bbamp
-xnet   bbip bbin outp outn outip outin aldpole_fbnet
+xamp   vdd 0 gip gin outp outn vcm ib_i cms cmi aldpole_bbamp
+xnet   bbip bbin outp outn outip outin 0 aldpole_fbnet
 vprp   bbip  gip   dc 0 ac 0
 iprp   0     gip   dc 0 ac 0
 vprn   bbin  gin   dc 0 ac 0
 iprn   0     gin   dc 0 ac 0
 
 * ---- common-mode probe at the CMFB input --------------------------------------------
-* the sense resistors of xamp are opened in .control and rebuilt here, the
-* same kit device, with the probe between them and the error amplifier
-xrsp   outp  cms   0 sky130_fd_pr__res_high_po W=0.35 L=19.1 mult=1 m=1
-xrsn   outn  cms   0 sky130_fd_pr__res_high_po W=0.35 L=19.1 mult=1 m=1
-vprc   cms   xamp.cms  dc 0 ac 0
-iprc   0     xamp.cms  dc 0 ac 0
+* aldpole_bb joins the sense node cms to the error amplifier's input cmi; the
+* probe sits between them
+vprc   cms   cmi   dc 0 ac 0
+iprc   0     cmi   dc 0 ac 0
 
 * ---- receiver output load -------------------------------------------------------
 cloadp outip 0 1p
@@ -82,12 +80,7 @@ rload  outip outin 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(bswd) v(outp) v(outn) v(outip) v(outin) v(pa) i(vsrc) v(bbip) v(bbin) v(gip) v(gin) i(vprp) i(vprn) v(cms) v(xamp.cms) i(vprc)
-
-alter @r.xamp.xrs1.rbody[resistance] = 1e15
-alter @r.xamp.xrs1.rhead[resistance] = 1e15
-alter @r.xamp.xrs2.rbody[resistance] = 1e15
-alter @r.xamp.xrs2.rhead[resistance] = 1e15
+save i(bswd) v(outp) v(outn) v(outip) v(outin) v(pa) i(vsrc) v(bbip) v(bbin) v(gip) v(gin) i(vprp) i(vprn) v(cms) v(cmi) i(vprc)
 
 * ---- switch and shunt resistance ----------------------------------------------------
 op
@@ -159,7 +152,7 @@ alter iprn acmag = 0
 alter vprc acmag = 1
 ac dec 40 1k 10g
 let vret = v(cms)
-let vfwd = v(xamp.cms)
+let vfwd = v(cmi)
 alter vprc acmag = 0
 alter iprc acmag = 1
 ac dec 40 1k 10g

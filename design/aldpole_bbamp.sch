@@ -15,8 +15,10 @@ C {opin.sym} -700 -340 0 0 {name=p5 lab=outp}
 C {opin.sym} -700 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -700 -260 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -700 -220 0 0 {name=p8 lab=ib}
+C {iopin.sym} -700 -180 0 0 {name=p9 lab=cms}
+C {ipin.sym} -700 -140 0 0 {name=p10 lab=cmi}
 T {ib is a current sunk by aldpole_bias, 10 uA. With ib at 0 the detector
-pulls det low: MCL holds eo at vss, MPU lifts pg to vdd, the tail is off.} -700 -150 0 0 0.3 0.3 {}
+pulls det low: MCL holds eo at vss, MPU lifts pg to vdd, the tail is off.} -700 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=MP1 W=2000 L=0.35 nf=200 mult=1 ad=290.0 as=292.9 pd=2058.0 ps=2078.58 nrd=0.000145 nrs=0.000145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -250 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -220 0 0 {name=l2 sig_type=std_logic lab=inp}
@@ -65,11 +67,13 @@ C {lab_pin.sym} 1370 -430 0 0 {name=l30 sig_type=std_logic lab=cs}
 T {error amplifier tail 20 uA} 1410 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=MC1 W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1270 -250 0 0 {name=l31 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 1230 -220 0 0 {name=l32 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 1230 -220 0 0 {name=l32 sig_type=std_logic lab=cmi}
 C {lab_pin.sym} 1270 -220 0 0 {name=l33 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1270 -190 0 0 {name=l34 sig_type=std_logic lab=eo}
 T {sense side drives eo:
-CM up, eo down, tail down} 1310 -240 0 0 0.25 0.25 {}
+CM up, eo down, tail down.
+cms and cmi are joined one level up,
+so a bench can open the CM loop there} 1310 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 -220 0 0 {name=MC2 W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1570 -250 0 0 {name=l35 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1530 -220 0 0 {name=l36 sig_type=std_logic lab=vcm}

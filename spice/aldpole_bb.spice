@@ -3,6 +3,6 @@
 * ----------------------------------------------------------------------------
 
 .subckt aldpole_bb vdd vss inp inn yp yn vcm ib
-xamp vdd vss inp inn outp outn vcm ib aldpole_bbamp
-xnet inp inn outp outn yp yn       aldpole_fbnet
+xamp vdd vss inp inn outp outn vcm ib cms cms aldpole_bbamp
+xnet inp inn outp outn yp yn vss   aldpole_fbnet
 .ends aldpole_bb

@@ -8,7 +8,7 @@
 xlo   vdd vss ckp ckn lo0 lo1 lo2 lo3                aldpole_lo
 
 * 4-path mixer
-xmix  rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vss aldpole_mixer
+xmix  rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd vss aldpole_mixer
 
 * bias and common-mode reference
 xbias vdd vss ibias ib_i ib_q vcm                   aldpole_bias
