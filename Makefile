@@ -25,10 +25,25 @@ build/xschem/%.spice: design/%.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@
 
 # ---- drawn cells -------------------------------------------------------------
-# each drawn cell brings its own rules in layout/CELL.mk
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-include $(wildcard layout/*.mk)
+DRAWN   := $(patsubst layout/%.tcl,%,$(filter layout/aldpole_%.tcl,$(wildcard layout/*.tcl)))
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: $(DRAWN:%=build/merged/%.spice)
+
+# the script runs in build/layout and writes CELL.mag, its device cells and CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../$< </dev/null > $*.draw.log 2>&1 \
+	  || { tail -20 $*.draw.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.draw.log; echo "no $@"; exit 1; }
+
+build/merged/%.spice: build/layout/%.gds layout/extract.tcl
+	@mkdir -p build/merged
+	cd build/layout && CELL=$* OUT=../merged/$*.spice $(MAGIC) ../../layout/extract.tcl \
+	  </dev/null > $*.extract.log 2>&1 || { tail -20 $*.extract.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # ---- one bench at one corner --------------------------------------------------
 

@@ -1,0 +1,26 @@
+# ----------------------------------------------------------------------------
+# extract.tcl  merged-finger capacitance extraction of one drawn cell
+# ----------------------------------------------------------------------------
+
+set cell $::env(CELL)
+set out  $::env(OUT)
+
+load $cell
+select top cell
+
+# capacitance only
+extract no all
+extract do capacitance
+extract all
+
+# flat netlist, parallel fingers merged into one line with m
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice merge conservative
+if {[catch {ext2spice -o $out} message]} {
+    puts stderr "extract.tcl: ext2spice failed on $cell: $message"
+    exit 1
+}
+quit -noprompt
