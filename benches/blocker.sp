@@ -26,7 +26,8 @@ rsrc   src    port   50
 
 xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
-.save v(src) v(outip) v(outin) v(outqp) v(outqn)
+.save v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn)
++ v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 
 .control
 set num_threads=1
@@ -35,15 +36,27 @@ set wr_vecnames
 
 * small signal alone
 tran 5p 1.3u 0.3u 5p
-linearize v(src) v(outip) v(outin) v(outqp) v(outqn)
-wrdata small.txt src outip outin outqp outqn
+linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
+let rfp = v(xb.rfp)
+let rfn = v(xb.rfn)
+let ampip = v(xb.xrx.xbbi.outp)
+let ampin = v(xb.xrx.xbbi.outn)
+let ampqp = v(xb.xrx.xbbq.outp)
+let ampqn = v(xb.xrx.xbbq.outn)
+wrdata small.txt src outip outin outqp outqn rfp rfn ampip ampin ampqp ampqn
 
 * with the 0 dBm blocker, sqrt(8 R P) peak
 alterparam vblock = 0.632456
 reset
 tran 5p 1.3u 0.3u 5p
-linearize v(src) v(outip) v(outin) v(outqp) v(outqn)
-wrdata blocked.txt src outip outin outqp outqn
+linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
+let rfp = v(xb.rfp)
+let rfn = v(xb.rfn)
+let ampip = v(xb.xrx.xbbi.outp)
+let ampin = v(xb.xrx.xbbi.outn)
+let ampqp = v(xb.xrx.xbbq.outp)
+let ampqn = v(xb.xrx.xbbq.outn)
+wrdata blocked.txt src outip outin outqp outqn rfp rfn ampip ampin ampqp ampqn
 .endc
 
 .end

@@ -11,6 +11,7 @@ from measure.wrdata import MeasureError, emit, folder, parser, read, run
 
 SIGNAL_OFFSET = 3e6
 BLOCKER_OFFSET = 80e6
+CHANNELS = {"I": ("outip", "outin"), "Q": ("outqp", "outqn")}
 
 
 # ---- single-bin DFT -------------------------------------------------------------
@@ -56,6 +57,31 @@ def amplitude(time, values, frequency, window, path="data"):
     return 2.0 / samples * np.sum(values[-samples:] * phasor)
 
 
+# ---- least-squares fit of known tones ----------------------------------------------
+
+def fit(time, values, frequencies, window, path="data"):
+    """Complex amplitudes A exp(j phi) of A cos(2 pi f t + phi) at each of FREQUENCIES,
+    fitted with DC by least squares over the last WINDOW. The window need not hold
+    whole periods, only separate the tones by one cycle of their spacing."""
+    samples, delta = window_samples(time, window, path)
+    for frequency in frequencies:
+        if not 0 < frequency < 0.5 / delta:
+            raise MeasureError(f"{path}: {frequency:.6g} Hz is not below the Nyquist "
+                               f"frequency {0.5 / delta:.6g} Hz")
+    grid = sorted(set([0.0, *frequencies]))
+    if len(grid) != len(frequencies) + 1 or min(np.diff(grid)) * window < 1:
+        raise MeasureError(f"{path}: a {window:.6g} s window does not separate the tones "
+                           f"{', '.join(f'{f:.6g}' for f in frequencies)} Hz")
+    instants = time[-samples:]
+    columns = [np.ones(samples)]
+    for frequency in frequencies:
+        angle = 2 * math.pi * frequency * instants
+        columns += [np.cos(angle), np.sin(angle)]
+    solution = np.linalg.lstsq(np.column_stack(columns), values[-samples:], rcond=None)[0]
+    return {frequency: complex(solution[1 + 2 * k], -solution[2 + 2 * k])
+            for k, frequency in enumerate(frequencies)}
+
+
 def magnitude(value, what):
     size = abs(value)
     if not size > 0:
@@ -69,23 +95,42 @@ def db(ratio):
 
 # ---- receiver outputs -----------------------------------------------------------
 
-def tones(directory, filename, flo, window):
+def tones_of(time, values, frequencies, options, path):
+    """Complex amplitudes at FREQUENCIES by the chosen method."""
+    if options.method == "dft":
+        return {f: amplitude(time, values, f, options.window, path) for f in frequencies}
+    return fit(time, values, frequencies, options.window, path)
+
+
+def tones(options, filename):
     """Source tones and I and Q outputs at the 3 and 80 MHz offsets."""
-    table = read(directory, filename, "time")
-    time = table.scale
-    source = table.column("src")
-    channel = {"I": table.column("outip") - table.column("outin"),
-               "Q": table.column("outqp") - table.column("outqn")}
-    found = {"src3": amplitude(time, source, flo + SIGNAL_OFFSET, window, table.path),
-             "src80": amplitude(time, source, flo + BLOCKER_OFFSET, window, table.path)}
-    for name, values in channel.items():
-        found[name + "3"] = amplitude(time, values, SIGNAL_OFFSET, window, table.path)
-        found[name + "80"] = amplitude(time, values, BLOCKER_OFFSET, window, table.path)
-    return found, table.path
+    table = read(options.directory, filename, "time")
+    time, flo = table.scale, options.flo
+    source = tones_of(time, table.column("src"),
+                      [flo + SIGNAL_OFFSET, flo + BLOCKER_OFFSET], options, table.path)
+    found = {"src3": source[flo + SIGNAL_OFFSET], "src80": source[flo + BLOCKER_OFFSET]}
+
+    # blocker harmonics join the fit, so their leakage stays out of the 3 MHz tone
+    offsets = [SIGNAL_OFFSET, BLOCKER_OFFSET]
+    if options.method == "fit":
+        offsets += [2 * BLOCKER_OFFSET, 3 * BLOCKER_OFFSET]
+    for name, (plus, minus) in CHANNELS.items():
+        values = table.column(plus) - table.column(minus)
+        output = tones_of(time, values, offsets, options, table.path)
+        found[name + "3"] = output[SIGNAL_OFFSET]
+        found[name + "80"] = output[BLOCKER_OFFSET]
+    return found, table
+
+
+def swing(table, plus, minus, frequency, options):
+    """Peak amplitude a side of the tone at FREQUENCY on a differential pair."""
+    values = (table.column(plus) - table.column(minus)) / 2
+    return abs(tones_of(table.scale, values, [frequency], options, table.path)[frequency])
 
 
 def gain(options):
-    found, path = tones(options.directory, "gain.txt", options.flo, options.window)
+    found, table = tones(options, "gain.txt")
+    path = table.path
     source3 = magnitude(found["src3"], f"src at {options.flo + SIGNAL_OFFSET:.6g} Hz ({path})")
     source80 = magnitude(found["src80"], f"src at {options.flo + BLOCKER_OFFSET:.6g} Hz ({path})")
     out3 = {side: magnitude(found[side + "3"], f"{side} at 3 MHz ({path})") for side in "IQ"}
@@ -104,8 +149,9 @@ def gain(options):
 
 
 def blocker(options):
-    small, small_path = tones(options.directory, "small.txt", options.flo, options.window)
-    blocked, blocked_path = tones(options.directory, "blocked.txt", options.flo, options.window)
+    small, small_table = tones(options, "small.txt")
+    blocked, blocked_table = tones(options, "blocked.txt")
+    small_path, blocked_path = small_table.path, blocked_table.path
     drops = []
     for side in "IQ":
         before = magnitude(small[side + "3"], f"{side} at 3 MHz ({small_path})") \
@@ -115,6 +161,13 @@ def blocker(options):
         drops.append(db(before / after))
     emit("drop_db", max(drops))
 
+    # where the blocker lands: the switches' RF side and the amplifier outputs
+    rf = swing(blocked_table, "rfp", "rfn", options.flo + BLOCKER_OFFSET, options)
+    amplifier = max(swing(blocked_table, plus, minus, BLOCKER_OFFSET, options)
+                    for plus, minus in (("ampip", "ampin"), ("ampqp", "ampqn")))
+    emit("rf_swing_mv", rf * 1e3)
+    emit("amp_swing_mv", amplifier * 1e3)
+
 
 # ---- command line -----------------------------------------------------------------
 
@@ -123,6 +176,8 @@ def main(argv=None):
     arguments.add_argument("command", choices=["gain", "blocker"])
     arguments.add_argument("--flo", type=float, default=9e8, help="LO frequency, Hz")
     arguments.add_argument("--window", type=float, default=1e-6, help="window at the end, s")
+    arguments.add_argument("--method", choices=["fit", "dft"], default="dft",
+                           help="least-squares fit of the known tones, or single-bin DFT")
 
     def body(argv):
         options = arguments.parse_args(argv)

@@ -17,8 +17,10 @@ SOURCE = 0.01
 
 
 def receiver(path, gains, flo=FLO, phase_q=-90.0, blocker=2 * SOURCE, source_scale=1.0,
-             names=("time", "src", "outip", "outin", "outqp", "outqn")):
-    """Writes a receiver record: GAINS = (I3, Q3, I80, Q80) per volt of source tone."""
+             names=("time", "src", "outip", "outin", "outqp", "outqn"), swings=None):
+    """Writes a receiver record: GAINS = (I3, Q3, I80, Q80) per volt of source tone.
+    SWINGS = (rf, amplifier I, amplifier Q) adds the blocker's peak a side at the RF
+    nodes (flo + 80 MHz) and at the amplifier outputs (80 MHz)."""
     time = np.arange(0, SPAN + STEP / 2, STEP)
     source = (SOURCE * np.cos(2 * math.pi * (flo + 3e6) * time)
               + blocker * np.cos(2 * math.pi * (flo + 80e6) * time))
@@ -34,6 +36,13 @@ def receiver(path, gains, flo=FLO, phase_q=-90.0, blocker=2 * SOURCE, source_sca
     for signal in (in_phase, quadrature):
         columns += [0.55 + signal / 2 + feedthrough + transient,
                     0.55 - signal / 2 + feedthrough]
+    if swings:
+        rf = swings[0] * np.cos(2 * math.pi * (flo + 80e6) * time + 0.7)
+        columns += [0.55 + rf + feedthrough, 0.55 - rf + feedthrough]
+        for size in swings[1:]:
+            side = size * np.cos(2 * math.pi * 80e6 * time - 0.2)
+            columns += [0.6 + side + transient, 0.6 - side]
+        names = names + ("rfp", "rfn", "ampip", "ampin", "ampqp", "ampqn")
     write_table(path, names, columns)
 
 
@@ -53,13 +62,47 @@ def test_amplitude_of_a_known_cosine():
     assert np.angle(found) == pytest.approx(-1.2, abs=1e-9)
 
 
+# ---- least-squares fit ---------------------------------------------------------------
+
+def test_fit_of_known_tones_in_a_short_window():
+    time = 0.1e-6 + STEP * np.arange(4001)
+    values = (0.3 * np.cos(2 * math.pi * 3e6 * time - 1.2)
+              + 0.05 * np.sin(2 * math.pi * 80e6 * time) + 0.7)
+    found = tone.fit(time, values, [3e6, 80e6], 0.35e-6)
+    assert abs(found[3e6]) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(found[3e6]) == pytest.approx(-1.2, abs=1e-9)
+    assert abs(found[80e6]) == pytest.approx(0.05, rel=1e-9)
+    assert np.angle(found[80e6]) == pytest.approx(-math.pi / 2, abs=1e-9)
+
+
+def test_fit_leaves_out_a_tone_it_is_not_given_only_approximately():
+    time = STEP * np.arange(4001)
+    values = np.cos(2 * math.pi * 3e6 * time) + 0.5 * np.cos(2 * math.pi * 160e6 * time)
+    alone = tone.fit(time, values, [3e6], 0.35e-6)[3e6]
+    both = tone.fit(time, values, [3e6, 160e6], 0.35e-6)[3e6]
+    assert abs(both) == pytest.approx(1, rel=1e-9)
+    assert abs(abs(alone) - 1) > 1e-6
+
+
+@pytest.mark.parametrize("frequencies, window", [([3e6, 3.5e6], 0.35e-6),
+                                                 ([1e6, 80e6], 0.35e-6),
+                                                 ([3e6, 3e6], 1e-6),
+                                                 ([3e6, 3e9], 0.35e-6)])
+def test_fit_refuses_tones_the_window_cannot_separate(frequencies, window):
+    time = STEP * np.arange(4001)
+    with pytest.raises(tone.MeasureError):
+        tone.fit(time, np.cos(2 * math.pi * 3e6 * time), frequencies, window)
+
+
 # ---- gain ---------------------------------------------------------------------------
 
+@pytest.mark.parametrize("method", [[], ["--method", "fit", "--window", "0.35e-6"]],
+                         ids=["dft", "fit"])
 @pytest.mark.parametrize("gains", [(5, 4, 0.1, 0.2), (4, 5, 0.2, 0.1)],
                          ids=["q-worse", "i-worse"])
-def test_gain_rejection_and_gain_error(tmp_path, capsys, gains):
+def test_gain_rejection_and_gain_error(tmp_path, capsys, gains, method):
     receiver(tmp_path / "gain.txt", gains)
-    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path))
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path), *method)
     assert code == 0
     assert found["gain_db"] == pytest.approx(20 * math.log10(2 * 4), abs=0.01)
     assert found["rej80_db"] == pytest.approx(20 * math.log10(4 / 0.2), abs=0.01)
@@ -67,11 +110,13 @@ def test_gain_rejection_and_gain_error(tmp_path, capsys, gains):
     assert found["iq_phase_err_deg"] == pytest.approx(0, abs=0.01)
 
 
+@pytest.mark.parametrize("method", [[], ["--method", "fit", "--window", "0.35e-6"]],
+                         ids=["dft", "fit"])
 @pytest.mark.parametrize("phase_q, error", [(-93, 3), (-87, 3), (90, 0), (270, 0),
                                             (-120, 30), (150, 60), (-10, 80)])
-def test_phase_error(tmp_path, capsys, phase_q, error):
+def test_phase_error(tmp_path, capsys, phase_q, error, method):
     receiver(tmp_path / "gain.txt", (5, 5, 0.1, 0.1), phase_q=phase_q)
-    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path))
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path), *method)
     assert code == 0
     assert found["iq_phase_err_deg"] == pytest.approx(error, abs=0.01)
 
@@ -94,20 +139,34 @@ def test_runs_as_a_module(tmp_path):
 
 # ---- blocker ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("fall_i, fall_q", [(0.8, 0.3), (0.3, 0.8)])
-def test_blocker_drop_is_the_larger(tmp_path, capsys, fall_i, fall_q):
-    receiver(tmp_path / "small.txt", (5, 5, 0, 0), blocker=0)
+@pytest.mark.parametrize("method", [[], ["--method", "fit", "--window", "0.35e-6"]],
+                         ids=["dft", "fit"])
+@pytest.mark.parametrize("fall_i, fall_q, amp_i, amp_q",
+                         [(0.8, 0.3, 0.12, 0.05), (0.3, 0.8, 0.05, 0.12)])
+def test_blocker_drop_and_swings_are_the_larger(tmp_path, capsys, method, fall_i, fall_q,
+                                               amp_i, amp_q):
+    receiver(tmp_path / "small.txt", (5, 5, 0, 0), blocker=0, swings=(0, 0, 0))
     receiver(tmp_path / "blocked.txt",
-             (5 * 10 ** (-fall_i / 20), 5 * 10 ** (-fall_q / 20), 0.05, 0.05), blocker=0.63)
-    code, found, _ = measure(capsys, "blocker", "--dir", str(tmp_path))
+             (5 * 10 ** (-fall_i / 20), 5 * 10 ** (-fall_q / 20), 0.05, 0.05), blocker=0.63,
+             swings=(0.09, amp_i, amp_q))
+    code, found, _ = measure(capsys, "blocker", "--dir", str(tmp_path), *method)
     assert code == 0
     assert found["drop_db"] == pytest.approx(0.8, abs=0.005)
+    assert found["rf_swing_mv"] == pytest.approx(90, rel=1e-3)
+    assert found["amp_swing_mv"] == pytest.approx(120, rel=1e-3)
 
 
 def test_blocker_needs_both_files(tmp_path, capsys):
-    receiver(tmp_path / "small.txt", (5, 5, 0, 0), blocker=0)
+    receiver(tmp_path / "small.txt", (5, 5, 0, 0), blocker=0, swings=(0, 0, 0))
     code, found, error = measure(capsys, "blocker", "--dir", str(tmp_path))
     assert code != 0 and not found and "blocked.txt" in error
+
+
+def test_blocker_needs_the_swing_columns(tmp_path, capsys):
+    receiver(tmp_path / "small.txt", (5, 5, 0, 0), blocker=0, swings=(0, 0, 0))
+    receiver(tmp_path / "blocked.txt", (4, 4, 0.05, 0.05), blocker=0.63)
+    code, _, error = measure(capsys, "blocker", "--dir", str(tmp_path))
+    assert code != 0 and "rfp" in error
 
 
 # ---- refused inputs ------------------------------------------------------------------------
