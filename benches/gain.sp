@@ -25,17 +25,59 @@ rsrc   src    port   50
 
 xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
-.save v(vdd) v(src) v(outip) v(outin) v(outqp) v(outqn) i(vdd)
+* ---- switch threshold: a replica switch with its source at vcm ------------------
+bthrs  thrs   0      v = v(xb.xrx.vcm)
+bthrd  thrd   0      v = v(xb.xrx.vcm) + 1m
+vthrg  thrg   0      {vdd}
+xthr   thrd thrg thrs thrs sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
++ nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+
+.save v(vdd) v(src) v(outip) v(outin) v(outqp) v(outqn) i(vdd) v(xb.xrx.vcm)
++     v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3)
++     v(xb.xrx.bbip) v(xb.xrx.bbin) v(xb.xrx.bbqp) v(xb.xrx.bbqn)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 1.3u 0.3u 5p
-meas tran iavg avg i(vdd) from=0.3u to=1.3u
-meas tran vsup avg v(vdd) from=0.3u to=1.3u
+op
+let threshold = v(xb.xrx.vcm) + @m.xthr.msky130_fd_pr__nfet_01v8_lvt[vth]
+
+* 0.15 us to settle, then the 0.35 us window of the least-squares fit
+tran 10p 0.5u 0.15u 10p
+meas tran iavg avg i(vdd) from=0.15u to=0.5u
+meas tran vsup avg v(vdd) from=0.15u to=0.5u
 let power_mw = -iavg*vsup*1e3
 echo "power_mw = $&power_mw"
+
+* ---- what separates I from Q: LO pulses at the switch threshold, amplifier inputs ----
+let threshold = op1.threshold
+let lo_period = 1/9e8
+foreach k 0 1 2 3
+  let above = v(xb.xrx.lo$k) gt threshold
+  let share = -1
+  meas tran share avg above from=0.15u to=0.5u
+  if share le 0
+    echo "gain: lo$k never passes the switch threshold"
+    quit 1
+  end
+  let lo{$k}_ps = share*lo_period*1e12
+  echo "lo{$k}_ps = $&lo{$k}_ps"
+end
+let offset = v(xb.xrx.bbip) - v(xb.xrx.bbin)
+meas tran offset_i avg offset from=0.15u to=0.5u
+let offset = v(xb.xrx.bbqp) - v(xb.xrx.bbqn)
+meas tran offset_q avg offset from=0.15u to=0.5u
+let sum = (v(xb.xrx.bbip) + v(xb.xrx.bbin))/2
+meas tran cm_i avg sum from=0.15u to=0.5u
+let sum = (v(xb.xrx.bbqp) + v(xb.xrx.bbqn))/2
+meas tran cm_q avg sum from=0.15u to=0.5u
+let offset_i_mv = offset_i*1e3
+let offset_q_mv = offset_q*1e3
+echo "cm_i_v = $&cm_i"
+echo "cm_q_v = $&cm_q"
+echo "offset_i_mv = $&offset_i_mv"
+echo "offset_q_mv = $&offset_q_mv"
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn)
 wrdata gain.txt src outip outin outqp outqn
 .endc

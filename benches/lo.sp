@@ -27,10 +27,11 @@ xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 
 ecm cm 0 replica 0 1
 
 * ---- threshold of an on switch with its source at the common mode ------------
-* Same geometry as a mixer switch (20 fingers of 10 um): the kit bins lvt devices
+* Same geometry as a mixer switch (20 fingers of 10 um, body at its source as in
+* the mixer's isolated p-wells): the kit bins lvt devices
 * by finger width, so the threshold follows the finger.
 vgate    gate_on 0 {vdd}
-xthreshold cm gate_on cm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xthreshold cm gate_on cm cm sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 + nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ---- the mixer as load: two switches per phase, every terminal at vcm --------

@@ -8,9 +8,10 @@ set out  $::env(OUT)
 load $cell
 select top cell
 
-# capacitance only
+# capacitance to substrate and between nets, no resistance
 extract no all
 extract do capacitance
+extract do coupling
 extract all
 
 # flat netlist, parallel fingers merged into one line with m

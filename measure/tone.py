@@ -146,6 +146,8 @@ def gain(options):
     emit("rej80_db", rejection)
     emit("iq_phase_err_deg", phase_error)
     emit("iq_gain_err_db", gain_error)
+    for side in "IQ":
+        emit(f"gain_{side.lower()}_db", db(out3[side] / (source3 / 2)))
 
 
 def blocker(options):

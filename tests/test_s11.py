@@ -10,19 +10,21 @@ import pytest
 from helpers import edit_line, figures, run_module, write_table
 from measure import s11
 
-STEP = 0.25e-9
+STEP = 0.1e-9
 SPAN = 1.3e-6
 
 
 def port(path, load, flo, names=("time", "vport", "iport")):
-    """A 50 ohm source into LOAD at flo + 3 MHz, and a short at the image flo - 3 MHz."""
+    """A 50 ohm source into LOAD at flo + 3 MHz, a short at the image flo - 3 MHz, and
+    LO leakage at flo and 3 flo."""
     time = np.arange(0, SPAN + STEP / 2, STEP)
     wanted = 2 * math.pi * (flo + 3e6) * time
     image = 2 * math.pi * (flo - 3e6) * time
     source = 0.02
     voltage = source * load / (load + 50)
     current = source / (load + 50)
-    vport = np.real(voltage * np.exp(1j * wanted)) + 0.55
+    leakage = 0.01 * np.cos(2 * math.pi * flo * time) + 0.004 * np.sin(6 * math.pi * flo * time)
+    vport = np.real(voltage * np.exp(1j * wanted)) + 0.55 + leakage
     iport = np.real(current * np.exp(1j * wanted)) + np.real(source / 50 * np.exp(1j * image))
     write_table(path, names, [time, vport, iport])
 
@@ -33,13 +35,16 @@ def measure(capsys, *arguments):
     return code, figures(captured.out), captured.err
 
 
+@pytest.mark.parametrize("method", [[], ["--method", "fit", "--window", "0.35e-6"]],
+                         ids=["dft", "fit"])
 @pytest.mark.parametrize("load, expected", [(100, 20 * math.log10(1 / 3)),
                                             (25, 20 * math.log10(1 / 3)),
                                             (50 + 50j, 20 * math.log10(50 / abs(100 + 50j))),
+                                            (50 - 50j, 20 * math.log10(50 / abs(100 - 50j))),
                                             (10, 20 * math.log10(40 / 60))])
-def test_known_loads(tmp_path, capsys, load, expected):
+def test_known_loads(tmp_path, capsys, load, expected, method):
     port(tmp_path / "s11.txt", load, 9e8)
-    code, found, _ = measure(capsys, "--dir", str(tmp_path), "--flo", "9e8")
+    code, found, _ = measure(capsys, "--dir", str(tmp_path), "--flo", "9e8", *method)
     assert code == 0
     assert found["s11_db"] == pytest.approx(expected, abs=0.01)
 

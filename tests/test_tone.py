@@ -108,6 +108,8 @@ def test_gain_rejection_and_gain_error(tmp_path, capsys, gains, method):
     assert found["rej80_db"] == pytest.approx(20 * math.log10(4 / 0.2), abs=0.01)
     assert found["iq_gain_err_db"] == pytest.approx(20 * math.log10(5 / 4), abs=0.01)
     assert found["iq_phase_err_deg"] == pytest.approx(0, abs=0.01)
+    assert found["gain_i_db"] == pytest.approx(20 * math.log10(2 * gains[0]), abs=0.01)
+    assert found["gain_q_db"] == pytest.approx(20 * math.log10(2 * gains[1]), abs=0.01)
 
 
 @pytest.mark.parametrize("method", [[], ["--method", "fit", "--window", "0.35e-6"]],
@@ -134,7 +136,7 @@ def test_runs_as_a_module(tmp_path):
     result = run_module("measure.tone", "gain", environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert set(figures(result.stdout)) == {"gain_db", "rej80_db", "iq_phase_err_deg",
-                                           "iq_gain_err_db"}
+                                           "iq_gain_err_db", "gain_i_db", "gain_q_db"}
 
 
 # ---- blocker ---------------------------------------------------------------------------
