@@ -156,27 +156,3 @@ C {lab_pin.sym} 1870 50 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {off-state clamp of eo: the weakly
 biased error amplifier would hold
 eo high and MDR on} 1910 0 0 0 0.25 0.25 {}
-C {capa.sym} 0 620 0 0 {name=Cwop m=1 value=100f}
-C {lab_pin.sym} 0 590 0 0 {name=l89 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 650 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {drain bus of MN1 and MP1 to the network} 30 600 0 0 0.25 0.25 {}
-C {capa.sym} 400 620 0 0 {name=Cwon m=1 value=100f}
-C {lab_pin.sym} 400 590 0 0 {name=l91 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 400 650 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {drain bus of MN2 and MP2 to the network} 430 600 0 0 0.25 0.25 {}
-C {capa.sym} 800 620 0 0 {name=Cwip m=1 value=100f}
-C {lab_pin.sym} 800 590 0 0 {name=l93 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 800 650 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {gate bus of MN1 and MP1} 830 600 0 0 0.25 0.25 {}
-C {capa.sym} 1200 620 0 0 {name=Cwin m=1 value=100f}
-C {lab_pin.sym} 1200 590 0 0 {name=l95 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1200 650 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {gate bus of MN2 and MP2} 1230 600 0 0 0.25 0.25 {}
-C {capa.sym} 1600 620 0 0 {name=Cwt m=1 value=50f}
-C {lab_pin.sym} 1600 590 0 0 {name=l97 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1600 650 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {tail node, MT to the pair} 1630 600 0 0 0.25 0.25 {}
-C {capa.sym} 2000 620 0 0 {name=Cwg m=1 value=50f}
-C {lab_pin.sym} 2000 590 0 0 {name=l99 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 2000 650 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {gate line of MT and MD} 2030 600 0 0 0.25 0.25 {}
