@@ -6,6 +6,8 @@ CELLS    := aldpole_lodiv aldpole_lodrv aldpole_mixer aldpole_bbamp aldpole_fbne
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/aldpole.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SAMPLES  ?= 0
 BENCH    ?= gain
 CORNER   ?= tt
 
@@ -32,6 +34,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 layout: $(DRAWN:%=build/merged/%.spice)
 
+# signoff reads the GDS too
+.SECONDARY: $(DRAWN:%=build/layout/%.gds)
+
 # the script runs in build/layout and writes CELL.mag, its device cells and CELL.gds
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -47,18 +52,27 @@ build/merged/%.spice: build/layout/%.gds layout/extract.tcl
 
 # ---- one bench at one corner --------------------------------------------------
 
-bench: netlists
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+# one simulation by default; SAMPLES=10 adds a row's mismatch samples
+bench: netlists layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # ---- tests and sign-off -------------------------------------------------------
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# every configuration, whole; a failed verdict stops make. Each run rewrites
+# spec/, so its table is kept as build/spec/NAME.md and NAME.csv
+signoff: netlists layout
+	@mkdir -p build/spec
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "---- signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	  cp spec/table.md build/spec/$$name.md; cp spec/values.csv build/spec/$$name.csv; \
+	done
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 clean:
 	rm -rf build spec

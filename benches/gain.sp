@@ -61,8 +61,8 @@ foreach k 0 1 2 3
     echo "gain: lo$k never passes the switch threshold"
     quit 1
   end
-  let lo{$k}_ps = share*lo_period*1e12
-  echo "lo{$k}_ps = $&lo{$k}_ps"
+  let width = share*lo_period*1e12
+  echo "lo{$k}_ps = $&width"
 end
 let offset = v(xb.xrx.bbip) - v(xb.xrx.bbin)
 meas tran offset_i avg offset from=0.15u to=0.5u

@@ -27,15 +27,21 @@ ebbqn  bbqn   0      vcm    0      1
 
 xdut   rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd 0 aldpole_mixer
 
+* threshold replica: one 10 um finger of the switch at the on switch's bias,
+* body on its source as in the cell's isolated p-wells
+ethd   thd    0      vcm    0      1
+xthr   thd    lo0    thd    thd    sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1
++      ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
 .save v(vcm) v(lo0) i(vrfp)
 
 .control
 set num_threads=1
 
-* operating point: vcm and the overdrive of xm1 (rfp to bbip, lo0)
+* operating point: vcm and the overdrive of the on switch
 op
 let vcm_v = v(vcm)
-let vov_v = v(lo0) - v(vcm) - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_v = v(lo0) - v(vcm) - @m.xthr.msky130_fd_pr__nfet_01v8_lvt[vth]
 if vcm_v < 0.3 or vcm_v > 1.0
   echo "error: vcm out of range: $&vcm_v V"
   quit 1
@@ -47,7 +53,7 @@ end
 echo "vcm_v = $&vcm_v"
 echo "vov_v = $&vov_v"
 
-* on-resistance: slope of the rfp current over +-1 mV
+* on-resistance: slope of the rfp current over +-1 mV, rfp to bbip on lo0
 dc vrfp -1m 1m 1m
 let irfp = -i(vrfp)
 let ron_ohm = 2m/(irfp[2] - irfp[0])

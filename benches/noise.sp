@@ -73,7 +73,9 @@ op
 let gamma   = 2/(pi*pi)
 let rsw_ohm = 2m/abs(i(bswd))
 let rside   = @rsrc[resistance] + 1
-let cport   = 0.6e-12
+* port capacitance of the drawn mixer, extracted with coupling to the baseband
+* nodes (bench mixer: 0.75 to 0.85 pF a side over the corners)
+let cport   = 0.85e-12
 let wlo     = 2*pi*900e6
 let kshunt  = 4*gamma/(1 - 4*gamma)
 let rsh_ohm = kshunt*rsw_ohm*(1 + 1/(4*rsw_ohm*cport*wlo + rsw_ohm/rside))

@@ -62,7 +62,7 @@ C {lab_pin.sym} 800 330 0 1 {name=l132 sig_type=std_logic lab=bbqp}
 T {I switches} -20 -110 0 0 0.3 0.3 {}
 T {Q switches, same sizes and routing as I} -20 190 0 0 0.3 0.3 {}
 T {200/0.15 lvt, 20 fingers of 10 um:
-Ron about 6.6 ohm tt, 10.7-12 ohm ss, port 0.5 pF a side.
+Ron about 6.1 ohm tt, 8.7-10.5 ohm ss, port 0.56 pF a side.
 10 um fingers fall in the kit's wide bin, whose Vth is
 24 mV lower at ss_cold than that of 5 um fingers} 0 80 0 0 0.2 0.2 {}
 T {each switch its own instance,
@@ -70,34 +70,7 @@ so each draws its own mismatch.
 Bodies in isolated p-wells (deep n-well
 on vdd), one per baseband node, tied to
 it: no body effect, Vov 0.33 V at ss_cold} 520 80 0 0 0.2 0.2 {}
-T {estimated wire loads} -20 510 0 0 0.3 0.3 {}
-C {capa.sym} 0 600 0 0 {name=C1 m=1 value=40f}
-C {lab_pin.sym} 0 570 0 1 {name=l133 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 0 630 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {rfp trunk:
-balun pad to four drains, 200 um met3} 20 580 0 0 0.2 0.2 {}
-C {capa.sym} 260 600 0 0 {name=C2 m=1 value=40f}
-C {lab_pin.sym} 260 570 0 1 {name=l135 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 260 630 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {rfn trunk:
-balun pad to four drains, 200 um met3} 280 580 0 0 0.2 0.2 {}
-C {capa.sym} 0 800 0 0 {name=C3 m=1 value=30f}
-C {lab_pin.sym} 0 770 0 1 {name=l137 sig_type=std_logic lab=bbip}
-C {lab_pin.sym} 0 830 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {bbip:
-two sources to I amplifier, 150 um met2} 20 780 0 0 0.2 0.2 {}
-C {capa.sym} 260 800 0 0 {name=C4 m=1 value=30f}
-C {lab_pin.sym} 260 770 0 1 {name=l139 sig_type=std_logic lab=bbin}
-C {lab_pin.sym} 260 830 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {bbin:
-two sources to I amplifier, 150 um met2} 280 780 0 0 0.2 0.2 {}
-C {capa.sym} 520 800 0 0 {name=C5 m=1 value=30f}
-C {lab_pin.sym} 520 770 0 1 {name=l141 sig_type=std_logic lab=bbqp}
-C {lab_pin.sym} 520 830 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {bbqp:
-two sources to Q amplifier, 150 um met2} 540 780 0 0 0.2 0.2 {}
-C {capa.sym} 780 800 0 0 {name=C6 m=1 value=30f}
-C {lab_pin.sym} 780 770 0 1 {name=l143 sig_type=std_logic lab=bbqn}
-C {lab_pin.sym} 780 830 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {bbqn:
-two sources to Q amplifier, 150 um met2} 800 780 0 0 0.2 0.2 {}
+T {vdd biases only the deep n-well and its ring, vss only
+the substrate tap: no device in the drawn cell has a
+terminal on either. Magic extracts no device for the
+p-well/deep n-well junction, so none is drawn here.} 1000 80 0 0 0.2 0.2 {}

@@ -8,10 +8,13 @@ set out  $::env(OUT)
 load $cell
 select top cell
 
-# capacitance to substrate and between nets, no resistance
-extract no all
+# capacitance to substrate and between nets, no resistance. Magic 8.3.629 writes
+# coupling of several pF after 'extract no all', so the options are set one by one.
 extract do capacitance
 extract do coupling
+extract do adjust
+extract no resistance
+extract no length
 extract all
 
 # flat netlist, parallel fingers merged into one line with m
