@@ -65,9 +65,9 @@ xrmp1  c_outp c_inp  c_tail c_tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xrmp2  c_outn c_inn  c_tail c_tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xrmt   c_tail c_pg   c_vdd  c_vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=10 nf=1
+xrmt   c_tail c_pg   c_vdd  c_vdd  sky130_fd_pr__pfet_01v8     L=0.5  W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xrmd   c_pg   c_pg   c_vdd  c_vdd  sky130_fd_pr__pfet_01v8_lvt L=0.5  W=10 nf=1
+xrmd   c_pg   c_pg   c_vdd  c_vdd  sky130_fd_pr__pfet_01v8     L=0.5  W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xrmc1  c_eo   c_cm   c_cs   c_cs   sky130_fd_pr__pfet_01v8_lvt L=1    W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
@@ -143,7 +143,7 @@ foreach dev xrmp1 xrmp2
     let headroom = mg
   end
 end
-foreach dev xrmt xrmd xrmc1 xrmc2
+foreach dev xrmc1 xrmc2
   let vg = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vgs])
   let vd = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
   let vs = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -154,7 +154,7 @@ foreach dev xrmt xrmd xrmc1 xrmc2
     let headroom = mg
   end
 end
-foreach dev xrmc0 xrmb
+foreach dev xrmt xrmd xrmc0 xrmb
   let vg = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vgs])
   let vd = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vds])
   let vs = abs(@m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])

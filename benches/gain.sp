@@ -43,10 +43,10 @@ set wr_vecnames
 op
 let threshold = v(xb.xrx.vcm) + @m.xthr.msky130_fd_pr__nfet_01v8_lvt[vth]
 
-* 0.15 us to settle, then the 0.35 us window of the least-squares fit
-tran 10p 0.5u 0.15u 10p
-meas tran iavg avg i(vdd) from=0.15u to=0.5u
-meas tran vsup avg v(vdd) from=0.15u to=0.5u
+* 0.25 us to settle, then the 0.35 us window of the least-squares fit
+tran 5p 0.6u 0.25u 5p
+meas tran iavg avg i(vdd) from=0.25u to=0.6u
+meas tran vsup avg v(vdd) from=0.25u to=0.6u
 let power_mw = -iavg*vsup*1e3
 echo "power_mw = $&power_mw"
 
@@ -56,7 +56,7 @@ let lo_period = 1/9e8
 foreach k 0 1 2 3
   let above = v(xb.xrx.lo$k) gt threshold
   let share = -1
-  meas tran share avg above from=0.15u to=0.5u
+  meas tran share avg above from=0.25u to=0.6u
   if share le 0
     echo "gain: lo$k never passes the switch threshold"
     quit 1
@@ -65,13 +65,13 @@ foreach k 0 1 2 3
   echo "lo{$k}_ps = $&width"
 end
 let offset = v(xb.xrx.bbip) - v(xb.xrx.bbin)
-meas tran offset_i avg offset from=0.15u to=0.5u
+meas tran offset_i avg offset from=0.25u to=0.6u
 let offset = v(xb.xrx.bbqp) - v(xb.xrx.bbqn)
-meas tran offset_q avg offset from=0.15u to=0.5u
+meas tran offset_q avg offset from=0.25u to=0.6u
 let sum = (v(xb.xrx.bbip) + v(xb.xrx.bbin))/2
-meas tran cm_i avg sum from=0.15u to=0.5u
+meas tran cm_i avg sum from=0.25u to=0.6u
 let sum = (v(xb.xrx.bbqp) + v(xb.xrx.bbqn))/2
-meas tran cm_q avg sum from=0.15u to=0.5u
+meas tran cm_q avg sum from=0.25u to=0.6u
 let offset_i_mv = offset_i*1e3
 let offset_q_mv = offset_q*1e3
 echo "cm_i_v = $&cm_i"

@@ -26,10 +26,10 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
 .save v(port) i(vsense)
 
-* 5 ps step at 0.9 GHz, 10 ps at 0.4 GHz; 0.15 us to settle, then the 0.35 us
+* 5 ps step at 0.9 GHz, 10 ps at 0.4 GHz; 0.25 us to settle, then the 0.35 us
 * window of the least-squares fit
 .param tstep = {flo > 5e8 ? 5e-12 : 10e-12}
-.tran {tstep} 0.5u 0.15u {tstep}
+.tran {tstep} 0.6u 0.25u {tstep}
 
 .control
 set num_threads=1

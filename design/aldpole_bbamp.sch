@@ -43,12 +43,14 @@ C {lab_pin.sym} 420 -10 0 0 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 380 20 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 20 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 50 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -460 0 0 {name=MT W=1600 L=0.5 nf=160 mult=1 ad=232.0 as=234.9 pd=1646.4 ps=1666.98 nrd=0.00018125 nrs=0.00018125 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -460 0 0 {name=MT W=1600 L=0.5 nf=160 mult=1 ad=232.0 as=234.9 pd=1646.4 ps=1666.98 nrd=0.00018125 nrs=0.00018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -490 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -460 0 0 {name=l18 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 220 -460 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -430 0 0 {name=l20 sig_type=std_logic lab=tail}
-T {tail 6.4 mA: Vds 0.39 V, Vdsat 0.21 V at ss_cold (amp)} 260 -480 0 0 0.25 0.25 {}
+T {tail 6.4 mA: Vds 0.39 V, Vdsat 0.21 V at ss_cold (amp)
+regular Vt: the lvt device leaked 51 uA
+with pg at vdd at fs, 85 C} 260 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 280 0 0 {name=RS1 W=0.35 L=19.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 250 0 0 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 900 310 0 0 {name=l22 sig_type=std_logic lab=cms}
@@ -99,14 +101,15 @@ C {lab_pin.sym} 870 -10 0 0 {name=l49 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 830 20 0 0 {name=l50 sig_type=std_logic lab=eo}
 C {lab_pin.sym} 870 20 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 870 50 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {driver: 116 uA into the diode at tt} 910 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -460 0 0 {name=MD W=30 L=0.5 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {driver: 125 uA into the diode at tt,
+Vds 0.32 V at ss_cold (pg)} 910 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 850 -460 0 0 {name=MD W=30 L=0.5 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -490 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 830 -460 0 0 {name=l54 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 870 -460 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 870 -430 0 0 {name=l56 sig_type=std_logic lab=pg}
 T {diode: tail is 53 x its current,
-same 10 um fingers} 910 -480 0 0 0.25 0.25 {}
+same 10 um fingers and Vt as MT} 910 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1050 -460 0 0 {name=MPU W=10 L=0.15 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 -490 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1030 -460 0 0 {name=l58 sig_type=std_logic lab=det}

@@ -11,11 +11,11 @@ set input_n      {w 10   l 0.3}           ;# MN1 MN2
 set input_p      {w 10   l 0.35}          ;# MP1 MP2
 set input_rows   5
 set input_abba   10
-set tail_source  {w 10   l 0.5}           ;# MT
+set tail_source  {w 10   l 0.5}           ;# MT, regular Vt
 set tail_rows    4
 set tail_row_nf  40
 
-set diode        {w 10   l 0.5   nf 3}    ;# MD
+set diode        {w 10   l 0.5   nf 3}    ;# MD, regular Vt
 set cm_source    {w 10   l 1     nf 2}    ;# MC0
 set cm_pair      {w 10   l 1     nf 4}    ;# MC1 MC2
 set cm_mirror    {w 4    l 1     nf 2}    ;# MC3 MC4
@@ -342,14 +342,14 @@ for {set row 0} {$row < $tail_rows} {incr row} {
     lappend gates vdd
     set size $tail_source
     dict set size nf [llength $gates]
-    band [list [list sky130_fd_pr__pfet_01v8_lvt $size $strips $gates vdd]] \
+    band [list [list sky130_fd_pr__pfet_01v8 $size $strips $gates vdd]] \
         {pg 0.8 vdd 0.5} {vdd 4.2 tail 4.2} 1
 }
 
 # ---- bias, detector and off-state devices -------------------------------------
 
 band [list \
-    [list sky130_fd_pr__pfet_01v8_lvt $diode     {vdd pg vdd pg} {pg pg pg} vdd] \
+    [list sky130_fd_pr__pfet_01v8     $diode     {vdd pg vdd pg} {pg pg pg} vdd] \
     [list sky130_fd_pr__pfet_01v8     $cm_source {vdd cs vdd}    {ib ib}    vdd] \
     [list sky130_fd_pr__pfet_01v8     $pullup    {vdd pg}        {det}      vdd] \
     [list sky130_fd_pr__pfet_01v8     $ib_diode  {vdd ib}        {ib}       vdd] \

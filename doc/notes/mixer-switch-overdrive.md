@@ -13,6 +13,13 @@ hsa), which the signoff runs use, so hand runs must set it to reproduce these nu
 
 Fix: 20 fingers of 10 um a switch. The mixer bench now gives vov_v = 0.260 V and ron_ohm = 10.66
 at ss_cold. At the other corners the on-resistance moves by 1% or less and the port capacitance
-by at most 6% (lower at ff_cold). The 0.3 V target is still 40 mV short at ss_cold. Its effect
-on the receiver is judged by the blocker_drop row at ss_cold, and a lower vcm would be the next
-lever.
+by at most 6% (lower at ff_cold). The 0.3 V target was still 40 mV short at ss_cold.
+
+Second fix: the body effect is removed. Each switch now sits in an isolated p-well inside a
+deep n-well on vdd, and each p-well is tied to its baseband node, the quiet side of the switch
+(aldpole_mixer holds four p-wells, one per baseband node). A kit operating point at ss_cold gives
+Vth = 0.670 V with the body at the source against 0.745 V with it at vss. The mixer bench on the
+merged extraction of the drawn cell now gives vov_v = 0.334 V and ron_ohm = 8.01 at ss_cold
+(0.659 V and 5.43 ohm at tt), so the switch_vov row is met. The crossed corner fs, -20 C, 1.62 V
+is the lowest at 0.307 V. The blocker_drop row at ss_cold fell from 0.997 to 0.646 dB with this
+change alone (blocker-switch-modulation.md).
