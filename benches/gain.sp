@@ -52,16 +52,22 @@ echo "power_mw = $&power_mw"
 
 * ---- what separates I from Q: LO pulses at the switch threshold, amplifier inputs ----
 let threshold = op1.threshold
-let lo_period = 1/9e8
 foreach k 0 1 2 3
-  let above = v(xb.xrx.lo$k) gt threshold
-  let share = -1
-  meas tran share avg above from=0.25u to=0.6u
-  if share le 0
-    echo "gain: lo$k never passes the switch threshold"
-    quit 1
+  let total = 0
+  let mark  = 0.4e-6
+  foreach pulse 1 2 3 4 5
+    let up   = -1
+    let down = -1
+    meas tran up when v(xb.xrx.lo$k)=$&threshold rise=1 td=$&mark
+    meas tran down when v(xb.xrx.lo$k)=$&threshold fall=1 td=$&up
+    if up le 0 | down le up
+      echo "gain: lo$k has no pulse above the switch threshold after $&mark s"
+      quit 1
+    end
+    let total = total + down - up
+    let mark  = down
   end
-  let width = share*lo_period*1e12
+  let width = total/5*1e12
   echo "lo{$k}_ps = $&width"
 end
 let offset = v(xb.xrx.bbip) - v(xb.xrx.bbin)

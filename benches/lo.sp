@@ -16,7 +16,17 @@ vckn     ckn_source 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclock-tedge} {1/fclo
 rckp     ckp_source ckp 50
 rckn     ckn_source ckn 50
 
-xlo vdd vss ckp ckn lo0 lo1 lo2 lo3 aldpole_lo
+xlo vdd vss ckp ckn drive0 drive1 drive2 drive3 aldpole_lo
+
+* ---- switch-gate poly resistance, 0 in the sign-off --------------------------
+* The extraction is capacitance only. --at rgate=R puts each phase's gate
+* resistance (two switches of 20 fingers) between the driver and the mixer,
+* where the edges are measured.
+.param rgate = 0
+rgate0 drive0 lo0 {max(rgate, 1m)}
+rgate1 drive1 lo1 {max(rgate, 1m)}
+rgate2 drive2 lo2 {max(rgate, 1m)}
+rgate3 drive3 lo3 {max(rgate, 1m)}
 
 * ---- switch common mode: replica of the amplifier input device ---------------
 * The buffer keeps the gate kick-back of the switches off the replica, as the

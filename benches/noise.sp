@@ -13,7 +13,6 @@
 * 290 K, so F is referred to the standard source temperature; Rsw and the
 * circuit are at the corner's temperature.
 
-.include spice/aldpole_bb.spice
 
 .param rs    = 50
 .param gamma = 0.2026423672846756
@@ -58,7 +57,14 @@ cacp   tp1   bbip  1
 cacn   tn    bbin  1
 
 * ---- baseband path and output load ------------------------------------------------
-xbb    vdd 0 bbip bbin outip outin vcm ib_i aldpole_bb
+* aldpole_bb's two cells, joined as in it, with the input devices' gate
+* resistance between the network and the amplifier: 0 in the sign-off, set
+* by --at rgate=R for the estimate of its noise (the extraction is C only)
+.param rgate = 0
+xamp   vdd 0 gip gin outp outn vcm ib_i cms cms aldpole_bbamp
+xnet   bbip bbin outp outn outip outin 0 aldpole_fbnet
+rgatep bbip  gip   {max(rgate, 1m)}
+rgaten bbin  gin   {max(rgate, 1m)}
 cloadp outip 0 1p
 cloadn outin 0 1p
 rload  outip outin 10k
@@ -67,7 +73,7 @@ rload  outip outin 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(bswd) v(outip) v(outin) v(xbb.outp) v(xbb.outn)
+save i(bswd) v(outip) v(outin) v(outp) v(outn)
 
 op
 let gamma   = 2/(pi*pi)
@@ -79,7 +85,7 @@ let cport   = 0.85e-12
 let wlo     = 2*pi*900e6
 let kshunt  = 4*gamma/(1 - 4*gamma)
 let rsh_ohm = kshunt*rsw_ohm*(1 + 1/(4*rsw_ohm*cport*wlo + rsw_ohm/rside))
-let vocm    = (v(xbb.outp) + v(xbb.outn))/2
+let vocm    = (v(outp) + v(outn))/2
 if vocm < 0.3 or vocm > 1.0
   echo "noise: no operating point, vocm $&vocm V"
   quit 1
@@ -100,20 +106,15 @@ noise v(outip,outin) vsrc lin 5 1e6 5e6 1
 setplot noise1
 let source_share = (onoise_rsrc^2 + onoise_rsh^2 + onoise_rwpri^2 + onoise_rwsp^2 + onoise_rwsn^2)/onoise_spectrum^2
 let switch_share = (onoise_rswp^2 + onoise_rswn^2)/onoise_spectrum^2
-let rf_share     = ("onoise_r.xbb.xnet.xrfp.rbody"^2 + "onoise_r.xbb.xnet.xrfn.rbody"^2)/onoise_spectrum^2
 let nf_deck_db   = 10*log10(onoise_spectrum^2/onoise_rsrc^2)
 let f_mhz        = frequency[2]/1e6
 let nf_deck_db   = nf_deck_db[2]
 let source_share = source_share[2]
 let switch_share = switch_share[2]
-let rf_share     = rf_share[2]
+print f_mhz nf_deck_db source_share switch_share
 
-* poly resistors must make noise: RF alone is several percent here
-if rf_share < 0.005
-  echo "noise: no noise from the res_high_po feedback resistors"
-  quit 1
-end
-print f_mhz nf_deck_db source_share switch_share rf_share
-wrdata noise.txt onoise_spectrum onoise_rsrc
+* every contribution, so that measure.noise can find the network's poly
+* resistors by name after extraction renames them
+wrdata noise.txt all
 .endc
 .end

@@ -107,7 +107,100 @@ and ff_cold), unless a bench run or test is named.
      - Bench offstate (operation, clock and bias stopped at 0.5 us, restarted at 1.5 us),
        rows off_current (<= 100 uA) and restart (<= 2 us): 0.97 uA at most (ss_hot) with clock and bias stopped after operation; restart within 0.090 us at every corner.
 
-2. Checked and holding
+2. Review of the layout and the sign-off's cost
+===============================================
+
+A second reading, by a reviewer who had no part in the plan, took the plan's Layout and
+Sign-off cost sections and the first transistor cut's netlists and figures, and worked cases
+by hand. The plan was fixed and no limit was eased. The rows below also hold the cases found
+while the margins were closed. Figures are from the runs named in each row; "sign-off run"
+is the whole ``make check`` of the ``.ci/run`` on a clean clone of the commit named in the
+README's results.
+
+.. list-table:: Findings of the second reading and of the margin work
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, and result
+   * - L1
+     - LVS would refuse the three drawn cells: their schematics held ideal wire-load
+       capacitors, C1 and C2 had the wrong plate order, and fbnet had no vss.
+     - serious
+     - Wire loads removed from the drawn cells; C1 and C2 written with the amplifier input
+       (top plate) first; Ca and Co in their drawn order; fbnet has a vss port for the
+       resistor bodies and a substrate tap.
+     - The three analog configurations (signoff/aldpole_mixer.toml, aldpole_bbamp.toml,
+       aldpole_fbnet.toml): DRC clean and LVS matched in the sign-off run.
+   * - L2
+     - Benches probed devices by name, which vanish on extraction.
+     - serious
+     - The CMFB sense node cms and the error amplifier input cmi are ports joined in
+       aldpole_bb, so stab opens the loop there; amp and mixer take Vth, Vdsat and gm from
+       replicas the bench owns; noise finds the network's resistors by the pattern
+       onoise_r.xnet. (noise-resistor-names.md).
+     - Every row of signoff/aldpole.toml runs on the merged extractions of the three drawn
+       cells in the sign-off run.
+   * - L3
+     - blocker_drop had 0.003 dB of margin at ss_cold, less than the 0.017 dB that a 10 ps
+       step moved it.
+     - serious
+     - The switches' bodies are tied to their baseband nodes in isolated p-wells; the
+       overdrive at ss_cold rose from 0.26 to 0.334 V.
+     - Bench blocker prints rf_swing_mv and amp_swing_mv beside drop_db; the drop follows
+       the RF swing over the overdrive (blocker-switch-modulation.md). Figures in row B1.
+   * - L4
+     - The sign-off took 385 CPU-minutes; the listed levers could not reach 200.
+     - serious
+     - A least-squares fit of the known tones over a 0.35 us window after 0.25 us of
+       settling replaces the 1 us DFT window (tone-fit-settling.md); start-up runs 1 us
+       and the off state 1.6 us; merged-finger extraction.
+     - benches/README.md, section 1: CPU-minutes of the clean-clone run.
+   * - L5
+     - Gate resistance that no row can see (the extraction is capacitance only).
+     - serious
+     - Switch fingers contacted at both ends; amplifier input fingers 10 um.
+     - Estimates with the gate resistance added in the bench (``--at rgate``):
+       lo-edge-gate-resistance.md (61.4 ps at ss_hot with the distributed estimate, over
+       the 60 ps of lo_edge, in signoff/pending) and NF 5.37 dB at ss_hot with 1.3 ohm a
+       side (5.29 dB without).
+   * - L6
+     - Ca (5 units) and Co (7 units) join two nodes with odd counts; re-centring by dropping
+       units cannot work.
+     - minor
+     - Top plates of Ca and Co on ap and yp, written so in the schematic; the unit is
+       29.20 um instead of 30 um to take up the extracted 5% between plates.
+     - Row c2_c1_ratio of signoff/aldpole_fbnet.toml (1.474 to 1.476); C1 extracts to
+       58.55 pF against 58.18 pF of the 30 um schematic.
+   * - B1
+     - Which mechanism takes the blocker drop at ss_cold.
+     - serious
+     - The switches' on-resistance modulated by the blocker's swing at the RF nodes, shown
+       by the swings printed beside drop_db at every corner.
+     - Row blocker_drop; the project's target of 0.6 dB on the schematic is missed at
+       ss_cold (see the README), with three attempts in blocker-switch-modulation.md.
+   * - LO1
+     - The LO chain had no mismatch run, and the divider's escape from its false mode
+       rested on a keeper ratio that no mismatch run had checked.
+     - serious
+     - Own rows lo_overlap_mismatch (ff_cold) and lo_gap_mismatch (ss_cold) with 10
+       samples; bench lodiv_start forces i = ib, q = qb and rows lodiv_escape and
+       lodiv_escape_mismatch hold the escape to 10 LO periods.
+     - Sign-off run; escape within 0.4 LO periods at every corner and crossing.
+   * - X1
+     - Crossed corners: the amplifier's off current through its lvt tail at fs, 85 C,
+       1.62 V (107 uA for the receiver against 100 uA); its headroom at ff and fs, 85 C,
+       1.62 V.
+     - serious
+     - Tail and mirror diode on regular-threshold devices (amp-tail-leakage-hot.md); the
+       headroom has no mend that keeps the locked corners.
+     - doc/crossed_corners.md; off_ua 5.9 uA (fs) and 16.1 uA (ff) there; own rows
+       off_current_hot_low and amp_headroom_hot_low (pending).
+
+3. Checked and holding
 ======================
 
 The review also checked, and found holding: the C2 cross-wiring (positive in differential
@@ -115,10 +208,10 @@ mode, negative in common mode), the order lo0..lo3 and the mixer's I/Q wiring, t
 between cells, the positive-loop bound, and the absence of a stuck common-mode state at
 start-up. Rows stability, cm_stability, function_tt and startup cover them in the runs.
 
-3. Design failures met
+4. Design failures met
 ======================
 
-Each failure met while building the first cut has a short note in doc/notes/ with its
+Each failure met while building the receiver has a short note in doc/notes/ with its
 failing case, cause and fix. The table below lists them.
 
 .. list-table:: Design failures and their notes
@@ -148,6 +241,38 @@ failing case, cause and fix. The table below lists them.
    * - lo-bench-replica-kickback.md
      - gate kick-back pulled the bench's vcm replica down
    * - mixer-switch-overdrive.md
-     - switch overdrive 0.24 V at ss_cold with 5 um fingers, 0.26 V with 10 um (still open)
+     - switch overdrive 0.24 V at ss_cold with 5 um fingers, 0.26 V with 10 um; met at
+       0.334 V with the bodies in isolated p-wells
+   * - blocker-switch-modulation.md
+     - blocker drop at ss_cold set by the switches' on-resistance under the blocker's swing
+   * - tone-fit-settling.md
+     - the tone fit's window started before the receiver had settled at ss_cold
+   * - noise-resistor-names.md
+     - the noise bench named resistors that the extraction renames
+   * - lo-edge-gate-resistance.md
+     - the switch-gate rise passes 60 ps at ss_hot once the gate resistance is estimated
+   * - amp-tail-leakage-hot.md
+     - off state leaked 51 uA through the lvt tail at fs, 85 C
+   * - layout-aldpole_mixer-flat-extraction.md
+     - a hierarchical extraction gave zero junction areas to seven of the eight switches
+   * - layout-aldpole_mixer-port-capacitance.md
+     - the drawn mixer's port capacitance is 0.75 to 0.85 pF a side against the 0.6 pF
+       budget
+   * - layout-aldpole_mixer-wiring-resistance.md
+     - contact and wiring resistance of a switch path, which the capacitance-only
+       extraction leaves out
+   * - layout-aldpole_bbamp-rebuild-short.md
+     - a rebuild drew over the previous cell and shorted every net to ib
+   * - layout-aldpole_bbamp-output-lanes.md
+     - output wiring resistance brought from about 0.75 to 0.23 ohm
+   * - layout-aldpole_bbamp-cmfb-source-headroom.md
+     - amp_headroom at ss_cold fell from 134 to 114 mV with the bench's own 10 uA bias
+   * - layout-aldpole_fbnet-top-plate-via.md
+     - a MIM top-plate via trap of the drawn network
+   * - layout-aldpole_fbnet-plate-coupling.md
+     - extracted coupling between plates and the unit's size
+   * - layout-aldpole_fbnet-track-coupling.md
+     - coupling of the input tracks in the drawn network
    * - mixer-on-resistance.md
-     - switch on-resistance about 30% above its budget (open, not gating)
+     - switch on-resistance about 30% above its budget, and the contacts that the
+       extraction leaves out

@@ -27,4 +27,14 @@ if {[catch {ext2spice -o $out} message]} {
     puts stderr "extract.tcl: ext2spice failed on $cell: $message"
     exit 1
 }
+
+# The kit's models draw mismatch with a sigma of 1/sqrt(w l mult), and the M copies of a
+# merged line share one draw. Without mult = M the draw would be that of one finger.
+set handle [open $out]
+set text [read $handle]
+close $handle
+regsub -all -line {^(X\S+ .* M=(\d+))$} $text {\1 mult=\2} text
+set handle [open $out w]
+puts -nonewline $handle $text
+close $handle
 quit -noprompt

@@ -83,3 +83,37 @@ def test_bad_input_fails(tmp_path, capsys, kind):
         edit_line(path, 3, lambda line: " 5.00000000e+06" + line[15:])
     code, found, error = measure(capsys, "--dir", str(tmp_path))
     assert code != 0 and not found and error
+
+
+# ---- share of the network's poly resistors ----------------------------------------------
+
+def with_resistors(path, parts):
+    """Densities at 3 MHz whose resistors named onoise_r.xbb.xnet.* give PARTS of the
+    output noise power; each also carries a _thermal component that must not count."""
+    total = np.full(len(GRID), 4.0e-9)
+    names = ["frequency", "frequency", "onoise_spectrum", "onoise_rsrc"]
+    columns = [GRID, GRID, total, total / 2]
+    for index, part in enumerate(parts):
+        density = total * np.sqrt(part)
+        names += [f"onoise_r.xbb.xnet.x{index}.rbody", f"onoise_r.xbb.xnet.x{index}.rbody_thermal"]
+        columns += [density, density]
+    names.append("onoise_r.xbb.xamp.xrs1.rbody")
+    columns.append(total * 0.5)
+    write_table(path, names, columns)
+
+
+@pytest.mark.parametrize("parts", [[0.02, 0.05], [0.05, 0.02], [0.1]])
+def test_resistor_share_sums_device_totals(tmp_path, capsys, parts):
+    with_resistors(tmp_path / "noise.txt", parts)
+    code, found, _ = measure(capsys, "--dir", str(tmp_path), "--resistors", "r.xbb.xnet.")
+    assert code == 0
+    assert found["resistor_share"] == pytest.approx(sum(parts), rel=1e-6)
+    assert found["nf_db"] == pytest.approx(20 * math.log10(2), abs=1e-4)
+
+
+@pytest.mark.parametrize("parts, message", [([0.001, 0.002], "no poly noise"),
+                                            ([], "no noise contribution")])
+def test_silent_or_missing_resistors_fail(tmp_path, capsys, parts, message):
+    with_resistors(tmp_path / "noise.txt", parts)
+    code, found, error = measure(capsys, "--dir", str(tmp_path), "--resistors", "r.xbb.xnet.")
+    assert code != 0 and message in error

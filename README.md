@@ -76,16 +76,20 @@ and pytest, and `signoff`, the project's sign-off command (`signoff help`). Only
 of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason.
 
-Run the whole receiver at the typical corner (netlists, then the gain bench):
+Run the whole receiver at the typical corner (netlists, the drawn cells and their extraction,
+then one run of the gain bench):
 
     make bench BENCH=gain CORNER=tt
 
-Pass the tests (netlists, the measurement tests, then `signoff run signoff/aldpole.toml`):
+Pass the tests (netlists, layout, the measurement tests, then `signoff run` on every
+configuration in signoff/):
 
     make check
 
 `.ci/run` installs what it uses and calls `make check`. Any bench runs alone at any corner with
-`make bench BENCH=NAME CORNER=CORNER` (corners tt, ss_cold, ss_hot, ff_cold).
+`make bench BENCH=NAME CORNER=CORNER` (corners tt, ss_cold, ss_hot, ff_cold); it runs one
+simulation, and `SAMPLES=10` adds a row's mismatch samples. The crossed corners of
+doc/crossed_corners.md run by hand with `signoff sim benches/crossed.toml BENCH --corner NAME`.
 
 ## 4. Cells
 
@@ -96,22 +100,39 @@ The table below lists every cell with its ports in netlist order.
 |---|---|---|
 | aldpole_lodiv | vdd vss ckp ckn lo0 lo1 lo2 lo3 | two static latches (master on ckp, slave on ckn), NOR gating to four 25% phases |
 | aldpole_lodrv | vdd vss in out | four tapered inverters, drives two switch gates |
-| aldpole_mixer | rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vss | eight nfet_01v8_lvt switches, 200/0.15 um each |
-| aldpole_bbamp | vdd vss inp inn outp outn vcm ib | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB |
-| aldpole_fbnet | inp inn outp outn yp yn | C1, C2, Ca, Co (cap_mim_m3_1 units), RF, Ra1, Ra2, Ro (res_high_po) |
+| aldpole_mixer | rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 200/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd); drawn |
+| aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
+| aldpole_fbnet | inp inn outp outn yp yn vss | C1, C2, Ca, Co (cap_mim_m3_1 units of 29.2 um), RF, Ra1, Ra2, Ro (res_high_po); drawn |
 | aldpole_bias | vdd vss ibias ib_i ib_q vcm | mirrors from 20 uA, vcm from a replica of the NMOS input device |
 | aldpole_lo | vdd vss ckp ckn lo0 lo1 lo2 lo3 | lodiv and four lodrv |
 | aldpole_bb | vdd vss inp inn yp yn vcm ib | bbamp and fbnet |
 | aldpole_rx | vdd vss rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver |
 
-## 5. Repository
+## 5. Layout
+
+Three cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
+procedures: aldpole_mixer, aldpole_bbamp and aldpole_fbnet. `make layout` writes
+build/layout/CELL.gds and a merged-finger, capacitance-only extraction build/merged/CELL.spice
+(layout/extract.tcl), which every transistor row simulates in place of the schematic. Each
+drawn cell has its own configuration of kind analog (signoff/CELL.toml) with DRC, LVS and one
+row on that cell alone. The LO chain and the bias stay schematic. The plots in doc/plots/ are
+made from the GDS by doc/plot_layout.py.
+
+| cell | area | matching | row of its own configuration |
+|---|---|---|---|
+| aldpole_mixer | 2828 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal route lengths; gates contacted at both ends | mixer_ron <= 11 ohm |
+| aldpole_bbamp | 20264 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV |
+| aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50 |
+
+## 6. Repository
 
 | folder | contents |
 |---|---|
 | design/ | leaf cells (xschem) |
+| layout/ | Magic Tcl scripts of the drawn cells and the extraction script |
 | spice/ | levels above the leaf cells |
 | benches/ | ngspice decks, the bench fixture and benches/README.md (CPU time, bench figures) |
 | measure/ | Python measurements that ngspice cannot make (tone phasors, S11, NF, phase margin, settling) |
 | tests/ | pytest known-answer tests, test decks in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | aldpole.toml, the locked limits aldpole.limits.toml and the pending list |
-| doc/ | design_review.rst and one note per design failure in doc/notes/ |
+| signoff/ | aldpole.toml, the locked limits aldpole.limits.toml, the drawn cells' configurations and the pending list |
+| doc/ | design_review.rst, crossed_corners.md, one note per design failure in doc/notes/, layout plots in doc/plots/ |

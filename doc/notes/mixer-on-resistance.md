@@ -10,6 +10,11 @@ from nrd and nrs (0.29/W squares each, as the kit's symbol computes them). With 
 the slope equals 1/gds. The bench takes the slope of the current through the switch
 over +-1 mV, so it includes that resistance.
 
-No fix in the mixer yet. The switch width stays at the planned 200 um, because a wider switch
-adds port capacitance (0.51 pF a side at tt now) and S11 is the binding row. The s11, gain and
-blocker_drop rows on the whole receiver decide whether the width must change.
+No fix in the width. With the bodies tied to their sources (mixer-switch-overdrive.md) the
+drawn mixer's merged extraction gives 5.43, 8.01 and 9.84 ohm at tt, ss_cold and ss_hot, within
+the 11 ohm of the mixer_ron row of its own configuration. That extraction is capacitance only
+and has no nrd or nrs, so it reads about 0.7 ohm below the schematic and leaves out the kit's
+contacts and the wiring: Magic's resistance extraction adds about 1.2 ohm a path at tt, which
+would put ss_hot at about 12.2 ohm (layout-aldpole_mixer-wiring-resistance.md). A wider switch
+adds port capacitance, which is already 0.75 to 0.85 pF a side, and gate load on the drivers,
+whose ss_hot edge has 0.6 ps of margin; the s11, gain and blocker_drop rows decide.

@@ -1,0 +1,32 @@
+# Blocker drop at ss_cold set by the switches
+
+The first transistor cut gave blocker_drop = 0.997 dB at ss_cold against the 1 dB limit, and
+the same bench with a 10 ps step gave 1.014 dB, so the row was decided by the time step.
+
+Cause: the 0 dBm blocker at +80 MHz swings the RF side of every on switch by about 0.14 V peak,
+while the switch overdrive at ss_cold was 0.26 V. The channel's resistance follows that swing,
+so the wanted tone is mixed with a modulated on-resistance and falls. The amplifier output
+carries the blocker too, but less. The blocker bench now prints both swings beside drop_db
+(the peak a side of the 80 MHz tone at the RF nodes and at the amplifier outputs, from the
+blocked run). With the switches' bodies tied to their baseband nodes, on the merged extraction
+of the drawn mixer and amplifier (network as schematic), at 0.6 us with the least-squares fit:
+
+| corner | drop_db | rf_swing_mv | amp_swing_mv | switch vov_v |
+|---|---|---|---|---|
+| tt | 0.262 | 84.6 | 93.3 | 0.659 |
+| ss_cold | 0.621 | 134.9 | 75.8 | 0.334 |
+| ss_hot | 0.480 | 148.0 | 71.4 | 0.500 |
+| ff_cold | 0.288 | 63.0 | 110.1 | 0.838 |
+
+The drop follows the ratio of the RF swing to the switch overdrive, not the amplifier's
+swing: ff_cold has the largest amplifier swing and nearly the smallest drop.
+
+Fixes tried against the project's target of 0.6 dB at every corner:
+1. The switches' bodies tied to their baseband nodes in isolated p-wells (deep n-well on
+   vdd). Overdrive at ss_cold 0.26 to 0.334 V. drop_db at ss_cold 0.997 to 0.646 dB with
+   every cell as schematic, and 0.621 dB with the mixer and amplifier extracted. Kept.
+2. Switches of 240 um (24 fingers) instead of 200 um, in a copy with the schematic mixer:
+   the lo bench's switch-gate edge rose to 62.7 ps at ss_hot, over the 60 ps of lo_edge, and
+   the port capacitance grows by a fifth against S11's margin. Not kept.
+3. See the results table of the README for the figure of the sign-off run, which is the
+   one on record for this row.
