@@ -56,7 +56,7 @@ eceo   c_eo   0  xamp.eo   0  1
 eccs   c_cs   0  xamp.cs   0  1
 ecem   c_em   0  xamp.em   0  1
 
-.param ad10=2.9  pd10=20.58 ad4=1.16 pd4=8.58
+.param ad10=2.9  pd10=20.58 ad2=0.58 pd2=4.58
 xrmn1  c_outp c_inp  0      0      sky130_fd_pr__nfet_01v8_lvt L=0.3  W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xrmn2  c_outn c_inn  0      0      sky130_fd_pr__nfet_01v8_lvt L=0.3  W=10 nf=1
@@ -79,10 +79,10 @@ xrmb   c_ib   c_ib   c_vdd  c_vdd  sky130_fd_pr__pfet_01v8     L=1    W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xrmdr  c_pg   c_eo   0      0      sky130_fd_pr__nfet_01v8     L=0.5  W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xrmc3  c_em   c_em   0      0      sky130_fd_pr__nfet_01v8     L=1    W=4  nf=1
-+      ad={ad4} as={ad4} pd={pd4} ps={pd4} nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xrmc4  c_eo   c_em   0      0      sky130_fd_pr__nfet_01v8     L=1    W=4  nf=1
-+      ad={ad4} as={ad4} pd={pd4} ps={pd4} nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xrmc3  c_em   c_em   0      0      sky130_fd_pr__nfet_01v8     L=2    W=2  nf=1
++      ad={ad2} as={ad2} pd={pd2} ps={pd2} nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrmc4  c_eo   c_em   0      0      sky130_fd_pr__nfet_01v8     L=2    W=2  nf=1
++      ad={ad2} as={ad2} pd={pd2} ps={pd2} nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xrrs   c_outp c_cm   0      sky130_fd_pr__res_high_po W=0.35 L=19.1 mult=1 m=1
 
 .control

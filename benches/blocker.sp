@@ -34,8 +34,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* small signal alone; 0.25 us to settle, then the 0.35 us window of the fit
-tran 5p 0.6u 0.25u 5p
+* small signal alone; 0.25 us to settle, then the 0.35 us window of the fit. The
+* 10 ps step moved drop_db by 0.005 dB against 5 ps at ss_cold, under a tenth of
+* the row's 0.39 dB margin there.
+tran 10p 0.6u 0.25u 10p
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 let rfp = v(xb.rfp)
 let rfn = v(xb.rfn)
@@ -48,7 +50,7 @@ wrdata small.txt src outip outin outqp outqn rfp rfn ampip ampin ampqp ampqn
 * with the 0 dBm blocker, sqrt(8 R P) peak
 alterparam vblock = 0.632456
 reset
-tran 5p 0.6u 0.25u 5p
+tran 10p 0.6u 0.25u 10p
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 let rfp = v(xb.rfp)
 let rfn = v(xb.rfn)

@@ -67,7 +67,7 @@ C {lab_pin.sym} 1330 -460 0 0 {name=l28 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1370 -460 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1370 -430 0 0 {name=l30 sig_type=std_logic lab=cs}
 T {error amplifier tail 20 uA} 1410 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=MC1 W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -220 0 0 {name=MC1 W=40 L=1 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1270 -250 0 0 {name=l31 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1230 -220 0 0 {name=l32 sig_type=std_logic lab=cmi}
 C {lab_pin.sym} 1270 -220 0 0 {name=l33 sig_type=std_logic lab=cs}
@@ -75,23 +75,26 @@ C {lab_pin.sym} 1270 -190 0 0 {name=l34 sig_type=std_logic lab=eo}
 T {sense side drives eo:
 CM up, eo down, tail down.
 cms and cmi are joined one level up,
-so a bench can open the CM loop there} 1310 -240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 -220 0 0 {name=MC2 W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+so a bench can open the CM loop there.
+40/1, about 1.1 mV offset by area:
+1 mV of CM offset moves the gain 0.045 dB} 1310 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 -220 0 0 {name=MC2 W=40 L=1 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1570 -250 0 0 {name=l35 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1530 -220 0 0 {name=l36 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1570 -220 0 0 {name=l37 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1570 -190 0 0 {name=l38 sig_type=std_logic lab=em}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 20 0 0 {name=MC3 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 20 0 0 {name=MC3 W=8 L=2 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 -10 0 0 {name=l39 sig_type=std_logic lab=em}
 C {lab_pin.sym} 1230 20 0 0 {name=l40 sig_type=std_logic lab=em}
 C {lab_pin.sym} 1270 20 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 50 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 20 0 0 {name=MC4 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 20 0 0 {name=MC4 W=8 L=2 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1570 -10 0 0 {name=l43 sig_type=std_logic lab=eo}
 C {lab_pin.sym} 1530 20 0 0 {name=l44 sig_type=std_logic lab=em}
 C {lab_pin.sym} 1570 20 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1570 50 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {mirror load} 1610 0 0 0 0.25 0.25 {}
+T {mirror load: 8/2, four times the area
+of 4/1 at the same W/L and Vgs} 1610 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 280 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 250 0 0 {name=l47 sig_type=std_logic lab=eo}
 C {lab_pin.sym} 1800 310 0 0 {name=l48 sig_type=std_logic lab=vss}

@@ -17,8 +17,8 @@ set tail_row_nf  40
 
 set diode        {w 10   l 0.5   nf 3}    ;# MD, regular Vt
 set cm_source    {w 10   l 1     nf 2}    ;# MC0
-set cm_pair      {w 10   l 1     nf 4}    ;# MC1 MC2
-set cm_mirror    {w 4    l 1     nf 2}    ;# MC3 MC4
+set cm_pair      {w 10   l 1     nf 10}   ;# MC1 MC2 and two dummies
+set cm_mirror    {w 2    l 2     nf 10}   ;# MC3 MC4 and two dummies
 set driver       {w 10   l 0.5   nf 2}    ;# MDR
 set pullup       {w 10   l 0.15  nf 1}    ;# MPU
 set ib_diode     {w 10   l 1     nf 1}    ;# MB
@@ -358,18 +358,24 @@ band [list \
     {pg 0.5 ib 0.5 det 0.5} {vdd 0.8 pg 0.8 cs 0.5 ib 0.5 det 0.5 detn 0.5}
 
 # ---- error amplifier ----------------------------------------------------------
-# MC1 and MC2 as one finger each in A B B A, on their own cs well
+# The pair (MC1 A, MC2 B) and the mirror (MC3 A, MC4 B) are each drawn as
+# units of two fingers around one drain, in the order A B B A, between two
+# dummy fingers on the source net. The pair sits on its own cs well.
 
 band [list \
-    [list sky130_fd_pr__pfet_01v8_lvt $cm_pair {eo cs em cs eo} {cmi vcm vcm cmi} cs]] \
-    {cmi 0.5 vcm 0.5} {cs 0.5 eo 0.5 em 0.5}
+    [list sky130_fd_pr__pfet_01v8_lvt $cm_pair \
+        {cs cs eo cs em cs em cs eo cs cs} \
+        {cs cmi cmi vcm vcm vcm vcm cmi cmi cs} cs]] \
+    {cmi 0.5 vcm 0.5 cs 0.5} {cs 0.5 eo 0.5 em 0.5}
 
 band [list \
-    [list sky130_fd_pr__nfet_01v8 $cm_mirror  {em vss eo}  {em em}  vss] \
+    [list sky130_fd_pr__nfet_01v8 $cm_mirror \
+        {vss vss em vss eo vss eo vss em vss vss} \
+        {vss em em em em em em em em vss} vss] \
     [list sky130_fd_pr__nfet_01v8 $driver     {vss pg vss} {eo eo}  vss] \
     [list sky130_fd_pr__nfet_01v8 $inverter_n {detn vss}   {det}    vss] \
     [list sky130_fd_pr__nfet_01v8 $clamp      {eo vss}     {detn}   vss]] \
-    {em 0.5 eo 0.5 det 0.5 detn 0.5} {vss 0.8 em 0.5 eo 0.5 pg 0.8 detn 0.5}
+    {em 0.5 eo 0.5 det 0.5 detn 0.5 vss 0.5} {vss 0.8 em 0.5 eo 0.5 pg 0.8 detn 0.5}
 
 # MWK1 and MWK2 share the wk strip, which needs no wire
 band [list [list sky130_fd_pr__nfet_01v8 $weak {det - vss} {vdd vdd} vss]] \

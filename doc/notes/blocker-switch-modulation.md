@@ -21,12 +21,19 @@ of the drawn mixer and amplifier (network as schematic), at 0.6 us with the leas
 The drop follows the ratio of the RF swing to the switch overdrive, not the amplifier's
 swing: ff_cold has the largest amplifier swing and nearly the smallest drop.
 
-Fixes tried against the project's target of 0.6 dB at every corner:
+Fixes tried against the project's target of 0.6 dB at every corner. Attempts 2 and 3 ran in
+copies with the schematic mixer (the amplifier and network extracted), blocker at ss_cold.
 1. The switches' bodies tied to their baseband nodes in isolated p-wells (deep n-well on
    vdd). Overdrive at ss_cold 0.26 to 0.334 V. drop_db at ss_cold 0.997 to 0.646 dB with
    every cell as schematic, and 0.621 dB with the mixer and amplifier extracted. Kept.
-2. Switches of 240 um (24 fingers) instead of 200 um, in a copy with the schematic mixer:
-   the lo bench's switch-gate edge rose to 62.7 ps at ss_hot, over the 60 ps of lo_edge, and
-   the port capacitance grows by a fifth against S11's margin. Not kept.
-3. See the results table of the README for the figure of the sign-off run, which is the
-   one on record for this row.
+2. Switches of 240 um (24 fingers) instead of 200 um: drop_db 0.631 dB, no better, because the
+   larger gate load slows the switch-gate edges (62.7 ps at ss_hot, over the 60 ps of
+   lo_edge), and S11 at ss_hot and 0.9 GHz moved to -10.67 dB. Not kept.
+3. The same switches with the drivers' last two stages a fifth wider: drop_db 0.606 dB,
+   lo_edge 59.0 ps at ss_hot, lo_gap 4.48% at ss_cold and 3 mW more LO power. Still over
+   0.6 dB, and it spends the margins of lo_edge and lo_gap. Not kept.
+
+The second and third attempts show that the drop also follows the speed of the switch-gate
+edges: while a gate crosses the threshold the switch is partly on, and its resistance is then
+most sensitive to the blocker's swing. The target stays missed with 0.606 dB as its best
+figure (attempt 3, not kept). The locked limit of 1 dB is met with about 0.38 dB of margin.

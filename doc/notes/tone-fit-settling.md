@@ -21,3 +21,7 @@ S11 by 0.002 and 0.004 dB.
 A 10 ps step was tried for the gain bench as well. At ss_cold it moved the rejection by
 0.078 dB against the 5 ps run (the DFT of both records), more than the 0.05 dB allowed, so the
 gain bench keeps its 5 ps step.
+
+The blocker bench runs at 10 ps. On the drawn cells at ss_cold, where its margin is least,
+drop_db read 0.6141 dB at 10 ps against 0.6087 dB at 5 ps (0.005 dB), under a tenth of the
+0.39 dB between the figure and the 1 dB limit, with 30% less CPU time.
