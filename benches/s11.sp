@@ -26,9 +26,9 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
 .save v(port) i(vsense)
 
-* 5 ps step at 0.9 GHz, 10 ps at 0.4 GHz; 0.25 us to settle, then the 0.35 us
-* window of the least-squares fit
-.param tstep = {flo > 5e8 ? 5e-12 : 10e-12}
+* 10 ps step: at ss_hot and 0.9 GHz, where S11 is worst, it reads 0.002 dB from a 5 ps
+* run. 0.25 us to settle, then the 0.35 us window of the least-squares fit
+.param tstep = 10e-12
 .tran {tstep} 0.6u 0.25u {tstep}
 
 .control

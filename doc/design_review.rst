@@ -190,6 +190,15 @@ README's results.
        samples; bench lodiv_start forces i = ib, q = qb and rows lodiv_escape and
        lodiv_escape_mismatch hold the escape to 10 LO periods.
      - Sign-off run; escape within 0.4 LO periods at every corner and crossing.
+   * - IQ1
+     - Which block's mismatch sets the I/Q gain error (0.397 dB in the first cut's run).
+     - minor
+     - Bench gain prints per sample the four LO pulse widths at the switch threshold, each
+       amplifier's input common mode and offset, and the I and Q gains. The I-minus-Q gain
+       follows the difference of the two amplifiers' common modes, about 0.045 dB a mV,
+       which each amplifier's CMFB error amplifier sets; its pair and mirror are sized up
+       for matching (cmfb-offset-iq-gain.md).
+     - Stretch row iq_mismatch, 10 samples at tt, in the sign-off run (README).
    * - X1
      - Crossed corners: the amplifier's off current through its lvt tail at fs, 85 C,
        1.62 V (107 uA for the receiver against 100 uA); its headroom at ff and fs, 85 C,
@@ -253,6 +262,10 @@ failing case, cause and fix. The table below lists them.
      - the switch-gate rise passes 60 ps at ss_hot once the gate resistance is estimated
    * - amp-tail-leakage-hot.md
      - off state leaked 51 uA through the lvt tail at fs, 85 C
+   * - merged-fingers-mismatch.md
+     - merged fingers drew the mismatch of a single finger
+   * - cmfb-offset-iq-gain.md
+     - the CMFB error amplifier's offset set each path's current and the I/Q gain error
    * - layout-aldpole_mixer-flat-extraction.md
      - a hierarchical extraction gave zero junction areas to seven of the eight switches
    * - layout-aldpole_mixer-port-capacitance.md

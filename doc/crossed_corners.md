@@ -24,8 +24,10 @@ corners, and they are run by hand outside the sign-off:
 
 Each block's shortest bench ran once at every crossed corner, nominal (no mismatch), with the
 drawn mixer, amplifier and network as their merged extractions and the LO chain and bias as
-schematics. The figures are from runs of commit 3d7bb31 with the regular-threshold tail
-(amp-tail-leakage-hot.md); the limits are those of the rows named.
+schematics. The LO chain, mixer and noise figures are from runs of commit 3d7bb31, the
+amplifier and loop figures from runs of commit 5a09691 (regular-threshold tail,
+amp-tail-leakage-hot.md, and the CMFB pair sized for matching, cmfb-offset-iq-gain.md); the
+limits are those of the rows named.
 
 The table below gives the LO chain (benches lo, lodiv and lodiv_start).
 
@@ -43,13 +45,13 @@ The table below gives the mixer (bench mixer) and the amplifier (bench amp).
 
 | corner | vov_v (0.3) | ron_ohm | cport_pf | headroom_mv (50) | gm_ms | ro_ohm | off_ua |
 |---|---|---|---|---|---|---|---|
-| ss_cold_rclow | 0.334 | 8.01 | 0.83 | 114.4 | 110.8 | 235 | 0.029 |
-| ff_hot_low | 0.646 | 6.97 | 0.78 | -11.7 | 81.6 | 175 | 0.021 |
-| ff_cold_rchigh | 0.838 | 3.43 | 0.75 | 206.0 | 109.5 | 199 | 0.021 |
-| sf_cold_low | 0.500 | 5.35 | 0.73 | 128.1 | 113.0 | 226 | 0.029 |
-| sf_hot_low | 0.667 | 7.15 | 0.75 | 250.5 | 89.5 | 238 | 0.023 |
-| fs_cold_low | 0.307 | 8.24 | 0.90 | 149.0 | 106.2 | 206 | 0.019 |
-| fs_hot_low | 0.474 | 9.89 | 0.88 | -69.8 | 75.8 | 151 | 0.023 |
+| ss_cold_rclow | 0.334 | 8.01 | 0.83 | 160.3 | 110.4 | 235 | 0.028 |
+| ff_hot_low | 0.646 | 6.97 | 0.78 | -13.3 | 77.7 | 181 | 0.021 |
+| ff_cold_rchigh | 0.838 | 3.43 | 0.75 | 205.8 | 108.9 | 200 | 0.021 |
+| sf_cold_low | 0.500 | 5.35 | 0.73 | 165.6 | 112.4 | 227 | 0.028 |
+| sf_hot_low | 0.667 | 7.15 | 0.75 | 231.0 | 88.9 | 240 | 0.023 |
+| fs_cold_low | 0.307 | 8.24 | 0.90 | 148.8 | 105.7 | 207 | 0.019 |
+| fs_hot_low | 0.474 | 9.89 | 0.88 | -72.2 | 70.0 | 157 | 0.023 |
 
 The table below gives the baseband loop in the time-invariant network (bench stab, the worst
 of rs = 25, 50 and 100 ohm for the margins, rs = 50 ohm for the network's gain and bandwidth)
@@ -57,13 +59,13 @@ and the noise estimate (bench noise).
 
 | corner | pm_deg (45) | cm_pm_deg (45) | net_gain_db | net_bw_mhz | nf_db (7) |
 |---|---|---|---|---|---|
-| ss_cold_rclow | 114.0 | 71.2 | 21.3 | 8.26 | 4.23 |
-| ff_hot_low | 124.0 | 85.6 | 19.5 | 8.04 | 5.43 |
-| ff_cold_rchigh | 108.9 | 73.0 | 22.8 | 5.58 | 3.90 |
-| sf_cold_low | 110.7 | 72.5 | 22.4 | 6.65 | 4.00 |
-| sf_hot_low | 114.9 | 72.3 | 21.7 | 6.31 | 5.12 |
-| fs_cold_low | 112.1 | 73.9 | 21.7 | 6.64 | 4.22 |
-| fs_hot_low | 123.5 | 102.4 | 19.1 | 6.56 | 5.74 |
+| ss_cold_rclow | 114.1 | 65.1 | 21.3 | 8.26 | 4.23 |
+| ff_hot_low | 125.8 | 87.3 | 19.4 | 7.98 | 5.43 |
+| ff_cold_rchigh | 109.0 | 66.4 | 22.8 | 5.58 | 3.90 |
+| sf_cold_low | 110.8 | 66.6 | 22.4 | 6.64 | 4.00 |
+| sf_hot_low | 115.0 | 65.8 | 21.6 | 6.31 | 5.12 |
+| fs_cold_low | 112.2 | 67.5 | 21.7 | 6.63 | 4.22 |
+| fs_hot_low | 126.7 | 119.4 | 18.8 | 6.51 | 5.74 |
 
 ## 3. What failed
 
@@ -72,11 +74,14 @@ Every block works at every crossed corner. Two figures miss a row's limit there:
 - The amplifier's off-state current at fs, 85 C, 1.62 V was 51 uA (bench amp), and the whole
   receiver's off_ua 107 uA against the 100 uA of off_current, from the leakage of the lvt tail
   device. The tail and its mirror diode are now regular-threshold devices
-  (amp-tail-leakage-hot.md): bench amp gives at most 0.03 uA at every crossed corner.
-- amp_headroom is negative at ff and fs, 85 C, 1.62 V (-11.7 and -69.8 mV against 50 mV). The
+  (amp-tail-leakage-hot.md): bench amp gives at most 0.03 uA at every crossed corner, and the
+  receiver's offstate bench 5.9 uA at fs and 16.1 uA at ff, 85 C, 1.62 V (restart within
+  0.114 us). The ff crossing is kept as the own row off_current_hot_low.
+- amp_headroom is negative at ff and fs, 85 C, 1.62 V (-13.3 and -72.2 mV against 50 mV). The
   PMOS input pair's Vsd equals its Vsg, 0.23 V there, which puts the pair at the knee of its
-  output curve: its gm/gds falls from 10 at tt to about 4. The amplifier's ro falls to 151 ohm
-  and the network's gain to 19.1 dB, and every receiver row still holds in the network. No
+  output curve: its gm/gds falls from 10 at tt to about 4, and the CMFB pair MC1 keeps only
+  8.5 mV at ff. The amplifier's ro falls to 157 ohm and the network's gain to 18.8 dB, and
+  every receiver row still holds in the network and in the offstate bench. No
   change that mends it without costing the locked corners was found (amp-tail-leakage-hot.md),
   so the case stands in signoff/pending, and the ff crossing is kept as the own row
   amp_headroom_hot_low of signoff/aldpole.toml.

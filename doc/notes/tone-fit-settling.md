@@ -25,3 +25,5 @@ gain bench keeps its 5 ps step.
 The blocker bench runs at 10 ps. On the drawn cells at ss_cold, where its margin is least,
 drop_db read 0.6141 dB at 10 ps against 0.6087 dB at 5 ps (0.005 dB), under a tenth of the
 0.39 dB between the figure and the 1 dB limit, with 30% less CPU time.
+The s11 bench runs at 10 ps at both LO frequencies: at ss_hot and 0.9 GHz, where S11 is worst,
+it read -9.8598 dB against -9.8583 dB at 5 ps.
