@@ -61,15 +61,11 @@ bench: netlists layout
 test:
 	python3 -m pytest -q tests
 
-# every configuration, whole; a failed verdict stops make. Each run rewrites
-# spec/, so its table is kept as build/spec/NAME.md and NAME.csv
+# every configuration, whole, each into build/signoff/NAME; a failed verdict stops make
 signoff: netlists layout
-	@mkdir -p build/spec
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
 	  echo "---- signoff run $$config"; \
 	  signoff run $$config || exit 1; \
-	  cp spec/table.md build/spec/$$name.md; cp spec/values.csv build/spec/$$name.csv; \
 	done
 
 check: netlists layout test signoff
