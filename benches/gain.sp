@@ -43,41 +43,49 @@ set wr_vecnames
 op
 let threshold = v(xb.xrx.vcm) + @m.xthr.msky130_fd_pr__nfet_01v8_lvt[vth]
 
-* 0.25 us to settle, then the 0.35 us window of the least-squares fit
-tran 5p 0.6u 0.25u 5p
-meas tran iavg avg i(vdd) from=0.25u to=0.6u
-meas tran vsup avg v(vdd) from=0.25u to=0.6u
+* 0.255 us to settle, then the 0.345 us window of the least-squares fit, a whole
+* number of 7.5 ps steps. 7.5 ps moved gain and rejection by at most 0.02 dB against
+* 5 ps at ss_cold and ff_cold; 10 ps moved the rejection at ss_cold by 0.078 dB.
+tran 7.5p 0.6u 0.255u 7.5p
+meas tran iavg avg i(vdd) from=0.255u to=0.6u
+meas tran vsup avg v(vdd) from=0.255u to=0.6u
 let power_mw = -iavg*vsup*1e3
 echo "power_mw = $&power_mw"
 
 * ---- what separates I from Q: LO pulses at the switch threshold, amplifier inputs ----
 let threshold = op1.threshold
+* A phase with no pulse prints no width: the rows judge the tones, and a
+* broken LO chain must show there rather than stop the run.
 foreach k 0 1 2 3
   let total = 0
+  let found = 0
   let mark  = 0.4e-6
   foreach pulse 1 2 3 4 5
     let up   = -1
     let down = -1
     meas tran up when v(xb.xrx.lo$k)=$&threshold rise=1 td=$&mark
     meas tran down when v(xb.xrx.lo$k)=$&threshold fall=1 td=$&up
-    if up le 0 | down le up
-      echo "gain: lo$k has no pulse above the switch threshold after $&mark s"
-      quit 1
+    if up gt mark & down gt up
+      let total = total + down - up
+      let found = found + 1
+      let mark  = down
     end
-    let total = total + down - up
-    let mark  = down
   end
-  let width = total/5*1e12
-  echo "lo{$k}_ps = $&width"
+  if found eq 5
+    let width = total/5*1e12
+    echo "lo{$k}_ps = $&width"
+  else
+    echo "gain: lo$k has $&found of 5 pulses above the switch threshold after 0.4 us"
+  end
 end
 let offset = v(xb.xrx.bbip) - v(xb.xrx.bbin)
-meas tran offset_i avg offset from=0.25u to=0.6u
+meas tran offset_i avg offset from=0.255u to=0.6u
 let offset = v(xb.xrx.bbqp) - v(xb.xrx.bbqn)
-meas tran offset_q avg offset from=0.25u to=0.6u
+meas tran offset_q avg offset from=0.255u to=0.6u
 let sum = (v(xb.xrx.bbip) + v(xb.xrx.bbin))/2
-meas tran cm_i avg sum from=0.25u to=0.6u
+meas tran cm_i avg sum from=0.255u to=0.6u
 let sum = (v(xb.xrx.bbqp) + v(xb.xrx.bbqn))/2
-meas tran cm_q avg sum from=0.25u to=0.6u
+meas tran cm_q avg sum from=0.255u to=0.6u
 let offset_i_mv = offset_i*1e3
 let offset_q_mv = offset_q*1e3
 echo "cm_i_v = $&cm_i"

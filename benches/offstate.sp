@@ -9,12 +9,12 @@
 
 .param flo = 9e8
 
-* supply; bias on, off at 0.3 us, on again at 0.9 us
+* supply; bias on, off at 0.2 us, on again at 0.6 us
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  pwl(0 20u 0.3u 20u 0.301u 0 0.9u 0 0.901u 20u)
+iib    vdd    ibias  pwl(0 20u 0.2u 20u 0.201u 0 0.6u 0 0.601u 20u)
 
 * clock gated with the bias; stopped with ckp low, ckn high
-ven    en     0      pwl(0 1 0.3u 1 0.301u 0 0.9u 0 0.901u 1)
+ven    en     0      pwl(0 1 0.2u 1 0.201u 0 0.6u 0 0.601u 1)
 vckr   ckr    0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
 bckp   ckps   0      v = v(ckr)*v(en)
 bckn   ckns   0      v = {vdd} - v(ckr)*v(en)
@@ -31,8 +31,9 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 1.6u 0 20p
-meas tran ioff avg i(vdd) from=0.7u to=0.9u
+* a restart longer than about 0.3 us leaves no final window and fails the row
+tran 20p 1u 0 20p
+meas tran ioff avg i(vdd) from=0.45u to=0.6u
 let off_ua = -ioff*1e6
 echo "off_ua = $&off_ua"
 linearize v(vdd) v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3) v(outip) v(outin) v(outqp) v(outqn)

@@ -29,8 +29,8 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* a start-up longer than about 0.5 us leaves no final window and fails the row
-tran 20p 0.7u 0 20p
+* a start-up longer than about 0.3 us leaves no final window and fails the row
+tran 20p 0.5u 0 20p
 linearize
 let lo0 = v(xb.xrx.lo0)
 let lo1 = v(xb.xrx.lo1)

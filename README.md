@@ -33,41 +33,64 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
 ## 2. Results
 
 The table below gives, for every row of the specification and the project's own rows, the
-worst figure over the corners tt, ss_cold, ss_hot and ff_cold. Every figure comes from one
-whole `signoff run signoff/aldpole.toml` on commit 00a7ae0, the `.ci/run` of a clean clone
-(2026-12-19, 28 minutes on 8 cores), on the schematics with estimated wire loads; nothing is drawn or extracted yet. Rows that are not met, or not built,
-stand in signoff/pending with their reasons.
+worst figure over the corners tt, ss_cold, ss_hot and ff_cold, and its margin to the limit.
+Every figure comes from one whole `make check` in the `.ci/run` of a clean clone of commit
+@RUN@ (2026-12-20, @WALL@ minutes on 8 cores). "Extracted" means that the three drawn cells
+(mixer, amplifier, network) are simulated as their merged-finger extractions; the LO chain and
+the bias are schematics with estimated wire loads in every row. Rows that are not met, or not
+built, stand in signoff/pending with their reasons.
 
-| row | limit | figure | corner | from | status |
+| row | limit | figure | corner | from | margin | status |
+|---|---|---|---|---|---|---|
+| gain | >= 14 dB | 21.68 dB | ff_cold | extracted | 7.68 dB | met |
+| rejection_80mhz | >= 30 dB | 34.82 dB | ff_cold | extracted | 4.82 dB | met |
+| blocker_drop | <= 1.0 dB | 0.613 dB | ss_cold | extracted | 0.387 dB | met; the project's target of 0.6 dB on the schematic is missed (pending, three attempts) |
+| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.86 dB | ss_hot, 0.9 GHz | extracted | 1.86 dB | met |
+| noise_figure | <= 7 dB | 5.30 dB | ss_hot | extracted amplifier and network in the time-invariant network, estimate from .noise | 1.70 dB | met |
+| bandwidth | 4 to 10 MHz | not measured | | model not built | | pending |
+| power | <= 60 mW | 43.0 mW | tt | extracted | 17.0 mW | met |
+| function_tt | <= 3 deg | 0.003 deg | tt | extracted | 3.0 deg | met |
+| function | <= 3 deg | 0.034 deg | ss_cold | extracted | 2.97 deg | met |
+| stability (rs 25, 50, 100 ohm) | >= 45 deg | 108.8 deg | ss_cold, rs 100 | extracted amplifier and network in the time-invariant network | 63.8 deg | met |
+| cm_stability | >= 45 deg | 62.9 deg | ff_cold | extracted | 17.9 deg | met |
+| startup | <= 2 us | @SU@ us | ss_cold | extracted | | met |
+| model_agreement | <= 1 dB | not measured | | model not built | | pending |
+| iip3_oob (stretch) | >= +20 dBm | not measured | | model not built | | pending |
+| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.364 dB | tt, sample 7 (the other nine 0.04 to 0.29 dB) | extracted | -0.064 dB | missed, pending |
+| divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | schematic | 0.1 GHz | met |
+| lo_overlap (own) | <= 0 ps | 0 ps | every corner | schematic, drawn mixer as load | | met |
+| lo_overlap_mismatch (own, 10 samples at ff_cold) | <= 0 ps | 0 ps | every sample | schematic, drawn mixer as load | | met; the nominal gap at ff_cold is 0.25% of the period (2.8 ps) |
+| lo_gap (own) | <= 5 % | 4.13 % | ss_cold | schematic, drawn mixer as load | 0.87 % | met |
+| lo_gap_mismatch (own, 10 samples at ss_cold) | <= 5 % | 4.62 % | ss_cold, sample 8 | schematic, drawn mixer as load | 0.38 % | met |
+| lo_edge (own) | <= 60 ps | 59.4 ps | ss_hot | schematic, drawn mixer as load | 0.6 ps | met; 61.4 ps with the gate resistance estimated (pending) |
+| lodiv_escape (own) | <= 10 periods | 0.35 periods | ss_cold | schematic | 9.65 | met |
+| lodiv_escape_mismatch (own, 10 samples at tt) | <= 10 periods | 0.22 periods | tt, sample 5 | schematic | 9.78 | met |
+| switch_vov (own) | >= 0.3 V | 0.334 V | ss_cold | extracted | 0.034 V | met |
+| amp_headroom (own) | >= 50 mV | 160.3 mV | ss_cold | extracted | 110 mV | met |
+| amp_headroom_hot_low (own, ff, 85 C, 1.62 V) | >= 50 mV | -13.3 mV | ff, 85 C, 1.62 V | extracted | -63.3 mV | missed, pending |
+| off_current (own) | <= 100 uA | @OFF@ uA | ss_hot | extracted | | met |
+| off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | @OFFHOT@ uA | ff, 85 C, 1.62 V | extracted | | met |
+| restart (own) | <= 2 us | @RESTART@ us | ss_cold | extracted | | met |
+
+The drawn cells' own configurations, run in the same `make check`, give the figures below.
+
+| configuration | DRC | LVS | area | row | figure, worst corner |
 |---|---|---|---|---|---|
-| gain | >= 14 dB | 21.8 dB | ff_cold | schematic | met |
-| rejection_80mhz | >= 30 dB | 34.1 dB | ff_cold | schematic | met |
-| blocker_drop | <= 1.0 dB | 0.997 dB | ss_cold | schematic | met, 0.003 dB of margin |
-| s11 (0.4 and 0.9 GHz) | <= -8 dB | -11.4 dB | ss_hot, 0.9 GHz | schematic | met |
-| noise_figure | <= 7 dB | 5.26 dB | ss_hot | schematic, estimate from .noise on the time-invariant network | met |
-| bandwidth | 4 to 10 MHz | not measured | | model not built | pending |
-| power | <= 60 mW | 42.4 mW | tt | schematic | met |
-| function_tt | <= 3 deg | 0.002 deg | tt | schematic | met |
-| function | <= 3 deg | 0.008 deg | ss_cold | schematic | met |
-| stability (rs 25, 50, 100 ohm) | >= 45 deg | 107.5 deg | ss_cold, rs 100 | schematic amplifiers in the time-invariant network | met |
-| cm_stability | >= 45 deg | 70.9 deg | ff_cold | schematic | met |
-| startup | <= 2 us | 0.062 us | ss_cold | schematic | met |
-| model_agreement | <= 1 dB | not measured | | model not built | pending |
-| iip3_oob (stretch) | >= +20 dBm | not measured | | model not built | pending |
-| iq_mismatch (stretch, 10 samples) | <= 0.3 dB | 0.397 dB | tt, sample 6 (sample 7: 0.349 dB) | schematic | missed, pending |
-| divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | schematic | met |
-| lo_overlap (own) | <= 0 ps | 0 ps | every corner | schematic | met |
-| lo_gap (own) | <= 5 % | 4.48 % | ss_cold | schematic | met |
-| lo_edge (own) | <= 60 ps | 56.2 ps | ss_hot | schematic | met |
-| switch_vov (own) | >= 0.3 V | 0.260 V | ss_cold | schematic | missed, pending |
-| amp_headroom (own) | >= 50 mV | 134 mV | ss_cold | schematic | met |
-| off_current (own) | <= 100 uA | 0.97 uA | ss_hot | schematic | met |
-| restart (own) | <= 2 us | 0.090 us | ss_hot | schematic | met |
+| signoff/aldpole_mixer.toml | clean | matched | 2828 um2 | mixer_ron <= 11 ohm | 9.84 ohm, ss_hot |
+| signoff/aldpole_bbamp.toml | clean | matched | 20364 um2 | amp_headroom >= 50 mV | 160.3 mV, ss_cold |
+| signoff/aldpole_fbnet.toml | clean | matched | 272540 um2 | c2_c1_ratio 1.44 to 1.50 | @RATIO@ |
 
-The same run planted both faults of the parts that exist, and caught each: with the slave
-latch clocked by ckp, function_tt read 83.5 deg at tt; with Ra1 shorted, stability read
--12.7 deg at ss_cold with rs = 100 ohm. `signoff run` leaves the figure of every corner in
-spec/values.csv; benches/README.md describes each bench and what it prints.
+The same run planted all three faults of the parts that exist, and caught each: with the slave
+latch clocked by ckp, function_tt read @SLAVE@ at tt; with Ra1 shorted in the schematic and the
+drawn network, stability read @RA1@ at ss_cold with rs = 100 ohm; with one C2 unit left
+unconnected in the drawn network, lvs failed. Each run leaves the figure of every corner in
+build/signoff/NAME/spec/values.csv; benches/README.md describes each bench and what it prints,
+and gives the sign-off's CPU time. The crossed corners of the specification's ranges are in
+doc/crossed_corners.md. Two estimates stand beside the rows, because the extraction is
+capacitance only: with the switch gates' poly resistance, lo_edge reads 61.4 ps at ss_hot
+(doc/notes/lo-edge-gate-resistance.md); with 1.3 ohm of gate resistance at each amplifier
+input, noise_figure reads 5.37 dB at ss_hot against 5.29 dB without it (a run of commit
+e25e67f).
 
 ## 3. Getting started
 

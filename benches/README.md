@@ -3,28 +3,28 @@
 Each bench is a plain ngspice deck run by `signoff sim signoff/aldpole.toml BENCH --corner CORNER`.
 The CPU time at tt is recorded for every bench, with the run that gave it.
 
-## 1. CPU time at tt
+## 1. CPU time
 
-The table below gives the time of one run at tt, on one thread.
+The whole sign-off (`make check`: netlists, layout and extraction, the tests, then `signoff
+run` on the four configurations in signoff/) took @CPU@ CPU-minutes of user time in the
+`.ci/run` of a clean clone of commit @RUN@ on 8 cores, measured with `time bash .ci/run`
+(@WALL@ minutes of wall time, @SYS@ minutes of system time). The specification's budget is
+200 CPU-minutes, of which 185 are this sign-off's and about 15 are kept for the model bench.
 
-| bench | analyses | CPU at tt (one thread) |
-|---|---|---|
-| gain | tran 1.3 us, 5 ps step, whole receiver | 5.8 min |
-| blocker | two tran 1.3 us, 5 ps step, whole receiver | 8.3 min |
-| s11, flo 0.9 GHz | tran 1.3 us, 5 ps step, whole receiver | 4.2 min |
-| s11, flo 0.4 GHz | tran 1.3 us, 10 ps step, whole receiver | 2.4 min |
-| startup | tran 2.5 us, 20 ps step, whole receiver | 4.3 min |
-| offstate | tran 4 us, 20 ps step, whole receiver | 5.8 min |
-| noise | op, noise at 3 MHz, time-invariant network | 0.4 s |
-| stab | op, two ac sweeps (Tian), one rs | 0.3 s |
-| amp | op, dc | 0.4 s |
-| lodiv | tran, clock sweep 1.6 to 5 GHz | 14.5 s |
-| lo | tran 30 ns | 3.0 s |
-| mixer | op, dc (3 points), ac (1 point) | 0.16 s (1.4 s with signoff) |
+The table below gives, for each bench of signoff/aldpole.toml, the runs that one sign-off
+makes and the wall time of one run, from the time stamps of its run folder in that sign-off,
+while about eight runs shared the 8 cores. On a lightly loaded machine a run takes less.
 
-The whole-receiver times are the `time` of one `signoff sim signoff/aldpole.toml BENCH --corner tt`
-while three other ngspice runs shared the machine; the others are ngspice's own user time. No
-bench exceeds 10 minutes at one corner.
+| bench | analyses | runs in one sign-off | wall time of one run |
+|---|---|---|---|
+@BENCHROWS@
+
+The first cut's sign-off took 385 CPU-minutes. The levers that brought it down are the
+least-squares tone fit over a 0.35 us window after 0.25 us of settling instead of a 1 us DFT
+after 0.3 us (doc/notes/tone-fit-settling.md), a 10 ps step for the blocker and s11 benches
+(each checked at its worst corner), shorter start-up and off-state runs, and the merged-finger
+extraction. The gain bench runs at 7.5 ps, because 10 ps moved its rejection at ss_cold by
+0.078 dB.
 
 ## 2. Benches and figures
 
@@ -32,19 +32,19 @@ Every whole-receiver bench drives aldpole_rx through benches/rx_bench.spice: a 5
 the coupled-inductor balun (200 nH and 400 nH, k = 0.999, 0.5 and 1 ohm windings), the clock
 rail to rail through 50 ohm with 40 ps edges, 20 uA into ibias, and 1 pF on each output with
 10 kohm across each pair. Tones sit on a 1 MHz grid. The tone benches run 0.6 us and fit the
-known tones by least squares over the last 0.35 us, after 0.25 us of settling
+known tones by least squares over the last 0.345 to 0.35 us, after 0.25 us of settling
 (doc/notes/tone-fit-settling.md). The drawn cells enter every bench as their merged
 extractions. The table below lists what each bench prints.
 
 | bench | circuit | analysis | prints |
 |---|---|---|---|
-| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 5 ps, then measure.tone gain | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold), cm_i_v, cm_q_v, offset_i_mv, offset_q_mv (each amplifier's input common mode and offset) |
-| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 5 ps, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs) |
-| s11 | aldpole_rx, LO {flo}, -40 dBm at +3 MHz | tran 0.6 us, port voltage and current, then measure.s11 | s11_db |
+| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 7.5 ps, then measure.tone gain (window 0.345 us) | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold), cm_i_v, cm_q_v, offset_i_mv, offset_q_mv (each amplifier's input common mode and offset) |
+| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 10 ps, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs) |
+| s11 | aldpole_rx, LO {flo}, -40 dBm at +3 MHz | tran 0.6 us at 10 ps, port voltage and current, then measure.s11 | s11_db |
 | noise | time-invariant network (ideal 1:sqrt2 balun, Rsh, Rsw, ideal translation) with aldpole_bbamp, aldpole_fbnet and aldpole_bias | .noise at 3 MHz, then measure.noise | nf_db (an estimate from .noise, not a periodic noise analysis), resistor_share |
 | stab | the same network, source {rs} | .ac, Tian's double injection at the amplifier input and at the CMFB input (between cms and cmi), then measure.loop | pm_deg, cm_pm_deg |
-| startup | aldpole_rx, supply and bias ramp 0 to {vdd} in 100 ns, clock on | tran 1 us, then measure.settle | settle_us |
-| offstate | aldpole_rx in operation; clock and bias stopped at 0.3 us, restarted at 0.9 us | tran 1.6 us, then measure.settle | off_ua, restart_us |
+| startup | aldpole_rx, supply and bias ramp 0 to {vdd} in 100 ns, clock on | tran 0.5 us at 20 ps, then measure.settle | settle_us |
+| offstate | aldpole_rx in operation; clock and bias stopped at 0.2 us, restarted at 0.6 us | tran 1 us at 20 ps, then measure.settle | off_ua (mean over 0.45 to 0.6 us), restart_us |
 | lodiv | aldpole_lodiv with its drivers and switch gates | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
 | lodiv_start | aldpole_lodiv with the same loads, forced to i = ib high, q = qb low | tran 24 LO periods, then measure.mode | escape_periods |
 | lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |

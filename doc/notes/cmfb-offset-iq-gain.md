@@ -68,8 +68,7 @@ ff, 85 C and 1.62 V it keeps 8.5 mV of Vds - Vdsat (26.0 mV before), next to the
 -13.3 mV (-11.7 mV before). A remedy of the input pair alone will therefore not clear
 amp_headroom_hot_low.
 
-The bench's replicas of MC3 and MC4 are still 4/1 single fingers, while a finger of the cell is
-now 2/2. Their margins (above 500 mV) are not at risk, but the replicas should follow the cell.
+The bench's replicas of MC3 and MC4 follow the cell's finger (2/2).
 
 | corner             | headroom_mv before | headroom_mv after |
 |--------------------|-------------------:|------------------:|
@@ -78,3 +77,11 @@ now 2/2. Their margins (above 500 mV) are not at risk, but the replicas should f
 | ss_hot             |              199.0 |             192.9 |
 | ff_cold            |              206.0 |             205.8 |
 | ff, 85 C, 1.62 V   |              -11.7 |             -13.3 |
+
+## Receiver
+
+The gain bench's 10 samples at tt on the drawn cells (commit 5a09691, run by hand) give
+iq_gain_err_db of 0.110, 0.160, 0.096, 0.041, 0.125, 0.288, 0.364, 0.113, 0.085 and 0.219 dB,
+against 0.007 to 0.404 dB before. Sample 7 still misses 0.3 dB with cm_i - cm_q = +6.1 mV, so
+the stretch row iq_mismatch stays in signoff/pending. The next lever is the same one: about
+twice the area again in MC1 to MC4, against a few more degrees of the CM loop's margin.

@@ -19,8 +19,10 @@ Fix: 0.25 us of settling, so each run is 0.6 us. Against the DFT the fit then di
 S11 by 0.002 and 0.004 dB.
 
 A 10 ps step was tried for the gain bench as well. At ss_cold it moved the rejection by
-0.078 dB against the 5 ps run (the DFT of both records), more than the 0.05 dB allowed, so the
-gain bench keeps its 5 ps step.
+0.078 dB against the 5 ps run (the DFT of both records), more than the 0.05 dB allowed. At
+7.5 ps, fitted over 0.345 us (a whole number of steps) after 0.255 us, the gain moved by
+0.0035 dB and the rejection by 0.019 dB at ss_cold, and by 0.003 and 0.005 dB at ff_cold,
+against the 1 us DFT of 5 ps runs of the same commit. The gain bench runs at 7.5 ps.
 
 The blocker bench runs at 10 ps. On the drawn cells at ss_cold, where its margin is least,
 drop_db read 0.6141 dB at 10 ps against 0.6087 dB at 5 ps (0.005 dB), under a tenth of the
