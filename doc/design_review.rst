@@ -156,8 +156,9 @@ README's results.
      - The sign-off took 385 CPU-minutes; the listed levers could not reach 200.
      - serious
      - A least-squares fit of the known tones over a 0.35 us window after 0.25 us of
-       settling replaces the 1 us DFT window (tone-fit-settling.md); start-up runs 1 us
-       and the off state 1.6 us; merged-finger extraction.
+       settling replaces the 1 us DFT window (tone-fit-settling.md); steps of 7.5 ps (gain)
+       and 10 ps (blocker, s11), each checked at its worst corner; start-up runs 0.5 us and
+       the off state 1 us; merged-finger extraction.
      - benches/README.md, section 1: CPU-minutes of the clean-clone run.
    * - L5
      - Gate resistance that no row can see (the extraction is capacitance only).

@@ -35,7 +35,7 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
 The table below gives, for every row of the specification and the project's own rows, the
 worst figure over the corners tt, ss_cold, ss_hot and ff_cold, and its margin to the limit.
 Every figure comes from one whole `make check` in the `.ci/run` of a clean clone of commit
-@RUN@ (2026-12-20, @WALL@ minutes on 8 cores). "Extracted" means that the three drawn cells
+ae727e4 (2026-12-20, 27 minutes on 8 cores). "Extracted" means that the three drawn cells
 (mixer, amplifier, network) are simulated as their merged-finger extractions; the LO chain and
 the bias are schematics with estimated wire loads in every row. Rows that are not met, or not
 built, stand in signoff/pending with their reasons.
@@ -48,15 +48,15 @@ built, stand in signoff/pending with their reasons.
 | s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.86 dB | ss_hot, 0.9 GHz | extracted | 1.86 dB | met |
 | noise_figure | <= 7 dB | 5.30 dB | ss_hot | extracted amplifier and network in the time-invariant network, estimate from .noise | 1.70 dB | met |
 | bandwidth | 4 to 10 MHz | not measured | | model not built | | pending |
-| power | <= 60 mW | 43.0 mW | tt | extracted | 17.0 mW | met |
-| function_tt | <= 3 deg | 0.003 deg | tt | extracted | 3.0 deg | met |
-| function | <= 3 deg | 0.034 deg | ss_cold | extracted | 2.97 deg | met |
+| power | <= 60 mW | 43.1 mW | tt | extracted | 16.9 mW | met |
+| function_tt | <= 3 deg | 0.002 deg | tt | extracted | 3.0 deg | met |
+| function | <= 3 deg | 0.037 deg | ss_cold | extracted | 2.96 deg | met |
 | stability (rs 25, 50, 100 ohm) | >= 45 deg | 108.8 deg | ss_cold, rs 100 | extracted amplifier and network in the time-invariant network | 63.8 deg | met |
 | cm_stability | >= 45 deg | 62.9 deg | ff_cold | extracted | 17.9 deg | met |
-| startup | <= 2 us | @SU@ us | ss_cold | extracted | | met |
+| startup | <= 2 us | 0.097 us | ss_cold | extracted | 1.90 us | met |
 | model_agreement | <= 1 dB | not measured | | model not built | | pending |
 | iip3_oob (stretch) | >= +20 dBm | not measured | | model not built | | pending |
-| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.364 dB | tt, sample 7 (the other nine 0.04 to 0.29 dB) | extracted | -0.064 dB | missed, pending |
+| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.361 dB | tt, sample 7 (the other nine 0.04 to 0.29 dB) | extracted | -0.061 dB | missed, pending |
 | divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | schematic | 0.1 GHz | met |
 | lo_overlap (own) | <= 0 ps | 0 ps | every corner | schematic, drawn mixer as load | | met |
 | lo_overlap_mismatch (own, 10 samples at ff_cold) | <= 0 ps | 0 ps | every sample | schematic, drawn mixer as load | | met; the nominal gap at ff_cold is 0.25% of the period (2.8 ps) |
@@ -68,9 +68,9 @@ built, stand in signoff/pending with their reasons.
 | switch_vov (own) | >= 0.3 V | 0.334 V | ss_cold | extracted | 0.034 V | met |
 | amp_headroom (own) | >= 50 mV | 160.3 mV | ss_cold | extracted | 110 mV | met |
 | amp_headroom_hot_low (own, ff, 85 C, 1.62 V) | >= 50 mV | -13.3 mV | ff, 85 C, 1.62 V | extracted | -63.3 mV | missed, pending |
-| off_current (own) | <= 100 uA | @OFF@ uA | ss_hot | extracted | | met |
-| off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | @OFFHOT@ uA | ff, 85 C, 1.62 V | extracted | | met |
-| restart (own) | <= 2 us | @RESTART@ us | ss_cold | extracted | | met |
+| off_current (own) | <= 100 uA | 2.03 uA | ss_hot | extracted | 98 uA | met |
+| off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | 16.7 uA | ff, 85 C, 1.62 V | extracted | 83 uA | met |
+| restart (own) | <= 2 us | 0.127 us | ss_cold | extracted | 1.87 us | met |
 
 The drawn cells' own configurations, run in the same `make check`, give the figures below.
 
@@ -78,11 +78,11 @@ The drawn cells' own configurations, run in the same `make check`, give the figu
 |---|---|---|---|---|---|
 | signoff/aldpole_mixer.toml | clean | matched | 2828 um2 | mixer_ron <= 11 ohm | 9.84 ohm, ss_hot |
 | signoff/aldpole_bbamp.toml | clean | matched | 20364 um2 | amp_headroom >= 50 mV | 160.3 mV, ss_cold |
-| signoff/aldpole_fbnet.toml | clean | matched | 272540 um2 | c2_c1_ratio 1.44 to 1.50 | @RATIO@ |
+| signoff/aldpole_fbnet.toml | clean | matched | 272540 um2 | c2_c1_ratio 1.44 to 1.50 | 1.4743 to 1.4757 (ss_cold, ff_cold) |
 
 The same run planted all three faults of the parts that exist, and caught each: with the slave
-latch clocked by ckp, function_tt read @SLAVE@ at tt; with Ra1 shorted in the schematic and the
-drawn network, stability read @RA1@ at ss_cold with rs = 100 ohm; with one C2 unit left
+latch clocked by ckp, function_tt read 26.4 deg at tt; with Ra1 shorted in the schematic and the
+drawn network, stability read -1.9 deg at ss_cold with rs = 100 ohm; with one C2 unit left
 unconnected in the drawn network, lvs failed. Each run leaves the figure of every corner in
 build/signoff/NAME/spec/values.csv; benches/README.md describes each bench and what it prints,
 and gives the sign-off's CPU time. The crossed corners of the specification's ranges are in

@@ -1,23 +1,34 @@
 # Benches
 
 Each bench is a plain ngspice deck run by `signoff sim signoff/aldpole.toml BENCH --corner CORNER`.
-The CPU time at tt is recorded for every bench, with the run that gave it.
+The sign-off's CPU time and each bench's run time are recorded below, with the run that gave them.
 
 ## 1. CPU time
 
 The whole sign-off (`make check`: netlists, layout and extraction, the tests, then `signoff
-run` on the four configurations in signoff/) took @CPU@ CPU-minutes of user time in the
-`.ci/run` of a clean clone of commit @RUN@ on 8 cores, measured with `time bash .ci/run`
-(@WALL@ minutes of wall time, @SYS@ minutes of system time). The specification's budget is
+run` on the four configurations in signoff/) took 143 CPU-minutes of user time in the
+`.ci/run` of a clean clone of commit ae727e4 on 8 cores, measured with `time bash .ci/run`
+(27 minutes of wall time, 1.1 minutes of system time). The specification's budget is
 200 CPU-minutes, of which 185 are this sign-off's and about 15 are kept for the model bench.
 
-The table below gives, for each bench of signoff/aldpole.toml, the runs that one sign-off
-makes and the wall time of one run, from the time stamps of its run folder in that sign-off,
-while about eight runs shared the 8 cores. On a lightly loaded machine a run takes less.
+The whole-receiver runs of signoff/aldpole.toml add up to 127 minutes of run time. The table below
+gives, for each bench, the runs that one sign-off makes and the mean wall time of one run,
+from the time stamps of its run folders in that sign-off, while about eight runs shared the 8
+cores. One gain run at tt alone took 3.8 CPU-minutes (commit ae727e4, `time signoff sim`).
+The drawn cells' three configurations took 5 minutes of wall time, DRC of the network (195 s)
+the most.
 
 | bench | analyses | runs in one sign-off | wall time of one run |
 |---|---|---|---|
-@BENCHROWS@
+| gain | tran 0.6 us at 7.5 ps, whole receiver | 4 corners, 10 samples at tt, 1 fault | 237 s |
+| blocker | two tran 0.6 us at 10 ps, whole receiver | 4 | 367 s |
+| s11 | tran 0.6 us at 10 ps, whole receiver | 8 (two LO frequencies) | 178 s |
+| startup | tran 0.5 us at 20 ps, whole receiver | 4 | 132 s |
+| offstate | tran 1 us at 20 ps, whole receiver | 5 (one at ff, 85 C, 1.62 V) | 178 s |
+| lodiv | tran, clock sweep 1.6 to 5 GHz | 4 | 22 s |
+| lodiv_start | tran 24 LO periods | 4, 10 samples at tt | 5 s |
+| lo | tran 12.5 ns | 4, 10 samples each at ff_cold and ss_cold | 2 s |
+| noise, stab, amp, mixer | op, ac, noise | 4 to 16 each, stab once more under a fault | under 1 s |
 
 The first cut's sign-off took 385 CPU-minutes. The levers that brought it down are the
 least-squares tone fit over a 0.35 us window after 0.25 us of settling instead of a 1 us DFT

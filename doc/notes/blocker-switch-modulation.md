@@ -19,7 +19,8 @@ of the drawn mixer and amplifier (network as schematic), at 0.6 us with the leas
 | ff_cold | 0.288 | 63.0 | 110.1 | 0.838 |
 
 The drop follows the ratio of the RF swing to the switch overdrive, not the amplifier's
-swing: ff_cold has the largest amplifier swing and nearly the smallest drop.
+swing: ff_cold has the largest amplifier swing and nearly the smallest drop. With the network
+extracted too, and a 10 ps step, the sign-off run of commit ae727e4 gives 0.613 dB at ss_cold.
 
 Fixes tried against the project's target of 0.6 dB at every corner. Attempts 2 and 3 ran in
 copies with the schematic mixer (the amplifier and network extracted), blocker at ss_cold.

@@ -83,5 +83,6 @@ The bench's replicas of MC3 and MC4 follow the cell's finger (2/2).
 The gain bench's 10 samples at tt on the drawn cells (commit 5a09691, run by hand) give
 iq_gain_err_db of 0.110, 0.160, 0.096, 0.041, 0.125, 0.288, 0.364, 0.113, 0.085 and 0.219 dB,
 against 0.007 to 0.404 dB before. Sample 7 still misses 0.3 dB with cm_i - cm_q = +6.1 mV, so
-the stretch row iq_mismatch stays in signoff/pending. The next lever is the same one: about
+the stretch row iq_mismatch stays in signoff/pending. The sign-off run of commit ae727e4, with
+the gain bench at 7.5 ps, gives 0.361 dB for sample 7 and 0.290 dB for sample 6. The next lever is the same one: about
 twice the area again in MC1 to MC4, against a few more degrees of the CM loop's margin.
