@@ -167,7 +167,7 @@ README's results.
      - Estimates with the gate resistance added in the bench (``--at rgate``):
        lo-edge-gate-resistance.md (61.4 ps at ss_hot with the distributed estimate, over
        the 60 ps of lo_edge, in signoff/pending) and NF 5.37 dB at ss_hot with 1.3 ohm a
-       side (5.29 dB without).
+       side (5.29 dB without), runs of commit e25e67f.
    * - L6
      - Ca (5 units) and Co (7 units) join two nodes with odd counts; re-centring by dropping
        units cannot work.
@@ -207,8 +207,9 @@ README's results.
      - serious
      - Tail and mirror diode on regular-threshold devices (amp-tail-leakage-hot.md); the
        headroom has no mend that keeps the locked corners.
-     - doc/crossed_corners.md; off_ua 5.9 uA (fs) and 16.1 uA (ff) there; own rows
-       off_current_hot_low and amp_headroom_hot_low (pending).
+     - doc/crossed_corners.md (off_ua 5.9 uA at fs, 85 C, 1.62 V, a run of commit
+       3d7bb31); own rows off_current_hot_low (16.7 uA in the sign-off run) and
+       amp_headroom_hot_low (-13.3 mV, pending).
 
 3. Checked and holding
 ======================

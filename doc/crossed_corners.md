@@ -76,7 +76,8 @@ Every block works at every crossed corner. Two figures miss a row's limit there:
   device. The tail and its mirror diode are now regular-threshold devices
   (amp-tail-leakage-hot.md): bench amp gives at most 0.03 uA at every crossed corner, and the
   receiver's offstate bench 5.9 uA at fs and 16.1 uA at ff, 85 C, 1.62 V (restart within
-  0.114 us). The ff crossing is kept as the own row off_current_hot_low.
+  0.114 us, runs of commit 3d7bb31 with the longer off state of that commit). The ff crossing
+  is kept as the own row off_current_hot_low, 16.7 uA in the sign-off run of the README.
 - amp_headroom is negative at ff and fs, 85 C, 1.62 V (-13.3 and -72.2 mV against 50 mV). The
   PMOS input pair's Vsd equals its Vsg, 0.23 V there, which puts the pair at the knee of its
   output curve: its gm/gds falls from 10 at tt to about 4, and the CMFB pair MC1 keeps only
