@@ -44,11 +44,22 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.draw.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.draw.log; echo "no $@"; exit 1; }
 
-build/merged/%.spice: build/layout/%.gds layout/extract.tcl
+# nets that get a lumped resistance in the merged netlist (layout/resist.tcl and
+# measure/resistance.py): the LO gate lines and every switch terminal
+LUMPED_aldpole_mixer := rfp rfn bbip bbin bbqp bbqn lo0 lo1 lo2 lo3
+
+build/merged/%.spice: build/layout/%.gds layout/extract.tcl layout/resist.tcl measure/resistance.py
 	@mkdir -p build/merged
 	cd build/layout && CELL=$* OUT=../merged/$*.spice $(MAGIC) ../../layout/extract.tcl \
 	  </dev/null > $*.extract.log 2>&1 || { tail -20 $*.extract.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+	@if [ -n "$(LUMPED_$*)" ]; then \
+	  rm -rf build/resist/$* && mkdir -p build/resist/$* && cp build/layout/*.mag build/resist/$*/ && \
+	  (cd build/resist/$* && CELL=$* OUT=network.spice $(MAGIC) ../../../layout/resist.tcl \
+	    </dev/null > resist.log 2>&1) || { tail -20 build/resist/$*/resist.log; exit 1; }; \
+	  python3 -m measure.resistance --network build/resist/$*/network.spice --merged $@ \
+	    $(LUMPED_$*) > build/resist/$*/lumped.txt || exit 1; \
+	fi
 
 # ---- real-number model ------------------------------------------------------
 

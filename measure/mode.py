@@ -36,8 +36,17 @@ def escape_time(table, flo):
         raise MeasureError(f"{table.path}: no supply")
 
     same = np.zeros(len(time), dtype=bool)
+    forced = True
     for true, complement in PAIRS:
-        same |= (table.column(true) > half) == (table.column(complement) > half)
+        together = (table.column(true) > half) == (table.column(complement) > half)
+        forced &= bool(together[0])
+        same |= together
+
+    # A record that starts in the own mode means the forced state never took hold
+    # (an .ic on renamed nets, say), and would read as an escape in 0 periods.
+    if not forced:
+        raise MeasureError(f"{table.path}: the record does not start in the forced false "
+                           "mode (each latch's true and complement output on one side)")
     starts, ends = stretches(time, same)
     long = (ends - starts) > period / 8
     escape = ends[long][-1] if np.any(long) else time[0]

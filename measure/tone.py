@@ -13,6 +13,10 @@ SIGNAL_OFFSET = 3e6
 BLOCKER_OFFSET = 80e6
 CHANNELS = {"I": ("outip", "outin"), "Q": ("outqp", "outqn")}
 
+# The receiver's convention: for a tone above the LO, Q leads I by 90 degrees.
+# A mirrored receiver (sidebands swapped) reads 180 degrees of error.
+Q_LEADS_I_DEG = 90.0
+
 
 # ---- single-bin DFT -------------------------------------------------------------
 
@@ -93,6 +97,13 @@ def db(ratio):
     return 20 * math.log10(ratio)
 
 
+def quadrature_error(in_phase, quadrature):
+    """Signed phase of Q against I, less the convention's 90 degrees, as a magnitude
+    in 0 to 180 degrees."""
+    lead = math.degrees(np.angle(quadrature / in_phase))
+    return abs((lead - Q_LEADS_I_DEG + 180.0) % 360.0 - 180.0)
+
+
 # ---- receiver outputs -----------------------------------------------------------
 
 def tones_of(time, values, frequencies, options, path):
@@ -138,8 +149,7 @@ def gain(options):
 
     gain_db = db(min(out3.values()) / (source3 / 2))
     rejection = min(db((out3[side] / source3) / (out80[side] / source80)) for side in "IQ")
-    difference = abs(math.degrees(np.angle(found["I3"] / found["Q3"])))
-    phase_error = abs(difference - 90)
+    phase_error = quadrature_error(found["I3"], found["Q3"])
     gain_error = abs(db(out3["I"] / out3["Q"]))
 
     emit("gain_db", gain_db)

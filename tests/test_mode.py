@@ -39,12 +39,18 @@ def escape(tmp_path, *arguments):
     return result.returncode, figures(result.stdout) if result.returncode == 0 else {}, result.stderr
 
 
-@pytest.mark.parametrize("periods", [0, 3, 7.25, 12])
+@pytest.mark.parametrize("periods", [0.3, 3, 7.25, 12])
 def test_escape_in_lo_periods(tmp_path, periods):
     divider(tmp_path / "start.txt", periods)
     code, found, error = escape(tmp_path)
     assert code == 0, error
     assert found["escape_periods"] == pytest.approx(periods, abs=0.6)
+
+
+def test_record_not_starting_in_the_forced_mode_is_refused(tmp_path):
+    divider(tmp_path / "start.txt", 0)
+    code, found, error = escape(tmp_path)
+    assert code != 0 and not found and "forced false mode" in error
 
 
 @pytest.mark.parametrize("factor", [2, 0.5])

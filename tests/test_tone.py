@@ -16,7 +16,7 @@ SPAN = 1.3e-6
 SOURCE = 0.01
 
 
-def receiver(path, gains, flo=FLO, phase_q=-90.0, blocker=2 * SOURCE, source_scale=1.0,
+def receiver(path, gains, flo=FLO, phase_q=90.0, blocker=2 * SOURCE, source_scale=1.0,
              names=("time", "src", "outip", "outin", "outqp", "outqn"), swings=None):
     """Writes a receiver record: GAINS = (I3, Q3, I80, Q80) per volt of source tone.
     SWINGS = (rf, amplifier I, amplifier Q) adds the blocker's peak a side at the RF
@@ -114,13 +114,35 @@ def test_gain_rejection_and_gain_error(tmp_path, capsys, gains, method):
 
 @pytest.mark.parametrize("method", [[], ["--method", "fit", "--window", "0.35e-6"]],
                          ids=["dft", "fit"])
-@pytest.mark.parametrize("phase_q, error", [(-93, 3), (-87, 3), (90, 0), (270, 0),
-                                            (-120, 30), (150, 60), (-10, 80)])
+@pytest.mark.parametrize("phase_q, error", [(93, 3), (87, 3), (90, 0), (-270, 0),
+                                            (120, 30), (30, 60), (10, 80), (-90, 180),
+                                            (270, 180), (-87, 177), (-150, 120)])
 def test_phase_error(tmp_path, capsys, phase_q, error, method):
     receiver(tmp_path / "gain.txt", (5, 5, 0.1, 0.1), phase_q=phase_q)
     code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path), *method)
     assert code == 0
     assert found["iq_phase_err_deg"] == pytest.approx(error, abs=0.01)
+
+
+def test_quadrature_error_known_answers():
+    assert tone.quadrature_error(1.0, 1j) == pytest.approx(0, abs=1e-9)
+    assert tone.quadrature_error(1.0, -1j) == pytest.approx(180, abs=1e-9)
+    assert tone.quadrature_error(2j, -2.0) == pytest.approx(0, abs=1e-9)
+    assert tone.quadrature_error(1.0, complex(math.cos(math.radians(100)),
+                                              math.sin(math.radians(100)))) == pytest.approx(10)
+    assert tone.quadrature_error(1.0, complex(math.cos(math.radians(80)),
+                                              math.sin(math.radians(80)))) == pytest.approx(10)
+
+
+def test_mirrored_quadrature_reads_180_degrees(tmp_path, capsys):
+    receiver(tmp_path / "gain.txt", (5, 5, 0.1, 0.1), phase_q=90)
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path), "--method", "fit",
+                             "--window", "0.35e-6")
+    assert code == 0 and found["iq_phase_err_deg"] == pytest.approx(0, abs=0.01)
+    receiver(tmp_path / "gain.txt", (5, 5, 0.1, 0.1), phase_q=-90)
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path), "--method", "fit",
+                             "--window", "0.35e-6")
+    assert code == 0 and found["iq_phase_err_deg"] == pytest.approx(180, abs=0.01)
 
 
 def test_other_lo_and_node_names(tmp_path, capsys):
