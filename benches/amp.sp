@@ -9,11 +9,12 @@
 vamp   vdd    0      {vdd}
 vrep   vddr   0      {vdd}
 iib    ib     0      pwl(0 10u 1u 10u 1.1u 0 4u 0 4.1u 10u)
-irep   vddr   vcm    pwl(0 20u 1u 20u 1.1u 0 4u 0 4.1u 20u)
+irep   vddr   vcm    pwl(0 66.667u 1u 66.667u 1.1u 0 4u 0 4.1u 66.667u)
 
-* vcm: the bias block's replica of one input finger, 12/0.3 at 20 uA
-xrep   vcm    vcm    0      0      sky130_fd_pr__nfet_01v8_lvt L=0.3 W=12 nf=1
-+      ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 mult=1 m=1
+* vcm: the bias block's replica, four 10/0.3 input fingers at 66.7 uA
+* (1.67 uA/um)
+xrep   vcm    vcm    0      0      sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1
++      ad=1.45 as=1.45 pd=10.29 ps=10.29 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=4 m=4
 
 * CM loop closed at the cell's ports
 xamp   vdd 0 inp inn outp outn vcm ib cm cm aldpole_bbamp
