@@ -156,19 +156,19 @@ The table below lists every cell with its ports in netlist order.
 | aldpole_mixer | rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 200/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd); drawn |
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
 | aldpole_fbnet | inp inn outp outn yp yn vss | C1, C2, Ca, Co (cap_mim_m3_1 units of 29.2 um), RF, Ra1, Ra2, Ro (res_high_po); drawn |
-| aldpole_bias | vdd vss ibias ib_i ib_q vcm | mirrors from 20 uA, vcm from a replica of the NMOS input device |
+| aldpole_bias | vdd vss ibias ib_i ib_q vcm | mirrors from 20 uA, vcm from a replica of four NMOS input fingers at 1.67 uA/um; drawn |
 | aldpole_lo | vdd vss ckp ckn lo0 lo1 lo2 lo3 | lodiv and four lodrv |
 | aldpole_bb | vdd vss inp inn yp yn vcm ib | bbamp and fbnet |
 | aldpole_rx | vdd vss rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver |
 
 ## 5. Layout
 
-Three cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
-procedures: aldpole_mixer, aldpole_bbamp and aldpole_fbnet. `make layout` writes
+Four cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
+procedures: aldpole_mixer, aldpole_bbamp, aldpole_fbnet and aldpole_bias. `make layout` writes
 build/layout/CELL.gds and a merged-finger, capacitance-only extraction build/merged/CELL.spice
 (layout/extract.tcl), which every transistor row simulates in place of the schematic. Each
 drawn cell has its own configuration of kind analog (signoff/CELL.toml) with DRC, LVS and one
-row on that cell alone. The LO chain and the bias stay schematic. The plots in doc/plots/ are
+row on that cell alone. The LO chain stays schematic. The plots in doc/plots/ are
 made from the GDS by doc/plot_layout.py.
 
 | cell | area | matching | row of its own configuration |
@@ -176,6 +176,10 @@ made from the GDS by doc/plot_layout.py.
 | aldpole_mixer | 2828 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal route lengths; gates contacted at both ends | mixer_ron <= 11 ohm |
 | aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV |
 | aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50 |
+| aldpole_bias | 1933 um2 | NMOS mirror in one row of 5 uA units, I and Q common-centroid; MBP and MBR in one common-centroid row; replica fingers with a dummy at each end | vcm_offset -5 to +5 mV |
+
+The areas of the first three cells are from run S1. aldpole_bias was drawn after it, and its
+area is from `signoff run signoff/aldpole_bias.toml` on commit 236d758, which passed.
 
 ## 6. Repository
 

@@ -64,8 +64,9 @@ extractions. The table below lists what each bench prints.
 | lodiv | aldpole_lodiv with its drivers and switch gates | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
 | lodiv_start | aldpole_lodiv with the same loads, forced to i = ib high, q = qb low | tran 24 LO periods, then measure.mode | escape_periods |
 | lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |
-| amp | aldpole_bbamp alone, with a bench replica for vcm, a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
+| amp | aldpole_bbamp alone, with a bench copy of the bias block's replica for vcm (four 10/0.3 fingers at 66.7 uA), a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
 | mixer | aldpole_mixer, lo0 on | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
+| bias | aldpole_bias, 20 uA into ibias from a PMOS mirror, ib_i and ib_q into diode loads, a bench-owned input finger | op | vcm_v, design_v, offset_mv, ibias_ua, ib_i_ua, ib_q_ua |
 | fbnet | aldpole_fbnet alone | ac at 100 kHz | c2_c1_ratio, attenuator gain |
 | model | block decks at the corner (benches/model_blocks.sp), the Verilator model, and a transistor gain run of aldpole_rx (benches/model_gain.sp) | see section 2.1 | bw_mhz, f0_mhz, q, gain3_db, iip3_dbm, drop0_db, b1db_dbm, transistor_gain_db, agree_db |
 
@@ -131,3 +132,37 @@ nrs, so ron_ohm reads about 0.7 ohm below the schematic (doc/notes/mixer-on-resi
 | ss_cold | 0.616 | 0.334 | 8.01 | 0.832 |
 | ss_hot | 0.560 | 0.500 | 9.84 | 0.853 |
 | ff_cold | 0.562 | 0.838 | 3.43 | 0.747 |
+
+## 4. bias
+
+The bias block alone, reached through its ports, in its own configuration
+(signoff/aldpole_bias.toml). The 20 uA reaches ibias from a PMOS mirror on vdd (two 10/4 um
+pfet_01v8), as from the SoC's bias generator. ib_i and ib_q each land on a diode-connected
+10/1 um pfet_01v8 on vdd, as on the amplifier's MB. The design point is the Vgs of one
+diode-connected 10/0.3 um nfet_01v8_lvt finger, the amplifier's input finger, at 16.7 uA, which
+is 3.33 mA a side over 200 fingers.
+
+| figure | meaning |
+|---|---|
+| vcm_v | the block's vcm output |
+| design_v | Vgs of the bench's input finger at 1.67 uA/um |
+| offset_mv | vcm_v - design_v, judged by the row vcm_offset |
+| ibias_ua | current that the bench's mirror delivers into ibias |
+| ib_i_ua, ib_q_ua | current that each output sinks from its diode load |
+
+The row vcm_offset allows -5 to +5 mV. The amplifier's input finger has a gm/Id of 17 to
+22 /V over the corners, so 5 mV moves each amplifier's current by about 10%, under half of
+the +-25% spread of gm over which the network was sized. The figures below come from `signoff run
+signoff/aldpole_bias.toml` on the merged extraction of commit 236d758.
+
+| corner | vcm_v | design_v | offset_mv | ibias_ua | ib_i_ua | ib_q_ua |
+|---|---|---|---|---|---|---|
+| tt | 0.5632 | 0.5638 | -0.66 | 19.95 | 9.94 | 9.94 |
+| ss_cold | 0.6157 | 0.6179 | -2.21 | 19.92 | 9.64 | 9.64 |
+| ss_hot | 0.5586 | 0.5600 | -1.36 | 19.93 | 9.85 | 9.85 |
+| ff_cold | 0.5647 | 0.5647 | -0.05 | 19.97 | 10.05 | 10.05 |
+
+The offset and the low output currents at ss_cold come from the mirrors' output conductance.
+There the drain of MBV sits at 0.32 V and the ib_i and ib_q nodes at 0.38 V, against 0.72 V
+on the diode MB0 (schematic, ss_cold), so MBV gives 4% less than 20 uA
+(doc/notes/bias-mirror-output-current.md).

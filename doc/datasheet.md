@@ -238,9 +238,10 @@ not a periodic noise analysis. The row noise_figure reads this curve at 3 MHz.
 
 ## 7. Layout
 
-Three cells are drawn. The LO chain and the bias are schematics with estimated wire loads.
-The areas below are from each drawn cell's own configuration (signoff/CELL.toml) in the
-sign-off run S1 of the README (commit d865e89), where each gave SIGNOFF PASS. The plots are made
+Four cells are drawn. The LO chain is a schematic with estimated wire loads. The areas below
+are from each drawn cell's own configuration (signoff/CELL.toml) in the sign-off run S1 of the
+README (commit d865e89), where each gave SIGNOFF PASS. aldpole_bias was drawn after S1, and its
+line is from `signoff run signoff/aldpole_bias.toml` on commit 236d758. The plots are made
 from the GDS by doc/plot_layout.py.
 
 | cell | area | DRC, LVS |
@@ -248,9 +249,12 @@ from the GDS by doc/plot_layout.py.
 | aldpole_mixer | 2828 um2 | clean, matched |
 | aldpole_bbamp | 20364 um2 | clean, matched |
 | aldpole_fbnet | 272540 um2 | clean, matched |
+| aldpole_bias | 1933 um2 | clean, matched |
 
 ![aldpole_mixer](plots/aldpole_mixer.png)
 
 ![aldpole_bbamp](plots/aldpole_bbamp.png)
 
 ![aldpole_fbnet](plots/aldpole_fbnet.png)
+
+![aldpole_bias](plots/aldpole_bias.png)
