@@ -72,8 +72,8 @@ N -80 400 -80 720 {lab=q}
 N -80 720 -20 720 {lab=q}
 C {lab_pin.sym} -140 560 0 0 {name=l14 sig_type=std_logic lab=q}
 N -140 560 -80 560 {lab=q}
-T {clocked inverters: N 3, P 8 toggle past 3 GHz
-at ss_hot into the gating and the other latch.
+T {clocked inverters: N 3, P 8 for the toggle limit
+into the gates and the other latch, wiring drawn.
 Clock devices sit at the output, so the
 stack node is already charged at the edge.} 150 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 180 0 0 {name=M11 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -180,8 +180,8 @@ N -80 1700 -80 2020 {lab=ib}
 N -80 2020 -20 2020 {lab=ib}
 C {lab_pin.sym} -140 1860 0 0 {name=l34 sig_type=std_logic lab=ib}
 N -140 1860 -80 1860 {lab=ib}
-T {clocked inverters: N 3, P 8 toggle past 3 GHz
-at ss_hot into the gating and the other latch.
+T {clocked inverters: N 3, P 8 for the toggle limit
+into the gates and the other latch, wiring drawn.
 Clock devices sit at the output, so the
 stack node is already charged at the edge.} 150 1040 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1480 0 0 {name=M23 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -231,14 +231,16 @@ N 20 1300 830 1300 {lab=qb}
 C {lab_pin.sym} 830 1300 0 1 {name=l39 sig_type=std_logic lab=qb}
 N 20 1860 830 1860 {lab=q}
 C {lab_pin.sym} 830 1860 0 1 {name=l40 sig_type=std_logic lab=q}
-T {25% gating: lo0 = i.qb = nor(ib, q), lo1 = i.q, lo2 = ib.q, lo3 = ib.qb} -40 2300 0 0 0.4 0.4 {}
-T {Each path from a latch edge to a phase edge crosses one pull-up and one pull-down,
-so N/P skew over the corners cancels to first order. The input that starts a phase's rise
-sits next to the output, where the series node is already at vdd.} -40 2340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2550 0 0 {name=M25 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2650 0 0 {name=M26 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2790 0 0 {name=M27 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 250 2790 0 0 {name=M28 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {retimed 25% gating: lo0 = nor(q, ckn), lo1 = nor(ib, ckp), lo2 = nor(qb, ckn), lo3 = nor(i, ckp)} -40 2300 0 0 0.4 0.4 {}
+T {Each gate is open for the clock half in which its latch output is held, so both edges
+of a phase follow a clock edge. The setup margin is half a clock period less a latch
+delay. The hold margin is one latch delay, from the clock edge that closes the gate
+to the next change of its latch output.} -40 2340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2550 0 0 {name=M25 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2650 0 0 {name=M26 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 20 2740 0 0 {name=R1 W=0.69 L=0.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=M27 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 2860 0 0 {name=M28 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 2520 20 2490 {lab=vdd}
 C {lab_pin.sym} 20 2490 1 0 {name=l41 sig_type=std_logic lab=vdd}
 N 20 2650 30 2650 {lab=vdd}
@@ -247,183 +249,160 @@ N 30 2520 20 2520 {lab=vdd}
 N 20 2550 30 2550 {lab=vdd}
 N 20 2580 20 2620 {lab=lo0_stack}
 C {lab_wire.sym} 20 2600 0 0 {name=l42 sig_type=std_logic lab=lo0_stack}
-N 20 2680 20 2760 {lab=lo0}
-N 20 2730 270 2730 {lab=lo0}
-N 270 2730 270 2760 {lab=lo0}
-N 270 2730 380 2730 {lab=lo0}
-C {lab_pin.sym} 380 2730 0 1 {name=l43 sig_type=std_logic lab=lo0}
-N 20 2790 30 2790 {lab=vss}
-N 30 2790 30 2820 {lab=vss}
-N 30 2820 20 2820 {lab=vss}
-N 270 2790 280 2790 {lab=vss}
-N 280 2790 280 2820 {lab=vss}
-N 280 2820 270 2820 {lab=vss}
-N 20 2820 20 2850 {lab=vss}
-N 20 2850 270 2850 {lab=vss}
-N 270 2850 270 2820 {lab=vss}
-N 140 2850 140 2880 {lab=vss}
-C {lab_pin.sym} 140 2880 3 0 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -60 2550 0 0 {name=l45 sig_type=std_logic lab=q}
+N 20 2680 20 2710 {lab=lo0_pullup}
+C {lab_wire.sym} 20 2695 0 0 {name=l43 sig_type=std_logic lab=lo0_pullup}
+N -40 2740 0 2740 {lab=vss}
+C {lab_pin.sym} -40 2740 0 0 {name=l44 sig_type=std_logic lab=vss}
+N 20 2770 20 2830 {lab=lo0}
+N 20 2800 270 2800 {lab=lo0}
+N 270 2800 270 2830 {lab=lo0}
+N 270 2800 380 2800 {lab=lo0}
+C {lab_pin.sym} 380 2800 0 1 {name=l45 sig_type=std_logic lab=lo0}
+N 20 2860 30 2860 {lab=vss}
+N 30 2860 30 2890 {lab=vss}
+N 30 2890 20 2890 {lab=vss}
+N 270 2860 280 2860 {lab=vss}
+N 280 2860 280 2890 {lab=vss}
+N 280 2890 270 2890 {lab=vss}
+N 20 2890 20 2920 {lab=vss}
+N 20 2920 270 2920 {lab=vss}
+N 270 2920 270 2890 {lab=vss}
+N 140 2920 140 2950 {lab=vss}
+C {lab_pin.sym} 140 2950 3 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 2550 0 0 {name=l47 sig_type=std_logic lab=q}
 N -60 2550 -20 2550 {lab=q}
-C {lab_pin.sym} -60 2650 0 0 {name=l46 sig_type=std_logic lab=ib}
-N -60 2650 -20 2650 {lab=ib}
-C {lab_pin.sym} -60 2790 0 0 {name=l47 sig_type=std_logic lab=q}
-N -60 2790 -20 2790 {lab=q}
-C {lab_pin.sym} 190 2790 0 0 {name=l48 sig_type=std_logic lab=ib}
-N 190 2790 230 2790 {lab=ib}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2550 0 0 {name=M29 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2650 0 0 {name=M30 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2790 0 0 {name=M31 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 750 2790 0 0 {name=M32 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -60 2650 0 0 {name=l48 sig_type=std_logic lab=ckn}
+N -60 2650 -20 2650 {lab=ckn}
+C {lab_pin.sym} -60 2860 0 0 {name=l49 sig_type=std_logic lab=q}
+N -60 2860 -20 2860 {lab=q}
+C {lab_pin.sym} 190 2860 0 0 {name=l50 sig_type=std_logic lab=ckn}
+N 190 2860 230 2860 {lab=ckn}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2550 0 0 {name=M29 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2650 0 0 {name=M30 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 520 2740 0 0 {name=R2 W=0.69 L=0.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2860 0 0 {name=M31 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 2860 0 0 {name=M32 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 2520 520 2490 {lab=vdd}
-C {lab_pin.sym} 520 2490 1 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 2490 1 0 {name=l51 sig_type=std_logic lab=vdd}
 N 520 2650 530 2650 {lab=vdd}
 N 530 2650 530 2520 {lab=vdd}
 N 530 2520 520 2520 {lab=vdd}
 N 520 2550 530 2550 {lab=vdd}
 N 520 2580 520 2620 {lab=lo1_stack}
-C {lab_wire.sym} 520 2600 0 0 {name=l50 sig_type=std_logic lab=lo1_stack}
-N 520 2680 520 2760 {lab=lo1}
-N 520 2730 770 2730 {lab=lo1}
-N 770 2730 770 2760 {lab=lo1}
-N 770 2730 880 2730 {lab=lo1}
-C {lab_pin.sym} 880 2730 0 1 {name=l51 sig_type=std_logic lab=lo1}
-N 520 2790 530 2790 {lab=vss}
-N 530 2790 530 2820 {lab=vss}
-N 530 2820 520 2820 {lab=vss}
-N 770 2790 780 2790 {lab=vss}
-N 780 2790 780 2820 {lab=vss}
-N 780 2820 770 2820 {lab=vss}
-N 520 2820 520 2850 {lab=vss}
-N 520 2850 770 2850 {lab=vss}
-N 770 2850 770 2820 {lab=vss}
-N 640 2850 640 2880 {lab=vss}
-C {lab_pin.sym} 640 2880 3 0 {name=l52 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 2550 0 0 {name=l53 sig_type=std_logic lab=ib}
+C {lab_wire.sym} 520 2600 0 0 {name=l52 sig_type=std_logic lab=lo1_stack}
+N 520 2680 520 2710 {lab=lo1_pullup}
+C {lab_wire.sym} 520 2695 0 0 {name=l53 sig_type=std_logic lab=lo1_pullup}
+N 460 2740 500 2740 {lab=vss}
+C {lab_pin.sym} 460 2740 0 0 {name=l54 sig_type=std_logic lab=vss}
+N 520 2770 520 2830 {lab=lo1}
+N 520 2800 770 2800 {lab=lo1}
+N 770 2800 770 2830 {lab=lo1}
+N 770 2800 880 2800 {lab=lo1}
+C {lab_pin.sym} 880 2800 0 1 {name=l55 sig_type=std_logic lab=lo1}
+N 520 2860 530 2860 {lab=vss}
+N 530 2860 530 2890 {lab=vss}
+N 530 2890 520 2890 {lab=vss}
+N 770 2860 780 2860 {lab=vss}
+N 780 2860 780 2890 {lab=vss}
+N 780 2890 770 2890 {lab=vss}
+N 520 2890 520 2920 {lab=vss}
+N 520 2920 770 2920 {lab=vss}
+N 770 2920 770 2890 {lab=vss}
+N 640 2920 640 2950 {lab=vss}
+C {lab_pin.sym} 640 2950 3 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 2550 0 0 {name=l57 sig_type=std_logic lab=ib}
 N 440 2550 480 2550 {lab=ib}
-C {lab_pin.sym} 440 2650 0 0 {name=l54 sig_type=std_logic lab=qb}
-N 440 2650 480 2650 {lab=qb}
-C {lab_pin.sym} 440 2790 0 0 {name=l55 sig_type=std_logic lab=ib}
-N 440 2790 480 2790 {lab=ib}
-C {lab_pin.sym} 690 2790 0 0 {name=l56 sig_type=std_logic lab=qb}
-N 690 2790 730 2790 {lab=qb}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2550 0 0 {name=M33 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2650 0 0 {name=M34 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2790 0 0 {name=M35 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 2790 0 0 {name=M36 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2650 0 0 {name=l58 sig_type=std_logic lab=ckp}
+N 440 2650 480 2650 {lab=ckp}
+C {lab_pin.sym} 440 2860 0 0 {name=l59 sig_type=std_logic lab=ib}
+N 440 2860 480 2860 {lab=ib}
+C {lab_pin.sym} 690 2860 0 0 {name=l60 sig_type=std_logic lab=ckp}
+N 690 2860 730 2860 {lab=ckp}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2550 0 0 {name=M33 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2650 0 0 {name=M34 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1020 2740 0 0 {name=R3 W=0.69 L=0.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2860 0 0 {name=M35 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 2860 0 0 {name=M36 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1020 2520 1020 2490 {lab=vdd}
-C {lab_pin.sym} 1020 2490 1 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 2490 1 0 {name=l61 sig_type=std_logic lab=vdd}
 N 1020 2650 1030 2650 {lab=vdd}
 N 1030 2650 1030 2520 {lab=vdd}
 N 1030 2520 1020 2520 {lab=vdd}
 N 1020 2550 1030 2550 {lab=vdd}
 N 1020 2580 1020 2620 {lab=lo2_stack}
-C {lab_wire.sym} 1020 2600 0 0 {name=l58 sig_type=std_logic lab=lo2_stack}
-N 1020 2680 1020 2760 {lab=lo2}
-N 1020 2730 1270 2730 {lab=lo2}
-N 1270 2730 1270 2760 {lab=lo2}
-N 1270 2730 1380 2730 {lab=lo2}
-C {lab_pin.sym} 1380 2730 0 1 {name=l59 sig_type=std_logic lab=lo2}
-N 1020 2790 1030 2790 {lab=vss}
-N 1030 2790 1030 2820 {lab=vss}
-N 1030 2820 1020 2820 {lab=vss}
-N 1270 2790 1280 2790 {lab=vss}
-N 1280 2790 1280 2820 {lab=vss}
-N 1280 2820 1270 2820 {lab=vss}
-N 1020 2820 1020 2850 {lab=vss}
-N 1020 2850 1270 2850 {lab=vss}
-N 1270 2850 1270 2820 {lab=vss}
-N 1140 2850 1140 2880 {lab=vss}
-C {lab_pin.sym} 1140 2880 3 0 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 2550 0 0 {name=l61 sig_type=std_logic lab=qb}
+C {lab_wire.sym} 1020 2600 0 0 {name=l62 sig_type=std_logic lab=lo2_stack}
+N 1020 2680 1020 2710 {lab=lo2_pullup}
+C {lab_wire.sym} 1020 2695 0 0 {name=l63 sig_type=std_logic lab=lo2_pullup}
+N 960 2740 1000 2740 {lab=vss}
+C {lab_pin.sym} 960 2740 0 0 {name=l64 sig_type=std_logic lab=vss}
+N 1020 2770 1020 2830 {lab=lo2}
+N 1020 2800 1270 2800 {lab=lo2}
+N 1270 2800 1270 2830 {lab=lo2}
+N 1270 2800 1380 2800 {lab=lo2}
+C {lab_pin.sym} 1380 2800 0 1 {name=l65 sig_type=std_logic lab=lo2}
+N 1020 2860 1030 2860 {lab=vss}
+N 1030 2860 1030 2890 {lab=vss}
+N 1030 2890 1020 2890 {lab=vss}
+N 1270 2860 1280 2860 {lab=vss}
+N 1280 2860 1280 2890 {lab=vss}
+N 1280 2890 1270 2890 {lab=vss}
+N 1020 2890 1020 2920 {lab=vss}
+N 1020 2920 1270 2920 {lab=vss}
+N 1270 2920 1270 2890 {lab=vss}
+N 1140 2920 1140 2950 {lab=vss}
+C {lab_pin.sym} 1140 2950 3 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 2550 0 0 {name=l67 sig_type=std_logic lab=qb}
 N 940 2550 980 2550 {lab=qb}
-C {lab_pin.sym} 940 2650 0 0 {name=l62 sig_type=std_logic lab=i}
-N 940 2650 980 2650 {lab=i}
-C {lab_pin.sym} 940 2790 0 0 {name=l63 sig_type=std_logic lab=qb}
-N 940 2790 980 2790 {lab=qb}
-C {lab_pin.sym} 1190 2790 0 0 {name=l64 sig_type=std_logic lab=i}
-N 1190 2790 1230 2790 {lab=i}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2550 0 0 {name=M37 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2650 0 0 {name=M38 W=5.5 L=0.15 nf=1 mult=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.05273 nrs=0.05273 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2790 0 0 {name=M39 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 2790 0 0 {name=M40 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 2650 0 0 {name=l68 sig_type=std_logic lab=ckn}
+N 940 2650 980 2650 {lab=ckn}
+C {lab_pin.sym} 940 2860 0 0 {name=l69 sig_type=std_logic lab=qb}
+N 940 2860 980 2860 {lab=qb}
+C {lab_pin.sym} 1190 2860 0 0 {name=l70 sig_type=std_logic lab=ckn}
+N 1190 2860 1230 2860 {lab=ckn}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2550 0 0 {name=M37 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2650 0 0 {name=M38 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1520 2740 0 0 {name=R4 W=0.69 L=0.54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2860 0 0 {name=M39 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 2860 0 0 {name=M40 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1520 2520 1520 2490 {lab=vdd}
-C {lab_pin.sym} 1520 2490 1 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 2490 1 0 {name=l71 sig_type=std_logic lab=vdd}
 N 1520 2650 1530 2650 {lab=vdd}
 N 1530 2650 1530 2520 {lab=vdd}
 N 1530 2520 1520 2520 {lab=vdd}
 N 1520 2550 1530 2550 {lab=vdd}
 N 1520 2580 1520 2620 {lab=lo3_stack}
-C {lab_wire.sym} 1520 2600 0 0 {name=l66 sig_type=std_logic lab=lo3_stack}
-N 1520 2680 1520 2760 {lab=lo3}
-N 1520 2730 1770 2730 {lab=lo3}
-N 1770 2730 1770 2760 {lab=lo3}
-N 1770 2730 1880 2730 {lab=lo3}
-C {lab_pin.sym} 1880 2730 0 1 {name=l67 sig_type=std_logic lab=lo3}
-N 1520 2790 1530 2790 {lab=vss}
-N 1530 2790 1530 2820 {lab=vss}
-N 1530 2820 1520 2820 {lab=vss}
-N 1770 2790 1780 2790 {lab=vss}
-N 1780 2790 1780 2820 {lab=vss}
-N 1780 2820 1770 2820 {lab=vss}
-N 1520 2820 1520 2850 {lab=vss}
-N 1520 2850 1770 2850 {lab=vss}
-N 1770 2850 1770 2820 {lab=vss}
-N 1640 2850 1640 2880 {lab=vss}
-C {lab_pin.sym} 1640 2880 3 0 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 2550 0 0 {name=l69 sig_type=std_logic lab=i}
+C {lab_wire.sym} 1520 2600 0 0 {name=l72 sig_type=std_logic lab=lo3_stack}
+N 1520 2680 1520 2710 {lab=lo3_pullup}
+C {lab_wire.sym} 1520 2695 0 0 {name=l73 sig_type=std_logic lab=lo3_pullup}
+N 1460 2740 1500 2740 {lab=vss}
+C {lab_pin.sym} 1460 2740 0 0 {name=l74 sig_type=std_logic lab=vss}
+N 1520 2770 1520 2830 {lab=lo3}
+N 1520 2800 1770 2800 {lab=lo3}
+N 1770 2800 1770 2830 {lab=lo3}
+N 1770 2800 1880 2800 {lab=lo3}
+C {lab_pin.sym} 1880 2800 0 1 {name=l75 sig_type=std_logic lab=lo3}
+N 1520 2860 1530 2860 {lab=vss}
+N 1530 2860 1530 2890 {lab=vss}
+N 1530 2890 1520 2890 {lab=vss}
+N 1770 2860 1780 2860 {lab=vss}
+N 1780 2860 1780 2890 {lab=vss}
+N 1780 2890 1770 2890 {lab=vss}
+N 1520 2890 1520 2920 {lab=vss}
+N 1520 2920 1770 2920 {lab=vss}
+N 1770 2920 1770 2890 {lab=vss}
+N 1640 2920 1640 2950 {lab=vss}
+C {lab_pin.sym} 1640 2950 3 0 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 2550 0 0 {name=l77 sig_type=std_logic lab=i}
 N 1440 2550 1480 2550 {lab=i}
-C {lab_pin.sym} 1440 2650 0 0 {name=l70 sig_type=std_logic lab=q}
-N 1440 2650 1480 2650 {lab=q}
-C {lab_pin.sym} 1440 2790 0 0 {name=l71 sig_type=std_logic lab=i}
-N 1440 2790 1480 2790 {lab=i}
-C {lab_pin.sym} 1690 2790 0 0 {name=l72 sig_type=std_logic lab=q}
-N 1690 2790 1730 2790 {lab=q}
-T {P 5.5 in series, N 2.4 in parallel: the two
-widths trim a phase's fall against the next
-one's rise (no overlap at ff_cold, gap under
-5% at ss_hot and ss_cold at the switch
-threshold), wire loads included} 2000 2550 0 0 0.25 0.25 {}
-T {wire loads, 0.15 fF/um} -40 3080 0 0 0.4 0.4 {}
-C {capa.sym} 0 3200 0 0 {name=Cwckp m=1 value=8f footprint=1206 device="ceramic capacitor"}
-T {clock trunk, 55 um M2 across both latches} -40 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 3170 1 0 {name=l73 sig_type=std_logic lab=ckp}
-N 0 3230 0 3260 {lab=vss}
-C {capa.sym} 250 3200 0 0 {name=Cwckn m=1 value=8f footprint=1206 device="ceramic capacitor"}
-T {clock trunk, 55 um M2 across both latches} 210 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 250 3170 1 0 {name=l74 sig_type=std_logic lab=ckn}
-N 250 3230 250 3260 {lab=vss}
-C {capa.sym} 500 3200 0 0 {name=Cwi m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {35 um M1/M2 to the slave and two NORs} 460 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 3170 1 0 {name=l75 sig_type=std_logic lab=i}
-N 500 3230 500 3260 {lab=vss}
-C {capa.sym} 750 3200 0 0 {name=Cwib m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {35 um M1/M2 to the slave and two NORs} 710 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 750 3170 1 0 {name=l76 sig_type=std_logic lab=ib}
-N 750 3230 750 3260 {lab=vss}
-C {capa.sym} 1000 3200 0 0 {name=Cwq m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {35 um M1/M2 to the master and two NORs} 960 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 3170 1 0 {name=l77 sig_type=std_logic lab=q}
-N 1000 3230 1000 3260 {lab=vss}
-C {capa.sym} 1250 3200 0 0 {name=Cwqb m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {35 um M1/M2 to the master and two NORs} 1210 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1250 3170 1 0 {name=l78 sig_type=std_logic lab=qb}
-N 1250 3230 1250 3260 {lab=vss}
-C {capa.sym} 1500 3200 0 0 {name=Cwlo0 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-T {25 um M2 to the driver} 1460 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 3170 1 0 {name=l79 sig_type=std_logic lab=lo0}
-N 1500 3230 1500 3260 {lab=vss}
-C {capa.sym} 1750 3200 0 0 {name=Cwlo1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-T {25 um M2 to the driver} 1710 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1750 3170 1 0 {name=l80 sig_type=std_logic lab=lo1}
-N 1750 3230 1750 3260 {lab=vss}
-C {capa.sym} 2000 3200 0 0 {name=Cwlo2 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-T {25 um M2 to the driver} 1960 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 3170 1 0 {name=l81 sig_type=std_logic lab=lo2}
-N 2000 3230 2000 3260 {lab=vss}
-C {capa.sym} 2250 3200 0 0 {name=Cwlo3 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-T {25 um M2 to the driver} 2210 3300 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2250 3170 1 0 {name=l82 sig_type=std_logic lab=lo3}
-N 2250 3230 2250 3260 {lab=vss}
-N -60 3260 2250 3260 {lab=vss}
-C {lab_pin.sym} -60 3260 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 2650 0 0 {name=l78 sig_type=std_logic lab=ckp}
+N 1440 2650 1480 2650 {lab=ckp}
+C {lab_pin.sym} 1440 2860 0 0 {name=l79 sig_type=std_logic lab=i}
+N 1440 2860 1480 2860 {lab=i}
+C {lab_pin.sym} 1690 2860 0 0 {name=l80 sig_type=std_logic lab=ckp}
+N 1690 2860 1730 2860 {lab=ckp}
+T {P 8 and 8 in series, the clock device at the output, so the stack
+node is already at vdd when the clock opens the gate. N 2.4 each.} 2000 2550 0 0 0.25 0.25 {}
+T {R1 to R4, res_high_po 0.69/0.54 um, 780 ohm at tt, slow the rise
+only. A phase rises on the same clock edge on which its neighbour
+falls through its NMOS, so the rise lags the fall. That lag is the
+designed non-overlap of adjacent phases.} 2000 2700 0 0 0.25 0.25 {}

@@ -151,7 +151,7 @@ The table below lists every cell with its ports in netlist order.
 
 | cell | ports | contents |
 |---|---|---|
-| aldpole_lodiv | vdd vss ckp ckn lo0 lo1 lo2 lo3 | two static latches (master on ckp, slave on ckn), NOR gating to four 25% phases |
+| aldpole_lodiv | vdd vss ckp ckn lo0 lo1 lo2 lo3 | two static latches (master on ckp, slave on ckn) and four NOR gates retimed by the clock, lo0 = nor(q, ckn), lo1 = nor(ib, ckp), lo2 = nor(qb, ckn), lo3 = nor(i, ckp); each pull-up runs through 780 ohm of res_high_po, which sets the non-overlap of adjacent phases; drawn |
 | aldpole_lodrv | vdd vss in out | four tapered inverters, drives two switch gates |
 | aldpole_mixer | rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 200/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd); drawn |
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
@@ -163,12 +163,12 @@ The table below lists every cell with its ports in netlist order.
 
 ## 5. Layout
 
-Three cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
-procedures: aldpole_mixer, aldpole_bbamp and aldpole_fbnet. `make layout` writes
+Four cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
+procedures: aldpole_mixer, aldpole_bbamp, aldpole_fbnet and aldpole_lodiv. `make layout` writes
 build/layout/CELL.gds and a merged-finger, capacitance-only extraction build/merged/CELL.spice
 (layout/extract.tcl), which every transistor row simulates in place of the schematic. Each
 drawn cell has its own configuration of kind analog (signoff/CELL.toml) with DRC, LVS and one
-row on that cell alone. The LO chain and the bias stay schematic. The plots in doc/plots/ are
+row on that cell alone. The LO drivers and the bias stay schematic. The plots in doc/plots/ are
 made from the GDS by doc/plot_layout.py.
 
 | cell | area | matching | row of its own configuration |
@@ -176,6 +176,7 @@ made from the GDS by doc/plot_layout.py.
 | aldpole_mixer | 2828 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal route lengths; gates contacted at both ends | mixer_ron <= 11 ohm |
 | aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV |
 | aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50 |
+| aldpole_lodiv | 618 um2 | four retiming gates drawn alike in one orientation, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz |
 
 ## 6. Repository
 

@@ -63,6 +63,7 @@ extractions. The table below lists what each bench prints.
 | offstate | aldpole_rx in operation; clock and bias stopped at 0.2 us, restarted at 0.6 us | tran 1 us at 20 ps, then measure.settle | off_ua (mean over 0.45 to 0.6 us), restart_us |
 | lodiv | aldpole_lodiv with its drivers and switch gates | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
 | lodiv_start | aldpole_lodiv with the same loads, forced to i = ib high, q = qb low | tran 24 LO periods, then measure.mode | escape_periods |
+| lodiv_cell | aldpole_lodiv alone, each phase into a bench-owned inverter of P 8 um and N 3.5 um (a driver's first stage) with its output open | tran, clock 1.6 to 5 GHz in 0.2 GHz steps, as lodiv | fmax_ghz, latch_delay_ps |
 | lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |
 | amp | aldpole_bbamp alone, with a bench replica for vcm, a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
 | mixer | aldpole_mixer, lo0 on | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
