@@ -35,6 +35,10 @@ takes about 30 s and its dozen model runs about 1 to 2 s each.
 | lo | tran 12.5 ns | 4, 10 samples each at ff_cold and ss_cold | 3 s |
 | noise, stab, amp, mixer | op, ac, noise | 4 to 16 each, stab once more under a fault | under 1 s |
 
+The drawn divider's own configuration, signoff/aldpole_lodiv.toml, is not in that run. It adds
+four runs of bench lodiv_cell, whose spec group took 39 s of wall time on 2 cores in `signoff
+run signoff/aldpole_lodiv.toml -j 2` of commit 7f13d78.
+
 The first cut's sign-off took 385 CPU-minutes. The levers that brought it down are the
 least-squares tone fit over a 0.35 us window after 0.25 us of settling instead of a 1 us DFT
 after 0.3 us (doc/notes/tone-fit-settling.md), a 10 ps step for the blocker and s11 benches

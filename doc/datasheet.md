@@ -238,19 +238,23 @@ not a periodic noise analysis. The row noise_figure reads this curve at 3 MHz.
 
 ## 7. Layout
 
-Three cells are drawn. The LO chain and the bias are schematics with estimated wire loads.
-The areas below are from each drawn cell's own configuration (signoff/CELL.toml) in the
-sign-off run S1 of the README (commit d865e89), where each gave SIGNOFF PASS. The plots are made
-from the GDS by doc/plot_layout.py.
+Four cells are drawn. The LO drivers and the bias are schematics with estimated wire loads.
+The areas below are from each drawn cell's own configuration (signoff/CELL.toml), where each
+gave SIGNOFF PASS: the mixer, amplifier and network in the sign-off run S1 of the README
+(commit d865e89), the divider in `signoff run signoff/aldpole_lodiv.toml` of commit 7f13d78.
+The plots are made from the GDS by doc/plot_layout.py.
 
 | cell | area | DRC, LVS |
 |---|---|---|
 | aldpole_mixer | 2828 um2 | clean, matched |
 | aldpole_bbamp | 20364 um2 | clean, matched |
 | aldpole_fbnet | 272540 um2 | clean, matched |
+| aldpole_lodiv | 618 um2 | clean, matched |
 
 ![aldpole_mixer](plots/aldpole_mixer.png)
 
 ![aldpole_bbamp](plots/aldpole_bbamp.png)
 
 ![aldpole_fbnet](plots/aldpole_fbnet.png)
+
+![aldpole_lodiv](plots/aldpole_lodiv.png)
