@@ -51,7 +51,7 @@ foreach cycle 11 12
 end
 set latch_failed = 0
 if failed gt 0
-  echo "lodiv: no latch output follows its clock edge at 1.8 GHz"
+  echo "lodiv_cell: no latch output follows its clock edge at 1.8 GHz"
   set latch_failed = 1
 else
   let latch_delay_ps = 1e12*vecmax(delays)
@@ -103,10 +103,10 @@ foreach f 1.6e9 2.0e9 2.2e9 2.4e9 2.6e9 2.8e9 3.0e9 3.2e9 3.4e9 3.6e9 3.8e9 4.0e
 end
 
 if $going = 1
-  echo "lodiv: the divider still divides at the last clock of the list"
+  echo "lodiv_cell: the divider still divides at the last clock of the list"
 end
 if $fmax = 0
-  echo "lodiv: no clock of the list is divided cleanly"
+  echo "lodiv_cell: no clock of the list is divided cleanly"
 end
 let fmax_ghz = $fmax/1e9
 print fmax_ghz
