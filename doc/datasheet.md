@@ -238,11 +238,12 @@ not a periodic noise analysis. The row noise_figure reads this curve at 3 MHz.
 
 ## 7. Layout
 
-Four cells are drawn. The LO chain is a schematic with estimated wire loads. The areas below
-are from each drawn cell's own configuration (signoff/CELL.toml) in the sign-off run S1 of the
-README (commit d865e89), where each gave SIGNOFF PASS. aldpole_bias was drawn after S1, and its
-line is from `signoff run signoff/aldpole_bias.toml` on commit 236d758. The plots are made
-from the GDS by doc/plot_layout.py.
+Five cells are drawn. The LO drivers are schematics with estimated wire loads. The areas
+below are from each drawn cell's own configuration (signoff/CELL.toml), where each gave
+SIGNOFF PASS: the mixer, amplifier and network in the sign-off run S1 of the README (commit
+d865e89), the bias in `signoff run signoff/aldpole_bias.toml` of commit 236d758 and the divider
+in `signoff run signoff/aldpole_lodiv.toml` of commit 7f13d78. The plots are made from the
+GDS by doc/plot_layout.py.
 
 | cell | area | DRC, LVS |
 |---|---|---|
@@ -250,6 +251,7 @@ from the GDS by doc/plot_layout.py.
 | aldpole_bbamp | 20364 um2 | clean, matched |
 | aldpole_fbnet | 272540 um2 | clean, matched |
 | aldpole_bias | 1933 um2 | clean, matched |
+| aldpole_lodiv | 618 um2 | clean, matched |
 
 ![aldpole_mixer](plots/aldpole_mixer.png)
 
@@ -258,3 +260,4 @@ from the GDS by doc/plot_layout.py.
 ![aldpole_fbnet](plots/aldpole_fbnet.png)
 
 ![aldpole_bias](plots/aldpole_bias.png)
+![aldpole_lodiv](plots/aldpole_lodiv.png)
