@@ -60,10 +60,14 @@ The ports of aldpole_rx (spice/aldpole_rx.spice) are listed below in netlist ord
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 | rfp, rfn | input | differential RF input, driven from the floating secondary of a 1:sqrt2 balun; the baseband sets its common mode through the switches |
-| ckp, ckn | input | differential clock at twice the LO frequency, rail to rail |
+| ckp, ckn | input | differential clock at twice the LO frequency, rail to rail (section 4.1) |
 | ibias | input | bias current of 20 uA, sourced into the pin |
 | outip, outin | output | differential I baseband output |
 | outqp, outqn | output | differential Q baseband output |
+
+For a tone above the LO, the Q output (outqp - outqn) leads the I output (outip - outin) by
+90 degrees. The rows function and function_tt judge the signed angle, so a receiver with its
+sidebands swapped reads 180 degrees of error.
 
 ## 4. Operating conditions
 
@@ -75,11 +79,29 @@ the load and source given here.
 | supply vdd | 1.62 | 1.8 | 1.98 | V |
 | temperature | -20 | 27 | 85 | C |
 | clock frequency (2 fLO) | 0.8 | 1.8 | 1.8 | GHz |
-| clock edges (10 to 90%) | | 40 | | ps |
+| clock edges (10 to 90%) | | 40 | 40 | ps |
 | bias current into ibias | | 20 | | uA |
 | source impedance, through the 1:sqrt2 balun | | 50 | | ohm |
 | load on each output pin | | 1 | | pF |
 | load across each output pair | | 10 | | kohm |
+
+### 4.1 Clock port
+
+ckp and ckn are one differential clock at twice the LO frequency. The receiver retimes every
+LO edge by a clock edge, so the clock's own timing reaches the switches directly. It must meet
+the limits below.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| swing | | rail to rail | | |
+| edges, 10 to 90% | | 40 | 40 | ps |
+| ckn against the complement of ckp (skew) | -5 | 0 | 5 | ps |
+| duty cycle of ckp | 49 | 50 | 51 | % |
+
+The rows lo_overlap_clock_skew and lo_overlap_clock_duty hold the least gap between adjacent LO
+phases above 0 at every corner with the skew at -5 and +5 ps and the duty cycle at 49 and 51%.
+
+### 4.2 Test conditions
 
 The benches drive the clock through 50 ohm from rail-to-rail sources. The balun of the benches
 has 0.5 and 1 ohm windings, and the ideal balun of the time-invariant benches (noise, stab) is
