@@ -29,11 +29,11 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 bthrs  thrs   0      v = v(xb.xrx.vcm)
 bthrd  thrd   0      v = v(xb.xrx.vcm) + 1m
 vthrg  thrg   0      {vdd}
-xthr   thrd thrg thrs thrs sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-+ nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+xthr   thrd thrg thrs thrs sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
++ nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 mult=1 m=1
 
 .save v(vdd) v(src) v(outip) v(outin) v(outqp) v(outqn) i(vdd) v(xb.xrx.vcm)
-+     v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3)
++     v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p)
 +     v(xb.xrx.bbip) v(xb.xrx.bbin) v(xb.xrx.bbqp) v(xb.xrx.bbqn)
 
 .control
@@ -53,6 +53,7 @@ let power_mw = -iavg*vsup*1e3
 echo "power_mw = $&power_mw"
 
 * ---- what separates I from Q: LO pulses at the switch threshold, amplifier inputs ----
+* each phase is read at the gate of its switch from rfp
 let threshold = op1.threshold
 * A phase with no pulse prints no width: the rows judge the tones, and a
 * broken LO chain must show there rather than stop the run.
@@ -63,8 +64,8 @@ foreach k 0 1 2 3
   foreach pulse 1 2 3 4 5
     let up   = -1
     let down = -1
-    meas tran up when v(xb.xrx.lo$k)=$&threshold rise=1 td=$&mark
-    meas tran down when v(xb.xrx.lo$k)=$&threshold fall=1 td=$&up
+    meas tran up when v(xb.xrx.xmix.lo{$k}p)=$&threshold rise=1 td=$&mark
+    meas tran down when v(xb.xrx.xmix.lo{$k}p)=$&threshold fall=1 td=$&up
     if up gt mark & down gt up
       let total = total + down - up
       let found = found + 1

@@ -16,17 +16,7 @@ vckn     ckn_source 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclock-tedge} {1/fclo
 rckp     ckp_source ckp 50
 rckn     ckn_source ckn 50
 
-xlo vdd vss ckp ckn drive0 drive1 drive2 drive3 aldpole_lo
-
-* ---- switch-gate poly resistance, 0 in the sign-off --------------------------
-* The extraction is capacitance only. --at rgate=R puts each phase's gate
-* resistance (two switches of 20 fingers) between the driver and the mixer,
-* where the edges are measured.
-.param rgate = 0
-rgate0 drive0 lo0 {max(rgate, 1m)}
-rgate1 drive1 lo1 {max(rgate, 1m)}
-rgate2 drive2 lo2 {max(rgate, 1m)}
-rgate3 drive3 lo3 {max(rgate, 1m)}
+xlo vdd vss ckp ckn lob0 lob1 lob2 lob3 aldpole_lo
 
 * ---- switch common mode: replica of the amplifier input device ---------------
 * The buffer keeps the gate kick-back of the switches off the replica, as the
@@ -37,15 +27,15 @@ xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 
 ecm cm 0 replica 0 1
 
 * ---- threshold of an on switch with its source at the common mode ------------
-* Same geometry as a mixer switch (20 fingers of 10 um, body at its source as in
+* Same geometry as a mixer switch (48 fingers of 5 um, body at its source as in
 * the mixer's isolated p-wells): the kit bins lvt devices
 * by finger width, so the threshold follows the finger.
 vgate    gate_on 0 {vdd}
-xthreshold cm gate_on cm cm sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-+ nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+xthreshold cm gate_on cm cm sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
++ nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 mult=1 m=1
 
-* ---- the mixer as load: two switches per phase, every terminal at vcm --------
-xmixer rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd vss aldpole_mixer
+* ---- the mixer as load, every switch terminal at vcm -------------------------
+xmixer rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss aldpole_mixer
 rrfp  cm rfp  5
 rrfn  cm rfn  5
 rbbip cm bbip 5
@@ -53,7 +43,9 @@ rbbin cm bbin 5
 rbbqp cm bbqp 5
 rbbqn cm bbqn 5
 
-.save v(cm) v(vdd) v(lo0) v(lo1) v(lo2) v(lo3) i(vsupply)
+.save v(cm) v(vdd) i(vsupply)
++     v(xmixer.lo0p) v(xmixer.lo0n) v(xmixer.lo1p) v(xmixer.lo1n)
++     v(xmixer.lo2p) v(xmixer.lo2n) v(xmixer.lo3p) v(xmixer.lo3n)
 
 .control
 set num_threads=1
@@ -78,37 +70,51 @@ meas tran supply find v(vdd) at=10n
 let low  = 0.1*supply
 let high = 0.9*supply
 
-* adjacent phases: rise of the next one against the fall of this one at the threshold
-let spacing = vector(4)
-let width   = vector(4)
-let edges   = vector(8)
+* adjacent phases at the eight switch gates: the rise of either gate of the next
+* phase against the fall of either gate of this one, at the threshold
+let spacing = vector(16)
+let width   = vector(8)
+let edges   = vector(16)
 let failed  = 0
+let slot    = 0
+let gate    = 0
 foreach k 0 1 2 3
-  let up = -1
-  let down = -1
-  let next_up = -1
-  let edge_rise = -1
-  let edge_fall = -1
-  meas tran up when v(lo$k)=$&threshold rise=1 from=$&start
-  meas tran down when v(lo$k)=$&threshold fall=1 from=$&up
-  let search = down - quarter
   if $k = 3
-    meas tran next_up when v(lo0)=$&threshold rise=1 from=$&search
+    let following = 0
   else
-    let n = $k + 1
-    meas tran next_up when v(lo{$&n})=$&threshold rise=1 from=$&search
+    let following = $k + 1
   end
-  let before_up = up - quarter
-  let before_down = down - quarter
-  meas tran edge_rise trig v(lo$k) val=$&low rise=1 td=$&before_up targ v(lo$k) val=$&high rise=1 td=$&before_up
-  meas tran edge_fall trig v(lo$k) val=$&high fall=1 td=$&before_down targ v(lo$k) val=$&low fall=1 td=$&before_down
-  if up lt 0 | down lt 0 | next_up lt 0 | edge_rise lt 0 | edge_fall lt 0
-    let failed = 1
+  foreach side p n
+    let up = -1
+    let down = -1
+    let edge_rise = -1
+    let edge_fall = -1
+    meas tran up when v(xmixer.lo{$k}{$side})=$&threshold rise=1 from=$&start
+    meas tran down when v(xmixer.lo{$k}{$side})=$&threshold fall=1 from=$&up
+    let search = down - quarter
+    foreach other p n
+      let next_up = -1
+      meas tran next_up when v(xmixer.lo{$&following}{$other})=$&threshold rise=1 from=$&search
+      if next_up lt 0
+        let failed = 1
+      end
+      let spacing[$&slot] = next_up - down
+      let slot = slot + 1
+    end
+    let before_up = up - quarter
+    let before_down = down - quarter
+    meas tran edge_rise trig v(xmixer.lo{$k}{$side}) val=$&low rise=1 td=$&before_up targ v(xmixer.lo{$k}{$side}) val=$&high rise=1 td=$&before_up
+    meas tran edge_fall trig v(xmixer.lo{$k}{$side}) val=$&high fall=1 td=$&before_down targ v(xmixer.lo{$k}{$side}) val=$&low fall=1 td=$&before_down
+    if up lt 0 | down lt 0 | edge_rise lt 0 | edge_fall lt 0
+      let failed = 1
+    end
+    let width[$&gate]     = down - up
+    let rising            = 2*gate
+    let falling           = 2*gate + 1
+    let edges[$&rising]   = edge_rise
+    let edges[$&falling]  = edge_fall
+    let gate              = gate + 1
   end
-  let spacing[$k]    = next_up - down
-  let width[$k]      = down - up
-  let edges[2*$k]    = edge_rise
-  let edges[2*$k+1]  = edge_fall
 end
 
 let supply_current = 1

@@ -10,11 +10,11 @@ irep   vdd    vcm    15u
 xrep   vcm    vcm    0      0      sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=2
 +      ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
-* lo0 on, lo1..lo3 off
-vlo0   lo0    0      {vdd}
-vlo1   lo1    0      0
-vlo2   lo2    0      0
-vlo3   lo3    0      0
+* lo0 on, lo1..lo3 off: the drivers' outputs are active low
+vlob0  lob0   0      0
+vlob1  lob1   0      {vdd}
+vlob2  lob2   0      {vdd}
+vlob3  lob3   0      {vdd}
 
 * ports held at vcm; vrfp carries the dc step and the ac probe
 erfp   rfpcm  0      vcm    0      1
@@ -25,15 +25,16 @@ ebbin  bbin   0      vcm    0      1
 ebbqp  bbqp   0      vcm    0      1
 ebbqn  bbqn   0      vcm    0      1
 
-xdut   rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd 0 aldpole_mixer
+xdut   rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd 0 aldpole_mixer
 
-* threshold replica: one 10 um finger of the switch at the on switch's bias,
-* body on its source as in the cell's isolated p-wells
+* threshold replica: one 5 um finger of the switch at the on switch's bias,
+* body on its source as in the cell's isolated p-wells; its gate is at vdd, as
+* the final half holds lo0p
 ethd   thd    0      vcm    0      1
-xthr   thd    lo0    thd    thd    sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xthr   thd    vdd    thd    thd    sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1
++      ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 
-.save v(vcm) v(lo0) i(vrfp)
+.save v(vcm) v(xdut.lo0p) i(vrfp)
 
 .control
 set num_threads=1
@@ -41,7 +42,7 @@ set num_threads=1
 * operating point: vcm and the overdrive of the on switch
 op
 let vcm_v = v(vcm)
-let vov_v = v(lo0) - v(vcm) - @m.xthr.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vov_v = v(xdut.lo0p) - v(vcm) - @m.xthr.msky130_fd_pr__nfet_01v8_lvt[vth]
 if vcm_v < 0.3 or vcm_v > 1.0
   echo "error: vcm out of range: $&vcm_v V"
   quit 1

@@ -30,7 +30,7 @@ vibq   ib_q 0  {vdd}
 * it: Rsw is its slope, diffusion resistance included; it carries no signal
 bswd   swd  0  v = v(vcm) + 1m
 bsws   sws  0  v = v(vcm) - 1m
-xsw    swd vdd sws sws sky130_fd_pr__nfet_01v8_lvt L=0.15 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1
+xsw    swd vdd sws sws sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 mult=1
 
 * ---- port and balun -------------------------------------------------------------
 vsrc   src   0     dc 0 ac 1

@@ -24,7 +24,7 @@ rsrc   port   0      50
 
 xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
-.save v(vdd) i(vdd) v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3)
+.save v(vdd) i(vdd) v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p)
 +     v(outip) v(outin) v(outqp) v(outqn)
 
 .control
@@ -36,11 +36,11 @@ tran 20p 1u 0 20p
 meas tran ioff avg i(vdd) from=0.45u to=0.6u
 let off_ua = -ioff*1e6
 echo "off_ua = $&off_ua"
-linearize v(vdd) v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3) v(outip) v(outin) v(outqp) v(outqn)
-let lo0 = v(xb.xrx.lo0)
-let lo1 = v(xb.xrx.lo1)
-let lo2 = v(xb.xrx.lo2)
-let lo3 = v(xb.xrx.lo3)
+linearize v(vdd) v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p) v(outip) v(outin) v(outqp) v(outqn)
+let lo0 = v(xb.xrx.xmix.lo0p)
+let lo1 = v(xb.xrx.xmix.lo1p)
+let lo2 = v(xb.xrx.xmix.lo2p)
+let lo3 = v(xb.xrx.xmix.lo3p)
 wrdata restart.txt vdd lo0 lo1 lo2 lo3 outip outin outqp outqn
 .endc
 

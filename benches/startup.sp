@@ -22,7 +22,7 @@ rsrc   port   0      50
 
 xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
-.save v(vdd) v(xb.xrx.lo0) v(xb.xrx.lo1) v(xb.xrx.lo2) v(xb.xrx.lo3)
+.save v(vdd) v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p)
 +     v(outip) v(outin) v(outqp) v(outqn)
 
 .control
@@ -32,10 +32,10 @@ set wr_vecnames
 * a start-up longer than about 0.3 us leaves no final window and fails the row
 tran 20p 0.5u 0 20p
 linearize
-let lo0 = v(xb.xrx.lo0)
-let lo1 = v(xb.xrx.lo1)
-let lo2 = v(xb.xrx.lo2)
-let lo3 = v(xb.xrx.lo3)
+let lo0 = v(xb.xrx.xmix.lo0p)
+let lo1 = v(xb.xrx.xmix.lo1p)
+let lo2 = v(xb.xrx.xmix.lo2p)
+let lo3 = v(xb.xrx.xmix.lo3p)
 wrdata startup.txt vdd lo0 lo1 lo2 lo3 outip outin outqp outqn
 .endc
 

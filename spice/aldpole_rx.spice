@@ -4,11 +4,11 @@
 
 .subckt aldpole_rx vdd vss rfp rfn ckp ckn ibias outip outin outqp outqn
 
-* LO generator and switch drivers
-xlo   vdd vss ckp ckn lo0 lo1 lo2 lo3                aldpole_lo
+* LO generator and phase drivers
+xlo   vdd vss ckp ckn lob0 lob1 lob2 lob3            aldpole_lo
 
-* 4-path mixer
-xmix  rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd vss aldpole_mixer
+* 4-path mixer with the final halves of the drivers
+xmix  rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss aldpole_mixer
 
 * bias and common-mode reference
 xbias vdd vss ibias ib_i ib_q vcm                   aldpole_bias

@@ -17,10 +17,11 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
   50 ohm port -> balun 1:sqrt2 (bench)              ckp/ckn (2 fLO, 0.8-1.8 GHz)
                   |  rfp/rfn                                |
                   v                                 +-------v--------+
-          +---------------+  lo0..lo3 (25%)  +-----+ | aldpole_lodiv  |
+          +---------------+ lob0..lob3 (25%) +-----+ | aldpole_lodiv  |
           | aldpole_mixer |<-----------------| 4 x |<| 2 latches, NOR |
-          | 8 NMOS lvt    |                  |lodrv| | gating         |
-          +--+---------+--+                  +-----+ +----------------+
+          | 8 NMOS lvt,   |                  |lodrv| | gating         |
+          | 8 final halves|                  +-----+ +----------------+
+          +--+---------+--+
       bbip/bbin     bbqp/bbqn
              v         v            ibias (20 uA)
    +------------------------+       |
@@ -97,6 +98,8 @@ circuits and benches of commit d865e89).
 ![Baseband gain against offset, model, four corners](doc/plots/curve_gain.png)
 
 The drawn cells' own configurations, run in the same `make check`, give the figures below.
+They describe the mixer of that commit (200 um switches, LO drivers as schematics); section 5
+gives the cells as drawn now.
 
 | configuration | DRC | LVS | area | row | figure, worst corner |
 |---|---|---|---|---|---|
@@ -152,28 +155,31 @@ The table below lists every cell with its ports in netlist order.
 | cell | ports | contents |
 |---|---|---|
 | aldpole_lodiv | vdd vss ckp ckn lo0 lo1 lo2 lo3 | two static latches (master on ckp, slave on ckn), NOR gating to four 25% phases |
-| aldpole_lodrv | vdd vss in out | four tapered inverters, drives two switch gates |
-| aldpole_mixer | rfp rfn lo0 lo1 lo2 lo3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 200/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd); drawn |
+| aldpole_lodrv | vdd vss in out | three tapered inverters (8/3.5, 34/13 and 110/52 um); out is lobK, active low, into its phase's two final halves; drawn |
+| aldpole_mixer | rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 240/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd), and against each switch the final half of its phase's driver (243/81 um inverter from lobK to the gate net loKp or loKn); drawn |
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
 | aldpole_fbnet | inp inn outp outn yp yn vss | C1, C2, Ca, Co (cap_mim_m3_1 units of 29.2 um), RF, Ra1, Ra2, Ro (res_high_po); drawn |
 | aldpole_bias | vdd vss ibias ib_i ib_q vcm | mirrors from 20 uA, vcm from a replica of the NMOS input device |
-| aldpole_lo | vdd vss ckp ckn lo0 lo1 lo2 lo3 | lodiv and four lodrv |
+| aldpole_lo | vdd vss ckp ckn lob0 lob1 lob2 lob3 | lodiv and four lodrv |
 | aldpole_bb | vdd vss inp inn yp yn vcm ib | bbamp and fbnet |
 | aldpole_rx | vdd vss rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver |
 
 ## 5. Layout
 
-Three cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
-procedures: aldpole_mixer, aldpole_bbamp and aldpole_fbnet. `make layout` writes
+Four cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
+procedures: aldpole_mixer, aldpole_lodrv, aldpole_bbamp and aldpole_fbnet. `make layout` writes
 build/layout/CELL.gds and a merged-finger, capacitance-only extraction build/merged/CELL.spice
 (layout/extract.tcl), which every transistor row simulates in place of the schematic. Each
 drawn cell has its own configuration of kind analog (signoff/CELL.toml) with DRC, LVS and one
-row on that cell alone. The LO chain and the bias stay schematic. The plots in doc/plots/ are
-made from the GDS by doc/plot_layout.py.
+row on that cell alone. The divider and the bias stay schematic. The plots in doc/plots/ are
+made from the GDS by doc/plot_layout.py. The mixer's and the driver's areas and rows below come
+from `signoff run` on their configurations (uncommitted tree of branch mix); the other two from
+run S1.
 
 | cell | area | matching | row of its own configuration |
 |---|---|---|---|
-| aldpole_mixer | 2828 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal route lengths; gates contacted at both ends | mixer_ron <= 11 ohm |
+| aldpole_mixer | 6546 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal rf and bb route lengths; each final half against its switch, every finger's gate fed at both ends through strapped metal1 bars, 4.86 ohm on every gate net | mixer_ron <= 11 ohm: 8.05 ohm at ss_hot (10.34 ohm with the estimated wiring and contacts) |
+| aldpole_lodrv | 622 um2 | three stages side by side, each P over its N | lodrv_fall <= 120 ps: 104.6 ps at ss_hot |
 | aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV |
 | aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50 |
 

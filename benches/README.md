@@ -20,7 +20,11 @@ faults 602 s. The table below gives, for each bench, the runs that one sign-off 
 mean wall time of one run, from the time stamps of the files in its run folders, while up to
 eight runs shared the 8 cores. The model bench's run is mostly its transistor gain run (2.2
 CPU-minutes for that deck at tt alone, timed by hand on the cells of commit a606858); its block deck
-takes about 30 s and its dozen model runs about 1 to 2 s each.
+takes about 30 s and its dozen model runs about 1 to 2 s each. With the final halves in the mixer and the driver
+drawn, the block deck takes about 2 minutes at tt and the whole bench 5.8 minutes (`signoff sim
+signoff/aldpole.toml model --corner tt`, uncommitted tree of branch mix): every point of the
+switch sweep now solves the powered LO chain and 24 devices in each of the four mixers
+(doc/notes/model-switch-sweep-gate-drive.md).
 
 | bench | analyses | runs in one sign-off | wall time of one run |
 |---|---|---|---|
@@ -54,18 +58,19 @@ extractions. The table below lists what each bench prints.
 
 | bench | circuit | analysis | prints |
 |---|---|---|---|
-| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 7.5 ps, then measure.tone gain (window 0.345 us) | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold), cm_i_v, cm_q_v, offset_i_mv, offset_q_mv (each amplifier's input common mode and offset) |
+| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 7.5 ps, then measure.tone gain (window 0.345 us) | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold, at the gate of each phase's switch from rfp), cm_i_v, cm_q_v, offset_i_mv, offset_q_mv (each amplifier's input common mode and offset) |
 | blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 10 ps, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs) |
 | s11 | aldpole_rx, LO {flo}, -40 dBm at +3 MHz | tran 0.6 us at 10 ps, port voltage and current, then measure.s11 | s11_db |
 | noise | time-invariant network (ideal 1:sqrt2 balun, Rsh, Rsw, ideal translation) with aldpole_bbamp, aldpole_fbnet and aldpole_bias | .noise from 0.5 to 20 MHz in 0.5 MHz steps, then measure.noise at 3 MHz | nf_db (an estimate from .noise, not a periodic noise analysis), resistor_share |
 | stab | the same network, source {rs} | .ac, Tian's double injection at the amplifier input and at the CMFB input (between cms and cmi), then measure.loop | pm_deg, cm_pm_deg |
 | startup | aldpole_rx, supply and bias ramp 0 to {vdd} in 100 ns, clock on | tran 0.5 us at 20 ps, then measure.settle | settle_us |
 | offstate | aldpole_rx in operation; clock and bias stopped at 0.2 us, restarted at 0.6 us | tran 1 us at 20 ps, then measure.settle | off_ua (mean over 0.45 to 0.6 us), restart_us |
-| lodiv | aldpole_lodiv with its drivers and switch gates | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
+| lodiv | aldpole_lodiv with its drivers and the mixer's final halves and switches | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
 | lodiv_start | aldpole_lodiv with the same loads, forced to i = ib high, q = qb low | tran 24 LO periods, then measure.mode | escape_periods |
-| lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |
+| lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz, measured at the eight gate nets lo0p to lo3n | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |
+| lodrv | aldpole_lodrv alone into two 243/81 um inverters on 240 um switches (kit devices), 25% pulses at 0.9 GHz | tran | fall_ps, rise_ps |
 | amp | aldpole_bbamp alone, with a bench replica for vcm, a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
-| mixer | aldpole_mixer, lo0 on | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
+| mixer | aldpole_mixer, lob0 low (lo0 on) | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
 | fbnet | aldpole_fbnet alone | ac at 100 kHz | c2_c1_ratio, attenuator gain |
 | model | block decks at the corner (benches/model_blocks.sp), the Verilator model, and a transistor gain run of aldpole_rx (benches/model_gain.sp) | see section 2.1 | bw_mhz, f0_mhz, q, gain3_db, iip3_dbm, drop0_db, b1db_dbm, transistor_gain_db, agree_db |
 
@@ -80,9 +85,9 @@ are their extractions. The block deck measures, at the corner:
 | v0, the baseband common mode | an amplifier on ib_q with RF closing its loop, as in the receiver |
 | amp_i(vd, vod) | dc sweep of the amplifier's differential output current, inputs at v0 +- vd/2 (25 points over +-0.3 V), outputs held at v0 +- vod/2 (21 points over +-1 V) |
 | amp_gcm, amp_cin, amp_cfb, amp_cout | both outputs raised 10 mV; ac at 10 MHz with the inputs and then the outputs driven |
-| switch_ron(Vgs, Vds) | dc sweep of one switch of the drawn mixer, gate 0 to 1.9 V above its baseband node (77 points), rf side +-0.4 V (17 points); Ron capped at 1 Gohm below threshold |
-| cport, cbb | ac at 0.9 GHz at rfp with lo0 on, and at bbip with every phase off |
-| width, rise, fall, threshold | tran of aldpole_lo into the drawn mixer at 1.8 GHz: each phase's width at the switch threshold (a replica switch with its source at v0) and its 10-90% edges |
+| switch_ron(Vgs, Vds) | dc sweep of one switch of the drawn mixer, gate 0 to 1.9 V above its baseband node (77 points), rf side +-0.4 V (17 points); Ron capped at 1 Gohm below threshold. The gate is set through that mixer's vdd, which its final half passes to lo0p with lob0 low |
+| cport, cbb | ac at 0.9 GHz at rfp with lob0 low (lo0 on), and at bbip with every phase off |
+| width, rise, fall, threshold | tran of aldpole_lo into the drawn mixer at 1.8 GHz: each phase's width at the switch threshold (a replica switch with its source at v0) and its 10-90% edges, at the gate of its switch from rfp |
 | C1, C2, Ca, Co, RF, Ra1, Ra2, Ro and the couplings | counted from aldpole_fbnet in $SIGNOFF_NETLIST, with one unit of each MIM and resistor measured at the corner |
 
 benches/model.py writes these into params.txt in the run folder, and measure.model runs the
@@ -102,17 +107,18 @@ against offset. The datasheet (doc/datasheet.md) names the run behind its curves
 
 A power-up with the clock running is what the startup bench checks. The offstate bench covers
 the case where the SoC stops the clock and takes ibias to 0 with the supply on, then restarts.
-Two benches take a parameter that is 0 in the sign-off and set once by hand for an estimate:
-`--at rgate=R` puts the gate resistance of the switches (lo) or of the amplifier inputs (noise)
-in the bench (doc/notes/lo-edge-gate-resistance.md).
+The noise bench takes a parameter that is 0 in the sign-off and set once by hand for an
+estimate: `--at rgate=R` puts the gate resistance of the amplifier inputs in the bench. The
+switch gates' resistance lies inside aldpole_mixer (doc/notes/lo-edge-gate-resistance.md).
 
 ## 3. mixer
 
-The mixer alone, with lo0 at {vdd} and lo1 to lo3 at 0 V, reached through its ports only. The
-RF and baseband ports are held at vcm, which a diode-connected nfet_01v8_lvt replica (10/0.3 um
-at 15 uA, the amplifier input's current density) sets in the bench. The on switch is the one
-from rfp to bbip. The threshold comes from a replica switch that the bench owns (one 10 um
-finger, L 0.15 um, body at its source as in the cell's p-wells, same terminal voltages).
+The mixer alone, with lob0 at 0 V and lob1 to lob3 at {vdd}, so that the final halves hold
+lo0p and lo0n at vdd and the other gates at 0 V, reached through its ports only. The RF and
+baseband ports are held at vcm, which a diode-connected nfet_01v8_lvt replica (10/0.3 um at
+15 uA, the amplifier input's current density) sets in the bench. The on switch is the one from
+rfp to bbip. The threshold comes from a replica switch that the bench owns (one 5 um finger,
+L 0.15 um, body at its source as in the cell's p-wells, gate at vdd like lo0p).
 
 | figure | meaning |
 |---|---|
@@ -122,12 +128,35 @@ finger, L 0.15 um, body at its source as in the cell's p-wells, same terminal vo
 | cport_pf | capacitance from rfp to ground at 900 MHz, baseband nodes an ac ground |
 
 The figures below come from `signoff sim signoff/aldpole.toml mixer` at each corner on the
-merged extraction of the drawn mixer (run of commit 3d7bb31). The extraction carries no nrd or
-nrs, so ron_ohm reads about 0.7 ohm below the schematic (doc/notes/mixer-on-resistance.md).
+merged extraction of the drawn mixer (uncommitted tree of branch mix, 240 um switches). The
+extraction carries no nrd or nrs, so ron_ohm reads about 0.55 ohm below the schematic, and it
+has no wiring or contact resistance, which adds about 2.3 ohm
+(doc/notes/layout-aldpole_mixer-wiring-resistance.md).
 
 | corner | vcm_v | vov_v | ron_ohm | cport_pf |
 |---|---|---|---|---|
-| tt | 0.563 | 0.659 | 5.43 | 0.801 |
-| ss_cold | 0.616 | 0.334 | 8.01 | 0.832 |
-| ss_hot | 0.560 | 0.500 | 9.84 | 0.853 |
-| ff_cold | 0.562 | 0.838 | 3.43 | 0.747 |
+| tt | 0.563 | 0.618 | 4.44 | 0.974 |
+| ss_cold | 0.616 | 0.310 | 6.94 | 1.015 |
+| ss_hot | 0.560 | 0.467 | 8.05 | 1.043 |
+| ff_cold | 0.562 | 0.788 | 2.85 | 0.905 |
+
+## 4. lodrv
+
+The driver alone drives its phase's two final halves, which the bench draws as kit devices
+with the mixer's sizes (243/81 um), each on a 240 um switch whose terminals sit at the switch
+common mode, so the halves' inputs carry their Miller capacitance. The input is a 25% pulse
+at 0.9 GHz with 150 ps ramps, about the edges of the divider's gating gate at ss_hot. The
+bench prints the 10-90% edges of out in the fourth LO period: fall_ps, which sets the switch
+gates' rise through the final halves' PMOS and is the row of signoff/aldpole_lodrv.toml, and
+rise_ps. The bench's load lacks lob's wiring in the mixer, which adds about 10 ps to the fall
+at ss_hot.
+
+The figures below come from `signoff run signoff/aldpole_lodrv.toml` on the merged extraction
+of the drawn driver (uncommitted tree of branch mix).
+
+| corner | fall_ps | rise_ps |
+|---|---|---|
+| tt | 79.2 | 110.2 |
+| ss_cold | 84.9 | 142.6 |
+| ss_hot | 104.6 | 143.5 |
+| ff_cold | 59.1 | 87.8 |

@@ -36,10 +36,11 @@ testbenches), not of the receiver.
                                   +----------------+     | lodrv     |
                                                          +-----+-----+
  50 ohm port -> balun 1:sqrt2 (board)                          |
-                   | rfp, rfn                                  | lo0..lo3 (25%)
+                   | rfp, rfn                                  | lob0..lob3 (25%)
            +-------v-------+                                   |
            | aldpole_mixer |<----------------------------------+
-           | 8 NMOS lvt    |
+           | 8 NMOS lvt,   |
+           | 8 final halves|
            +--+---------+--+
    bbip, bbin |         | bbqp, bbqn                 ibias (20 uA)
            +--v---------v-------------+                 |

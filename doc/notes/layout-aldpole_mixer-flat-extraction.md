@@ -19,6 +19,8 @@ n-well of its own, so its substrate node is its p-well, and the flattened netlis
 of the four isolated p-wells for the substrate.
 
 Fix: the script flattens the eight instances in place before it writes the cell. Every switch
-then has 20 x 1.65 um2 of drain and of source, and the substrate capacitance goes to vss
+then had 20 x 1.65 um2 of drain and of source, and the substrate capacitance went to vss
 (0.40 pF from the deep n-well and 76 fF from each baseband node). Any drawn cell that repeats
-a device cell is exposed to the same loss of junction area.
+a device cell is exposed to the same loss of junction area. The cell now holds the final halves
+of the LO drivers as well, and the script flattens all 24 devices; aldpole_lodrv does the same
+with its six.

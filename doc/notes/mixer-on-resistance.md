@@ -10,11 +10,16 @@ from nrd and nrs (0.29/W squares each, as the kit's symbol computes them). With 
 the slope equals 1/gds. The bench takes the slope of the current through the switch
 over +-1 mV, so it includes that resistance.
 
-No fix in the width. With the bodies tied to their sources (mixer-switch-overdrive.md) the
-drawn mixer's merged extraction gives 5.43, 8.01 and 9.84 ohm at tt, ss_cold and ss_hot, within
-the 11 ohm of the mixer_ron row of its own configuration. That extraction is capacitance only
-and has no nrd or nrs, so it reads about 0.7 ohm below the schematic and leaves out the kit's
-contacts and the wiring: Magic's resistance extraction adds about 1.2 ohm a path at tt, which
-would put ss_hot at about 12.2 ohm (layout-aldpole_mixer-wiring-resistance.md). A wider switch
-adds port capacitance, which is already 0.75 to 0.85 pF a side, and gate load on the drivers,
-whose ss_hot edge has 0.6 ps of margin; the s11, gain and blocker_drop rows decide.
+No fix in the width at first. With the bodies tied to their sources (mixer-switch-overdrive.md)
+the drawn mixer's merged extraction gave 5.43, 8.01 and 9.84 ohm at tt, ss_cold and ss_hot,
+within the 11 ohm of the mixer_ron row of its own configuration. That extraction is
+capacitance only and has no nrd or nrs, so it reads about 0.7 ohm below the schematic and
+leaves out the kit's contacts and the wiring: Magic's resistance extraction added about
+1.2 ohm a path at tt, which put ss_hot at about 12.2 ohm (layout-aldpole_mixer-wiring-resistance.md).
+
+Fix: the switch is 240 um, 48 fingers of 5 um, with the comb and spine redrawn for lower
+resistance. With the estimated wiring and contacts in series, the on-resistance at ss_hot is
+10.34 ohm; the merged extraction alone reads 8.05 ohm. The wider switch raised the port
+capacitance to 1.04 pF at ss_hot (layout-aldpole_mixer-port-capacitance.md), and the 5 um
+fingers sit in a kit bin whose threshold is about 23 mV above the 10 um bin's at ss_cold, so
+vov_v reads 0.310 V there.
