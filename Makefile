@@ -45,8 +45,11 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.draw.log; echo "no $@"; exit 1; }
 
 # nets that get a lumped resistance in the merged netlist (layout/resist.tcl and
-# measure/resistance.py): the LO gate lines and every switch terminal
-LUMPED_aldpole_mixer := rfp rfn bbip bbin bbqp bbqn lo0 lo1 lo2 lo3
+# measure/resistance.py): the mixer's LO lines and switch terminals, the amplifier's
+# input gates and output buses
+LUMPED_aldpole_mixer := rfp rfn bbip bbin bbqp bbqn lob0 lob1 lob2 lob3 \
+                        lo0p lo0n lo1p lo1n lo2p lo2n lo3p lo3n
+LUMPED_aldpole_bbamp := inp inn outp outn
 
 build/merged/%.spice: build/layout/%.gds layout/extract.tcl layout/resist.tcl measure/resistance.py
 	@mkdir -p build/merged

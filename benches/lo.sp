@@ -8,11 +8,16 @@
 .param tedge  = 40p
 .param tramp  = 1n
 
+* ---- clock port at its limits -------------------------------------------------
+* skew delays ckn against the complement of ckp; duty is ckp's high share
+.param skew = 0
+.param duty = 0.5
+
 * ---- supply from power-up, clocks through 50 ohm ----------------------------
 vsupply  vdd 0 pwl(0 0 {tramp} {vdd})
 vground  vss 0 0
-vckp     ckp_source 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fclock-tedge} {1/fclock})
-vckn     ckn_source 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclock-tedge} {1/fclock})
+vckp     ckp_source 0 pulse(0 {vdd} 100p {tedge} {tedge} {duty/fclock-tedge} {1/fclock})
+vckn     ckn_source 0 pulse({vdd} 0 {100p+skew} {tedge} {tedge} {0.5/fclock-tedge} {1/fclock})
 rckp     ckp_source ckp 50
 rckn     ckn_source ckn 50
 
@@ -71,7 +76,8 @@ let low  = 0.1*supply
 let high = 0.9*supply
 
 * adjacent phases at the eight switch gates: the rise of either gate of the next
-* phase against the fall of either gate of this one, at the threshold
+* phase against the fall of either gate of this one, at the threshold, signed so
+* that an overlap reads negative
 let spacing = vector(16)
 let width   = vector(8)
 let edges   = vector(16)
@@ -127,13 +133,13 @@ if failed gt 0
   quit 1
 end
 
-let overlap_ps  = 1e12*max(0, -vecmin(spacing))
+let min_gap_ps  = 1e12*vecmin(spacing)
 let gap_pct     = 100*max(0, vecmax(spacing))/period
 let edge_ps     = 1e12*vecmax(edges)
 let lo_power_mw = -1e3*supply*supply_current
 let duty_pct    = 100*vecmin(width)/period
 let vth_switch_v = op1.vth_switch_v
-print vth_switch_v overlap_ps gap_pct edge_ps lo_power_mw duty_pct
+print vth_switch_v min_gap_ps gap_pct edge_ps lo_power_mw duty_pct
 .endc
 
 .end
