@@ -26,11 +26,16 @@ ibias  vdd  ibias  20u
 xbias  vdd 0 ibias ib_i ib_q vcm aldpole_bias
 vibq   ib_q 0  {vdd}
 
-* one mixer switch as drawn in aldpole_mixer, held at vcm with 2 mV across
-* it: Rsw is its slope, diffusion resistance included; it carries no signal
+* ---- the drawn mixer's switch path and port -------------------------------------
+* A copy of aldpole_mixer with lo0 on and every terminal at vcm, 2 mV across
+* rfp to bbip: Rsw is that path's slope, its lumped contact and wiring resistance
+* included, and cport is rfp's capacitance at the LO frequency with the other
+* terminals an ac ground. The copy is apart from the network and adds no noise to it.
 bswd   swd  0  v = v(vcm) + 1m
 bsws   sws  0  v = v(vcm) - 1m
-xsw    swd vdd sws sws sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 mult=1
+bswz   swz  0  v = v(vcm)
+vswp   swd  swp  dc 0 ac 0
+xsw    swp swz 0 vdd vdd vdd sws swz swz swz vdd 0 aldpole_mixer
 
 * ---- port and balun -------------------------------------------------------------
 vsrc   src   0     dc 0 ac 1
@@ -57,14 +62,10 @@ cacp   tp1   bbip  1
 cacn   tn    bbin  1
 
 * ---- baseband path and output load ------------------------------------------------
-* aldpole_bb's two cells, joined as in it, with the input devices' gate
-* resistance between the network and the amplifier: 0 in the sign-off, set
-* by --at rgate=R for the estimate of its noise (the extraction is C only)
-.param rgate = 0
-xamp   vdd 0 gip gin outp outn vcm ib_i cms cms aldpole_bbamp
+* aldpole_bb's two cells, joined as in it; the input devices' gate resistance
+* is in the amplifier's extraction, lumped a device
+xamp   vdd 0 bbip bbin outp outn vcm ib_i cms cms aldpole_bbamp
 xnet   bbip bbin outp outn outip outin 0 aldpole_fbnet
-rgatep bbip  gip   {max(rgate, 1m)}
-rgaten bbin  gin   {max(rgate, 1m)}
 cloadp outip 0 1p
 cloadn outin 0 1p
 rload  outip outin 10k
@@ -73,15 +74,24 @@ rload  outip outin 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(bswd) v(outip) v(outin) v(outp) v(outn)
+save i(vswp) v(outip) v(outin) v(outp) v(outn)
+
+* ---- port capacitance of the drawn mixer at the LO frequency -----------------------
+alter vswp acmag = 1
+ac lin 1 900meg 900meg
+let cport_pf = 1e12*imag(-i(vswp))/(2*pi*900e6)
+alter vswp acmag = 0
+if cport_pf < 0.1 or cport_pf > 5
+  echo "noise: port capacitance out of range: $&cport_pf pF"
+  quit 1
+end
+set port_pf = "$&cport_pf"
 
 op
 let gamma   = 2/(pi*pi)
-let rsw_ohm = 2m/abs(i(bswd))
+let rsw_ohm = 2m/abs(i(vswp))
 let rside   = @rsrc[resistance] + 1
-* port capacitance of the drawn mixer, extracted with coupling to the baseband
-* nodes (bench mixer: 0.75 to 0.85 pF a side over the corners)
-let cport   = 0.85e-12
+let cport   = $port_pf*1e-12
 let wlo     = 2*pi*900e6
 let kshunt  = 4*gamma/(1 - 4*gamma)
 let rsh_ohm = kshunt*rsw_ohm*(1 + 1/(4*rsw_ohm*cport*wlo + rsw_ohm/rside))
@@ -94,6 +104,7 @@ alter rswp = rsw_ohm
 alter rswn = rsw_ohm
 alter rsh  = 2*rsh_ohm
 print rsw_ohm rsh_ohm
+echo "port_pf = $port_pf"
 
 * ---- noise at the differential output ------------------------------------------------
 * The noise analysis keeps nothing under a list of nodes, so save all.

@@ -20,11 +20,16 @@ ibias  vdd  ibias  20u
 xbias  vdd 0 ibias ib_i ib_q vcm aldpole_bias
 vibq   ib_q 0  {vdd}
 
-* one mixer switch as drawn in aldpole_mixer, held at vcm with 2 mV across
-* it: Rsw is its slope, diffusion resistance included; it carries no signal
+* ---- the drawn mixer's switch path and port -------------------------------------
+* A copy of aldpole_mixer with lo0 on and every terminal at vcm, 2 mV across
+* rfp to bbip: Rsw is that path's slope, its lumped contact and wiring resistance
+* included, and cport is rfp's capacitance at the LO frequency with the other
+* terminals an ac ground. The copy is apart from the network and adds no noise to it.
 bswd   swd  0  v = v(vcm) + 1m
 bsws   sws  0  v = v(vcm) - 1m
-xsw    swd vdd sws sws sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 mult=1
+bswz   swz  0  v = v(vcm)
+vswp   swd  swp  dc 0 ac 0
+xsw    swp swz 0 vdd vdd vdd sws swz swz swz vdd 0 aldpole_mixer
 
 * ---- port and balun -------------------------------------------------------------
 * controlled sources: the coupled inductors of the transient benches would
@@ -80,16 +85,25 @@ rload  outip outin 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(bswd) v(outp) v(outn) v(outip) v(outin) v(pa) i(vsrc) v(bbip) v(bbin) v(gip) v(gin) i(vprp) i(vprn) v(cms) v(cmi) i(vprc)
+save i(vswp) v(outp) v(outn) v(outip) v(outin) v(pa) i(vsrc) v(bbip) v(bbin) v(gip) v(gin) i(vprp) i(vprn) v(cms) v(cmi) i(vprc)
 
 * ---- switch and shunt resistance ----------------------------------------------------
+* ---- port capacitance of the drawn mixer at the LO frequency -----------------------
+alter vswp acmag = 1
+ac lin 1 900meg 900meg
+let cport_pf = 1e12*imag(-i(vswp))/(2*pi*900e6)
+alter vswp acmag = 0
+if cport_pf < 0.1 or cport_pf > 5
+  echo "stab: port capacitance out of range: $&cport_pf pF"
+  quit 1
+end
+set port_pf = "$&cport_pf"
+
 op
-let rsw_ohm = 2m/abs(i(bswd))
+let rsw_ohm = 2m/abs(i(vswp))
 let rside   = @rsrc[resistance] + 1
 let gamma   = 2/(pi*pi)
-* port capacitance of the drawn mixer, extracted with coupling to the baseband
-* nodes (bench mixer: 0.75 to 0.85 pF a side over the corners)
-let cport   = 0.85e-12
+let cport   = $port_pf*1e-12
 let wlo     = 2*pi*900e6
 let kshunt  = 4*gamma/(1 - 4*gamma)
 let rsh_ohm = kshunt*rsw_ohm*(1 + 1/(4*rsw_ohm*cport*wlo + rsw_ohm/rside))
@@ -102,6 +116,7 @@ alter rswp = rsw_ohm
 alter rswn = rsw_ohm
 alter rsh  = 2*rsh_ohm
 print rsw_ohm rsh_ohm
+echo "port_pf = $port_pf"
 
 * ---- network response to the port, probes idle ---------------------------------------
 * gain from Vs/2 to the differential output; S11 without the port
@@ -141,7 +156,7 @@ alter iprp acmag = 1
 alter iprn acmag = -1
 ac dec 40 1k 10g
 let iret = i(vprp) - i(vprn)
-let tv   = -ac2.vret/ac2.vfwd
+let tv   = -ac3.vret/ac3.vfwd
 let ti   = -iret/(2 + iret)
 let t    = (tv*ti - 1)/(tv + ti + 2)
 let t_lf = real(t[0])
@@ -159,7 +174,7 @@ alter vprc acmag = 0
 alter iprc acmag = 1
 ac dec 40 1k 10g
 let iret = i(vprc)
-let tv   = -ac4.vret/ac4.vfwd
+let tv   = -ac5.vret/ac5.vfwd
 let ti   = -iret/(1 + iret)
 let t    = (tv*ti - 1)/(tv + ti + 2)
 let cm_t_lf = real(t[0])
