@@ -3,12 +3,13 @@
 * ----------------------------------------------------------------------------
 
 .param fclock = 1.8e9
-.param tramp  = 150p
+.param tramp  = 100p
 
-* ---- supply; 25% phase pulses at fclock/2, edges about the gating gate's ------
+* ---- supply; active-low 25% phase pulses at fclock/2 -------------------------
+* The ramps stand for the edges of the divider's gating NAND, pbK.
 vsupply  vdd 0 {vdd}
 vground  vss 0 0
-vin      in  0 pulse(0 {vdd} 0.5n {tramp} {tramp} {0.5/fclock-tramp} {2/fclock})
+vin      in  0 pulse({vdd} 0 0.5n {tramp} {tramp} {0.5/fclock-tramp} {2/fclock})
 
 xdut vdd vss in out aldpole_lodrv
 

@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
-# aldpole_lodrv.tcl  three tapered inverters of one LO phase
+# aldpole_lodrv.tcl  two inverters of one LO phase
 # ----------------------------------------------------------------------------
 
-# ---- sizes (design/aldpole_lodrv.sch): width a finger and fingers ---------------
+# ---- sizes (design/aldpole_lodrv.sch): P finger, P fingers, N finger, N fingers --
 set pitch  0.48
 set stages {
-    {4.0  2   3.5  1}
-    {4.25 8   3.25 4}
-    {5.0  22  5.2  10}
+    {5.0  6   6.5  4}
+    {5.0  22  5.8  10}
 }
 
 # ---- the kit's drawing of one device ---------------------------------------------
@@ -20,16 +19,17 @@ set kit {
 }
 
 # ---- floorplan ------------------------------------------------------------------
-# Stages from left to right, each a P over its N. Left of each stage runs its
-# input trunk and its supply column (vdd over the P, vss under the N); right of
-# it the output trunk, which is the next stage's input. Gate straps above, between
-# and below the devices feed every finger from both ends.
-set n_y      0.0
-set p_y      7.6
-set strap_h  0.9
-set trunk_w  1.0
+# Both stages side by side, each a P over its N. The P's lower edges sit on one
+# line and the N's upper edges on another. Left of each pair runs its supply
+# column (vdd over the P, vss under the N); right of it the output trunk, which
+# for the first stage is the second stage's gate trunk.
+set n_top    3.25
+set p_bottom 5.75
+set trunk_w  0.5
+set out_w    1.0
 set column_w 1.5
 set rail_w   1.6
+set bar_gap  0.7
 
 # ---- drawing helpers -------------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -79,13 +79,16 @@ load aldpole_lodrv
 cellname delete (UNNAMED)
 drc off
 
+# The gate contacts are drawn on every finger by gate_contacts, so the kit draws
+# none of its own metal1 there: at the first stage's bare ends its pads would be
+# metal1 islands under the minimum area.
 proc device {model kind name x y w nf} {
     global kit
     set p [sky130::sky130_fd_pr__${model}_defaults]
     dict set p w $w
     dict set p l 0.15
     dict set p nf $nf
-    dict set p viagate 100
+    dict set p viagate 0
     dict set p full_metal 1
     set fixed_x [expr {[strip_x $nf] + 0.57}]
     set fixed_y [expr {$w / 2.0 + [dict get $kit $kind box_y]}]
@@ -94,14 +97,15 @@ proc device {model kind name x y w nf} {
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$p
 }
 
-# ---- gate contacts at both ends of every finger ---------------------------------------
-# A poly bar across each end carries a contact over every finger; metal1 over
-# the contacts reaches out by reach_top and reach_bottom from the diffusion's
-# edges, and via1 lifts it into the strap above where it reaches that far.
+# ---- gate contacts at the ends of the fingers -------------------------------------------
+# A poly bar across an end carries a contact over every finger, with metal1 over
+# the contacts out to reach from the diffusion's edge. An empty reach leaves that
+# end without a bar.
 proc gate_contacts {kind x y w nf reach_top reach_bottom} {
     global kit pitch
     set first [expr {[strip_x $nf] - $pitch / 2.0}]
     foreach side {1 -1} reach [list $reach_top $reach_bottom] {
+        if {$reach eq ""} continue
         set edge [expr {$y + $side * $w / 2.0}]
         foreach key {pad_lo pad_hi pc_lo pc_hi m1_lo} {
             set $key [expr {$edge + $side * [dict get $kit $kind $key]}]
@@ -115,9 +119,6 @@ proc gate_contacts {kind x y w nf reach_top reach_bottom} {
             rect pc    [expr {$c - 0.085}] $pc_lo [expr {$c + 0.085}] $pc_hi
             rect viali [expr {$c - 0.085}] $pc_lo [expr {$c + 0.085}] $pc_hi
         }
-        if {abs($m1_hi - $m1_lo) < 0.5} continue
-        cuts via1 [expr {$x - $first - 0.13}] [expr {$m1_lo + $side * 0.1}] \
-                  [expr {$x + $first + 0.13}] [expr {$m1_hi - $side * 0.1}] 0.26 0.48
     }
 }
 
@@ -142,18 +143,32 @@ proc ring_tie {x lo hi} {
 
 # ---- one device's bars: sources left into the supply column, drains right ------------
 # Three bars over the strips: the source bars at the ends, the drain bar in the
-# middle.
-proc device_bars {x y w nf column_x out_x} {
-    global pitch column_w
+# middle, bar_gap apart. The output's drain bars are metal2 and metal3 for its
+# current, the first stage's are metal2 alone for less capacitance to the source
+# bars.
+proc drain_bar {y w} {
+    global bar_gap
+    set span [expr {$w - 0.5}]
+    set h [expr {($span - 2 * $bar_gap) / 3.0}]
+    set lo [expr {$y - $span / 2.0 + $h + $bar_gap}]
+    return [list $lo [expr {$lo + $h}]]
+}
+
+proc device_bars {x y w nf column_x out_x stacked} {
+    global pitch column_w bar_gap
     set strip [strip_x $nf]
     set span [expr {$w - 0.5}]
-    set h [expr {($span - 0.7) / 3.0}]
+    set h [expr {($span - 2 * $bar_gap) / 3.0}]
     set bottom [expr {$y - $span / 2.0}]
     foreach net {source drain source} index {0 1 2} {
-        set lo [expr {$bottom + $index * ($h + 0.35)}]
+        set lo [expr {$bottom + $index * ($h + $bar_gap)}]
         set hi [expr {$lo + $h}]
         if {$net eq "drain"} {
-            bar23 [expr {$x - $strip}] $lo $out_x $hi 0.3
+            if {$stacked} {
+                bar23 [expr {$x - $strip}] $lo $out_x $hi 0.3
+            } else {
+                rect metal2 [expr {$x - $strip}] $lo $out_x $hi
+            }
             strip_vias $x $nf $lo $hi 1
         } else {
             bar23 [expr {$x + $strip + 0.2}] $lo $column_x $hi
@@ -166,93 +181,100 @@ proc device_bars {x y w nf column_x out_x} {
 }
 
 # ---- stages ----------------------------------------------------------------------------
+set p_top    0.0
+set n_bottom 0.0
+foreach stage $stages {
+    lassign $stage p_w p_nf n_w n_nf
+    set p_top    [expr {max($p_top, $p_bottom + $p_w)}]
+    set n_bottom [expr {min($n_bottom, $n_top - $n_w)}]
+}
+set p_edge [expr {$p_bottom - 0.205}]
+set n_edge [expr {$n_top + 0.16}]
+set middle [expr {($p_edge + $n_edge) / 2.0}]
+set vdd_lo [expr {$p_top + 0.7}]
+set vss_hi [expr {$n_bottom - 0.7}]
+set left   -0.5
 set cursor 0.0
-set trunks [list]
-set index 0
-set top    [expr {$p_y + 2.5 + 0.205 + $strap_h}]
-set bottom [expr {$n_y - 2.6 - 0.16 - $strap_h}]
+set index  0
 foreach stage $stages {
     lassign $stage p_w p_nf n_w n_nf
     incr index
-    set half [expr {max([strip_x $p_nf], [strip_x $n_nf]) + 0.655}]
+    set p_y      [expr {$p_bottom + $p_w / 2.0}]
+    set n_y      [expr {$n_top - $n_w / 2.0}]
+    set half     [expr {max([strip_x $p_nf], [strip_x $n_nf]) + 0.655}]
     set trunk_x  $cursor
-    set column_x [expr {$trunk_x + $trunk_w + 0.5}]
+    set column_x [expr {$index == 1 ? $cursor : $trunk_x + $trunk_w + 0.5}]
     set x        [expr {$column_x + $column_w + 0.3 + $half}]
     set out_x    [expr {$x + $half + 0.6}]
-    lappend trunks $trunk_x
+    set stacked  [expr {$index == [llength $stages]}]
 
     device pfet_01v8 pfet MP$index $x $p_y $p_w $p_nf
     device nfet_01v8 nfet MN$index $x $n_y $n_w $n_nf
-    device_bars $x $p_y $p_w $p_nf $column_x $out_x
-    device_bars $x $n_y $n_w $n_nf $column_x $out_x
-
-    set p_edge [expr {$p_y - $p_w / 2.0 - 0.205}]
-    set n_edge [expr {$n_y + $n_w / 2.0 + 0.16}]
-    set middle [expr {($p_edge + $n_edge) / 2.0}]
-
-    # First stage: both ends of the fingers joined on metal1 without straps, the
-    # gates fed through a narrow metal1 riser with the input pin at its side. The
-    # divider's gating gate drives in, and every femtofarad there shortens that
-    # gate's pulse at ss.
-    if {$index == 1} {
-        gate_contacts pfet $x $p_y $p_w $p_nf 0.45 0.45
-        gate_contacts nfet $x $n_y $n_w $n_nf 0.45 0.45
-        set riser [expr {$x - [strip_x [expr {max($p_nf, $n_nf)}]] + $pitch / 2.0 - 0.145}]
-        set n_bar [expr {$n_y + $n_w / 2.0 + 0.16}]
-        set p_bar [expr {$p_y - $p_w / 2.0 - 0.205}]
-        rect metal1 $riser $n_bar [expr {$riser + 0.3}] $p_bar
-        set in_pad [list [expr {$trunk_x + 0.5}] [expr {$middle - 0.3}] [expr {$riser + 0.3}] [expr {$middle + 0.3}]]
-    } else {
-
-    # gate straps: above the P, between the two, below the N, out to the input trunk
-    gate_contacts pfet $x $p_y $p_w $p_nf [expr {$top - 0.05 - $p_y - $p_w / 2.0}] \
-        [expr {$p_y - $p_w / 2.0 - $middle}]
-    gate_contacts nfet $x $n_y $n_w $n_nf [expr {$middle - $n_y - $n_w / 2.0}] \
-        [expr {$n_y - $n_w / 2.0 - $bottom - 0.05}]
-    set right [expr {$x + [strip_x [expr {max($p_nf, $n_nf)}]]}]
-    foreach {lo hi} [list [expr {$p_y + $p_w / 2.0 + 0.205}] $top \
-                          $n_edge $p_edge \
-                          $bottom [expr {$n_y - $n_w / 2.0 - 0.16}]] {
-        bar23 $right $lo $trunk_x $hi 1.2
-    }
-    }
+    device_bars $x $p_y $p_w $p_nf $column_x $out_x $stacked
+    device_bars $x $n_y $n_w $n_nf $column_x $out_x $stacked
 
     # supply columns up to the vdd rail and down to the vss rail
-    rect metal4 $column_x [expr {$p_y - $p_w / 2.0}] [expr {$column_x + $column_w}] [expr {$top + 0.4 + $rail_w}]
-    rect metal4 $column_x [expr {$bottom - 0.4 - $rail_w}] [expr {$column_x + $column_w}] [expr {$n_y + $n_w / 2.0}]
-
+    rect metal4 $column_x [expr {$p_y - $p_w / 2.0}] [expr {$column_x + $column_w}] [expr {$vdd_lo + $rail_w}]
+    rect metal4 $column_x [expr {$vss_hi - $rail_w}] [expr {$column_x + $column_w}] [expr {$n_y + $n_w / 2.0}]
     set cursor $out_x
-}
-lappend trunks $cursor
 
-# ---- trunks: in, the two stage nets, out ------------------------------------------
-foreach trunk_x $trunks net {in stage1 stage2 out} {
-    if {$net eq "in"} continue
-    bar23 $trunk_x $bottom [expr {$trunk_x + $trunk_w}] $top
-    if {[string match stage* $net]} {
-        box values [format %.3fum [expr {$trunk_x + $trunk_w / 2.0}]] [format %.3fum $n_y] \
-                   [format %.3fum [expr {$trunk_x + $trunk_w / 2.0}]] [format %.3fum $n_y]
-        label $net c metal3
+    # First stage: the gates are contacted at their inner ends only and meet in a
+    # narrow metal1 riser between the P and the N, with the input pin on it. The
+    # divider's gating gate drives in, and every femtofarad there slows its edges.
+    if {$index == 1} {
+        gate_contacts pfet $x $p_y $p_w $p_nf "" 0.45
+        gate_contacts nfet $x $n_y $n_w $n_nf 0.45 ""
+        rect metal1 [expr {$x - 0.15}] $n_edge [expr {$x + 0.15}] $p_edge
+        set in_pad [list [expr {$x - 0.15}] [expr {$middle - 0.3}] [expr {$x + 0.15}] [expr {$middle + 0.3}]]
+        continue
     }
+
+    # Second stage: every finger contacted at both ends. Each contact bar runs on
+    # metal1 to the gate trunk and no strap lies over the devices, which keeps
+    # the first stage's load light.
+    gate_contacts pfet $x $p_y $p_w $p_nf 0.45 0.45
+    gate_contacts nfet $x $n_y $n_w $n_nf 0.45 0.45
+    set ends [list]
+    foreach {kind y w nf} [list pfet $p_y $p_w $p_nf nfet $n_y $n_w $n_nf] {
+        set first [expr {[strip_x $nf] - $pitch / 2.0}]
+        set m1_lo [dict get $kit $kind m1_lo]
+        foreach side {1 -1} {
+            set edge [expr {$y + $side * $w / 2.0}]
+            set lo   [expr {$edge + $side * $m1_lo}]
+            set hi   [expr {$lo + $side * 0.46}]
+            rect metal1 $trunk_x $lo [expr {$x - $first + 0.145}] [expr {$edge + $side * 0.45}]
+            rect metal1 $trunk_x $lo [expr {$trunk_x + $trunk_w}] $hi
+            cuts via1 [expr {$trunk_x + 0.1}] [expr {$lo + $side * 0.1}] \
+                      [expr {$trunk_x + $trunk_w - 0.1}] [expr {$hi - $side * 0.1}] 0.26 0.48
+            lappend ends $lo $hi
+        }
+    }
+    rect metal2 $trunk_x [tcl::mathfunc::min {*}$ends] [expr {$trunk_x + $trunk_w}] [tcl::mathfunc::max {*}$ends]
+    box values [format %.3fum [expr {$trunk_x + $trunk_w / 2.0}]] [format %.3fum $middle] \
+               [format %.3fum [expr {$trunk_x + $trunk_w / 2.0}]] [format %.3fum $middle]
+    label stage[expr {$index - 1}] c metal2
 }
+
+# ---- output trunk, from the N's drain bar to the P's --------------------------------------
+set out_x  $cursor
+set out_lo [lindex [drain_bar $n_y $n_w] 0]
+set out_hi [lindex [drain_bar $p_y $p_w] 1]
+bar23 $out_x $out_lo [expr {$out_x + $out_w}] $out_hi
 
 # ---- rails, n-well --------------------------------------------------------------------
-set left  [expr {[lindex $trunks 0] - 0.5}]
-set right [expr {[lindex $trunks end] + $trunk_w + 0.5}]
-rect metal4 $left [expr {$top + 0.4}] $right [expr {$top + 0.4 + $rail_w}]
-rect metal4 $left [expr {$bottom - 0.4 - $rail_w}] $right [expr {$bottom - 0.4}]
-set well_bottom [expr {$p_y - 2.5 - 1.095}]
-rect nwell $left $well_bottom $right [expr {$p_y + 2.5 + 1.095}]
+set right [expr {$out_x + $out_w + 0.5}]
+rect metal4 $left $vdd_lo $right [expr {$vdd_lo + $rail_w}]
+rect metal4 $left [expr {$vss_hi - $rail_w}] $right $vss_hi
+rect nwell $left [expr {$p_bottom - 1.095}] $right [expr {$p_top + 1.095}]
 
 # ---- ports ------------------------------------------------------------------------------
-set out_x [lindex $trunks end]
-pin vdd 1 metal4 $left [expr {$top + 0.4}] [expr {$left + 1.0}] [expr {$top + 0.4 + $rail_w}]
-pin vss 2 metal4 $left [expr {$bottom - 0.4 - $rail_w}] [expr {$left + 1.0}] [expr {$bottom - 0.4}]
+pin vdd 1 metal4 $left $vdd_lo [expr {$left + 1.0}] [expr {$vdd_lo + $rail_w}]
+pin vss 2 metal4 $left [expr {$vss_hi - $rail_w}] [expr {$left + 1.0}] $vss_hi
 pin in  3 metal1 {*}$in_pad
-pin out 4 metal3 $out_x [expr {$bottom + 0.1}] [expr {$out_x + $trunk_w}] [expr {$bottom + 1.1}]
+pin out 4 metal3 $out_x $out_lo [expr {$out_x + $out_w}] [expr {$out_lo + $out_w}]
 
 # ---- flatten the devices ----------------------------------------------------------------
-foreach index {1 2 3} {
+foreach index {1 2} {
     flatten -doinplace MP$index
     flatten -doinplace MN$index
 }
