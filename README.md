@@ -155,7 +155,7 @@ The table below lists every cell with its ports in netlist order.
 | cell | ports | contents |
 |---|---|---|
 | aldpole_lodiv | vdd vss ckp ckn lo0 lo1 lo2 lo3 | two static latches (master on ckp, slave on ckn) and four NOR gates retimed by the clock, lo0 = nor(q, ckn), lo1 = nor(ib, ckp), lo2 = nor(qb, ckn), lo3 = nor(i, ckp); each pull-up runs through 780 ohm of res_high_po, which sets the non-overlap of adjacent phases; drawn |
-| aldpole_lodrv | vdd vss in out | three tapered inverters (8/3.5, 34/13 and 110/52 um); out is lobK, active low, into its phase's two final halves; drawn |
+| aldpole_lodrv | vdd vss in out | two inverters (30/26 and 110/58 um); in is pbK, active low, from the divider's gating NAND, and out is lobK, active low, into its phase's two final halves; drawn |
 | aldpole_mixer | rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 240/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd), and against each switch the final half of its phase's driver (243/81 um inverter from lobK to the gate net loKp or loKn); drawn |
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
 | aldpole_fbnet | inp inn outp outn yp yn vss | C1, C2, Ca, Co (cap_mim_m3_1 units of 29.2 um), RF, Ra1, Ra2, Ro (res_high_po); drawn |
@@ -178,14 +178,16 @@ cell alone. The plots in doc/plots/ are made from the GDS by doc/plot_layout.py.
 | cell | area | matching | row of its own configuration |
 |---|---|---|---|
 | aldpole_mixer | 6546 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal rf and bb route lengths; each final half against its switch, every finger's gate fed at both ends through strapped metal1 bars, 4.86 ohm on every gate net | mixer_ron <= 11 ohm: 8.05 ohm at ss_hot (10.34 ohm with the estimated wiring and contacts) |
-| aldpole_lodrv | 622 um2 | three stages side by side, each P over its N | lodrv_fall <= 120 ps: 104.6 ps at ss_hot |
+| aldpole_lodrv | 444 um2 | two stages side by side, each P over its N; the first stage's gates fed from one metal1 riser, the second stage's at both ends from one trunk | lodrv_fall <= 115 ps: 97.3 ps at ss_hot |
 | aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV |
 | aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50 |
 | aldpole_lodiv | 618 um2 | four retiming gates drawn alike in one orientation, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz |
 | aldpole_bias | 1933 um2 | NMOS mirror in one row of 5 uA units, I and Q common-centroid; MBP and MBR in one common-centroid row; replica fingers with a dummy at each end | vcm_offset -5 to +5 mV |
 
-The areas of the first three cells are from run S1. aldpole_bias was drawn after it, and its
-area is from `signoff run signoff/aldpole_bias.toml` on commit 236d758, which passed.
+The areas of aldpole_mixer and aldpole_bbamp are from run S1. aldpole_bias was drawn after it,
+and its area is from `signoff run signoff/aldpole_bias.toml` on commit 236d758, which passed.
+aldpole_lodrv's area and row are from `signoff run signoff/aldpole_lodrv.toml` on commit
+b84fee6, which passed.
 
 ## 6. Repository
 

@@ -73,7 +73,7 @@ extractions. The table below lists what each bench prints.
 | lodiv_start | aldpole_lodiv with the same loads, forced to i = ib high, q = qb low | tran 24 LO periods, then measure.mode | escape_periods |
 | lodiv_cell | aldpole_lodiv alone, each phase into a bench-owned inverter of P 8 um and N 3.5 um (a driver's first stage) with its output open | tran, clock 1.6 to 5 GHz in 0.2 GHz steps, as lodiv | fmax_ghz, latch_delay_ps |
 | lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz, measured at the eight gate nets lo0p to lo3n | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |
-| lodrv | aldpole_lodrv alone into two 243/81 um inverters on 240 um switches (kit devices), 25% pulses at 0.9 GHz | tran | fall_ps, rise_ps |
+| lodrv | aldpole_lodrv alone into two 243/81 um inverters on 240 um switches (kit devices), active-low 25% pulses at 0.9 GHz with 100 ps ramps | tran | fall_ps, rise_ps |
 | amp | aldpole_bbamp alone, with a bench copy of the bias block's replica for vcm (four 10/0.3 fingers at 66.7 uA), a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
 | mixer | aldpole_mixer, lob0 low (lo0 on) | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
 | bias | aldpole_bias, 20 uA into ibias from a PMOS mirror, ib_i and ib_q into diode loads, a bench-owned input finger | op | vcm_v, design_v, offset_mv, ibias_ua, ib_i_ua, ib_q_ua |
@@ -185,19 +185,33 @@ on the diode MB0 (schematic, ss_cold), so MBV gives 4% less than 20 uA
 
 The driver alone drives its phase's two final halves, which the bench draws as kit devices
 with the mixer's sizes (243/81 um), each on a 240 um switch whose terminals sit at the switch
-common mode, so the halves' inputs carry their Miller capacitance. The input is a 25% pulse
-at 0.9 GHz with 150 ps ramps, about the edges of the divider's gating gate at ss_hot. The
-bench prints the 10-90% edges of out in the fourth LO period: fall_ps, which sets the switch
-gates' rise through the final halves' PMOS and is the row of signoff/aldpole_lodrv.toml, and
-rise_ps. The bench's load lacks lob's wiring in the mixer, which adds about 10 ps to the fall
-at ss_hot.
+common mode, so the halves' inputs carry their Miller capacitance. The input is pbK, an
+active-low 25% pulse at 0.9 GHz, with ramps of 100 ps. The ramps are an assumed value for the
+edges of the divider's gating NAND, not a measurement of them. The bench prints the 10-90%
+edges of out in the fourth LO period: fall_ps, which sets the switch gates' rise through the
+final halves' PMOS and is the row of signoff/aldpole_lodrv.toml, and rise_ps. The bench's load
+lacks lob's wiring in the mixer, which adds about 10 ps to the fall at ss_hot.
+
+The row's limit of 115 ps is the fall at which the final halves of the drawn mixer, with its
+lumped lob and gate resistance, raise the switch gates in the 60 ps of lo_edge at ss_hot. It
+was found with copies of the bench that drove the drawn mixer's lob0 from a second driver, and
+cut the driver's second-stage N from 10 fingers down to 7 to slow the fall. The table below
+gives those runs at ss_hot (ngspice by hand, uncommitted tree of branch drv2). At ss_cold a
+fall of 111 ps gave a rise of 58.3 ps, so ss_hot sets the limit.
+
+| second-stage N fingers | fall_ps (ps) | lob0 fall in the mixer (ps) | switch-gate rise (ps) |
+|---|---|---|---|
+| 10 | 97.4 | 107.2 | 55.8 |
+| 9 | 105.4 | 115.4 | 57.5 |
+| 8 | 115.1 | 126.4 | 59.9 |
+| 7 | 126.9 | 141.0 | 62.9 |
 
 The figures below come from `signoff run signoff/aldpole_lodrv.toml` on the merged extraction
-of the drawn driver (uncommitted tree of branch mix).
+of the drawn driver (commit b84fee6).
 
 | corner | fall_ps | rise_ps |
 |---|---|---|
-| tt | 79.2 | 110.2 |
-| ss_cold | 84.9 | 142.6 |
-| ss_hot | 104.6 | 143.5 |
-| ff_cold | 59.1 | 87.8 |
+| tt | 74.2 | 102.5 |
+| ss_cold | 81.3 | 136.3 |
+| ss_hot | 97.3 | 132.2 |
+| ff_cold | 55.2 | 81.5 |
