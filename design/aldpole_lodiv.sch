@@ -8,10 +8,10 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=ckp}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=ckn}
-C {opin.sym} -600 -280 0 0 {name=p5 lab=lo0}
-C {opin.sym} -600 -250 0 0 {name=p6 lab=lo1}
-C {opin.sym} -600 -220 0 0 {name=p7 lab=lo2}
-C {opin.sym} -600 -190 0 0 {name=p8 lab=lo3}
+C {opin.sym} -600 -280 0 0 {name=p5 lab=pb0}
+C {opin.sym} -600 -250 0 0 {name=p6 lab=pb1}
+C {opin.sym} -600 -220 0 0 {name=p7 lab=pb2}
+C {opin.sym} -600 -190 0 0 {name=p8 lab=pb3}
 T {------------------------------------------------------------
 aldpole_lodiv.sch  divide-by-two and 25% phase gating
 ------------------------------------------------------------} -600 -560 0 0 0.4 0.4 {}
@@ -231,178 +231,182 @@ N 20 1300 830 1300 {lab=qb}
 C {lab_pin.sym} 830 1300 0 1 {name=l39 sig_type=std_logic lab=qb}
 N 20 1860 830 1860 {lab=q}
 C {lab_pin.sym} 830 1860 0 1 {name=l40 sig_type=std_logic lab=q}
-T {retimed 25% gating: lo0 = nor(q, ckn), lo1 = nor(ib, ckp), lo2 = nor(qb, ckn), lo3 = nor(i, ckp)} -40 2300 0 0 0.4 0.4 {}
+T {retimed 25% gating, active low: pb0 = nand(qb, ckp), pb1 = nand(i, ckn), pb2 = nand(q, ckp), pb3 = nand(ib, ckn)} -40 2300 0 0 0.4 0.4 {}
 T {Each gate is open for the clock half in which its latch output is held, so both edges
 of a phase follow a clock edge. The setup margin is half a clock period less a latch
 delay. The hold margin is one latch delay, from the clock edge that closes the gate
 to the next change of its latch output.} -40 2340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2550 0 0 {name=M25 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2650 0 0 {name=M26 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 20 2740 0 0 {name=R1 W=0.69 L=0.54 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=M27 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 250 2860 0 0 {name=M28 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2550 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 2550 0 0 {name=M26 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 20 2520 20 2490 {lab=vdd}
-C {lab_pin.sym} 20 2490 1 0 {name=l41 sig_type=std_logic lab=vdd}
-N 20 2650 30 2650 {lab=vdd}
-N 30 2650 30 2520 {lab=vdd}
-N 30 2520 20 2520 {lab=vdd}
+C {lab_pin.sym} 20 2490 1 0 {name=l100 sig_type=std_logic lab=vdd}
 N 20 2550 30 2550 {lab=vdd}
-N 20 2580 20 2620 {lab=lo0_stack}
-C {lab_wire.sym} 20 2600 0 0 {name=l42 sig_type=std_logic lab=lo0_stack}
-N 20 2680 20 2710 {lab=lo0_pullup}
-C {lab_wire.sym} 20 2695 0 0 {name=l43 sig_type=std_logic lab=lo0_pullup}
-N -40 2740 0 2740 {lab=vss}
-C {lab_pin.sym} -40 2740 0 0 {name=l44 sig_type=std_logic lab=vss}
-N 20 2770 20 2830 {lab=lo0}
-N 20 2800 270 2800 {lab=lo0}
-N 270 2800 270 2830 {lab=lo0}
-N 270 2800 380 2800 {lab=lo0}
-C {lab_pin.sym} 380 2800 0 1 {name=l45 sig_type=std_logic lab=lo0}
-N 20 2860 30 2860 {lab=vss}
-N 30 2860 30 2890 {lab=vss}
-N 30 2890 20 2890 {lab=vss}
-N 270 2860 280 2860 {lab=vss}
-N 280 2860 280 2890 {lab=vss}
-N 280 2890 270 2890 {lab=vss}
-N 20 2890 20 2920 {lab=vss}
-N 20 2920 270 2920 {lab=vss}
-N 270 2920 270 2890 {lab=vss}
-N 140 2920 140 2950 {lab=vss}
-C {lab_pin.sym} 140 2950 3 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -60 2550 0 0 {name=l47 sig_type=std_logic lab=q}
-N -60 2550 -20 2550 {lab=q}
-C {lab_pin.sym} -60 2650 0 0 {name=l48 sig_type=std_logic lab=ckn}
-N -60 2650 -20 2650 {lab=ckn}
-C {lab_pin.sym} -60 2860 0 0 {name=l49 sig_type=std_logic lab=q}
-N -60 2860 -20 2860 {lab=q}
-C {lab_pin.sym} 190 2860 0 0 {name=l50 sig_type=std_logic lab=ckn}
-N 190 2860 230 2860 {lab=ckn}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2550 0 0 {name=M29 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2650 0 0 {name=M30 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 520 2740 0 0 {name=R2 W=0.69 L=0.54 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2860 0 0 {name=M31 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 750 2860 0 0 {name=M32 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 30 2550 30 2520 {lab=vdd}
+N 30 2520 20 2520 {lab=vdd}
+N 270 2520 270 2490 {lab=vdd}
+C {lab_pin.sym} 270 2490 1 0 {name=l101 sig_type=std_logic lab=vdd}
+N 270 2550 280 2550 {lab=vdd}
+N 280 2550 280 2520 {lab=vdd}
+N 280 2520 270 2520 {lab=vdd}
+C {lab_pin.sym} -60 2550 0 0 {name=l102 sig_type=std_logic lab=qb}
+N -60 2550 -20 2550 {lab=qb}
+C {lab_pin.sym} 190 2550 0 0 {name=l103 sig_type=std_logic lab=ckp}
+N 190 2550 230 2550 {lab=ckp}
+N 20 2580 20 2680 {lab=pb0}
+N 20 2620 270 2620 {lab=pb0}
+N 270 2580 270 2620 {lab=pb0}
+N 270 2620 380 2620 {lab=pb0}
+C {lab_pin.sym} 380 2620 0 1 {name=l104 sig_type=std_logic lab=pb0}
+C {sky130_fd_pr/res_high_po.sym} 20 2710 0 0 {name=R1 W=1.41 L=0.51 model=res_high_po spiceprefix=X mult=1}
+N -40 2710 0 2710 {lab=vss}
+C {lab_pin.sym} -40 2710 0 0 {name=l105 sig_type=std_logic lab=vss}
+N 20 2740 20 2790 {lab=pb0_res}
+C {lab_wire.sym} 20 2765 0 0 {name=l106 sig_type=std_logic lab=pb0_res}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2820 0 0 {name=M27 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2920 0 0 {name=M28 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 2820 30 2820 {lab=vss}
+N 30 2820 30 2950 {lab=vss}
+N 30 2950 20 2950 {lab=vss}
+N 20 2920 30 2920 {lab=vss}
+N 20 2850 20 2890 {lab=pb0_stack}
+C {lab_wire.sym} 20 2870 0 0 {name=l107 sig_type=std_logic lab=pb0_stack}
+N 20 2950 20 2980 {lab=vss}
+C {lab_pin.sym} 20 2980 3 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 2820 0 0 {name=l109 sig_type=std_logic lab=ckp}
+N -60 2820 -20 2820 {lab=ckp}
+C {lab_pin.sym} -60 2920 0 0 {name=l110 sig_type=std_logic lab=qb}
+N -60 2920 -20 2920 {lab=qb}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2550 0 0 {name=M29 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 750 2550 0 0 {name=M30 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 520 2520 520 2490 {lab=vdd}
-C {lab_pin.sym} 520 2490 1 0 {name=l51 sig_type=std_logic lab=vdd}
-N 520 2650 530 2650 {lab=vdd}
-N 530 2650 530 2520 {lab=vdd}
-N 530 2520 520 2520 {lab=vdd}
+C {lab_pin.sym} 520 2490 1 0 {name=l111 sig_type=std_logic lab=vdd}
 N 520 2550 530 2550 {lab=vdd}
-N 520 2580 520 2620 {lab=lo1_stack}
-C {lab_wire.sym} 520 2600 0 0 {name=l52 sig_type=std_logic lab=lo1_stack}
-N 520 2680 520 2710 {lab=lo1_pullup}
-C {lab_wire.sym} 520 2695 0 0 {name=l53 sig_type=std_logic lab=lo1_pullup}
-N 460 2740 500 2740 {lab=vss}
-C {lab_pin.sym} 460 2740 0 0 {name=l54 sig_type=std_logic lab=vss}
-N 520 2770 520 2830 {lab=lo1}
-N 520 2800 770 2800 {lab=lo1}
-N 770 2800 770 2830 {lab=lo1}
-N 770 2800 880 2800 {lab=lo1}
-C {lab_pin.sym} 880 2800 0 1 {name=l55 sig_type=std_logic lab=lo1}
-N 520 2860 530 2860 {lab=vss}
-N 530 2860 530 2890 {lab=vss}
-N 530 2890 520 2890 {lab=vss}
-N 770 2860 780 2860 {lab=vss}
-N 780 2860 780 2890 {lab=vss}
-N 780 2890 770 2890 {lab=vss}
-N 520 2890 520 2920 {lab=vss}
-N 520 2920 770 2920 {lab=vss}
-N 770 2920 770 2890 {lab=vss}
-N 640 2920 640 2950 {lab=vss}
-C {lab_pin.sym} 640 2950 3 0 {name=l56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 2550 0 0 {name=l57 sig_type=std_logic lab=ib}
-N 440 2550 480 2550 {lab=ib}
-C {lab_pin.sym} 440 2650 0 0 {name=l58 sig_type=std_logic lab=ckp}
-N 440 2650 480 2650 {lab=ckp}
-C {lab_pin.sym} 440 2860 0 0 {name=l59 sig_type=std_logic lab=ib}
-N 440 2860 480 2860 {lab=ib}
-C {lab_pin.sym} 690 2860 0 0 {name=l60 sig_type=std_logic lab=ckp}
-N 690 2860 730 2860 {lab=ckp}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2550 0 0 {name=M33 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2650 0 0 {name=M34 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1020 2740 0 0 {name=R3 W=0.69 L=0.54 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2860 0 0 {name=M35 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 2860 0 0 {name=M36 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 530 2550 530 2520 {lab=vdd}
+N 530 2520 520 2520 {lab=vdd}
+N 770 2520 770 2490 {lab=vdd}
+C {lab_pin.sym} 770 2490 1 0 {name=l112 sig_type=std_logic lab=vdd}
+N 770 2550 780 2550 {lab=vdd}
+N 780 2550 780 2520 {lab=vdd}
+N 780 2520 770 2520 {lab=vdd}
+C {lab_pin.sym} 440 2550 0 0 {name=l113 sig_type=std_logic lab=i}
+N 440 2550 480 2550 {lab=i}
+C {lab_pin.sym} 690 2550 0 0 {name=l114 sig_type=std_logic lab=ckn}
+N 690 2550 730 2550 {lab=ckn}
+N 520 2580 520 2680 {lab=pb1}
+N 520 2620 770 2620 {lab=pb1}
+N 770 2580 770 2620 {lab=pb1}
+N 770 2620 880 2620 {lab=pb1}
+C {lab_pin.sym} 880 2620 0 1 {name=l115 sig_type=std_logic lab=pb1}
+C {sky130_fd_pr/res_high_po.sym} 520 2710 0 0 {name=R2 W=1.41 L=0.51 model=res_high_po spiceprefix=X mult=1}
+N 460 2710 500 2710 {lab=vss}
+C {lab_pin.sym} 460 2710 0 0 {name=l116 sig_type=std_logic lab=vss}
+N 520 2740 520 2790 {lab=pb1_res}
+C {lab_wire.sym} 520 2765 0 0 {name=l117 sig_type=std_logic lab=pb1_res}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2820 0 0 {name=M31 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2920 0 0 {name=M32 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 520 2820 530 2820 {lab=vss}
+N 530 2820 530 2950 {lab=vss}
+N 530 2950 520 2950 {lab=vss}
+N 520 2920 530 2920 {lab=vss}
+N 520 2850 520 2890 {lab=pb1_stack}
+C {lab_wire.sym} 520 2870 0 0 {name=l118 sig_type=std_logic lab=pb1_stack}
+N 520 2950 520 2980 {lab=vss}
+C {lab_pin.sym} 520 2980 3 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 2820 0 0 {name=l120 sig_type=std_logic lab=ckn}
+N 440 2820 480 2820 {lab=ckn}
+C {lab_pin.sym} 440 2920 0 0 {name=l121 sig_type=std_logic lab=i}
+N 440 2920 480 2920 {lab=i}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2550 0 0 {name=M33 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 2550 0 0 {name=M34 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1020 2520 1020 2490 {lab=vdd}
-C {lab_pin.sym} 1020 2490 1 0 {name=l61 sig_type=std_logic lab=vdd}
-N 1020 2650 1030 2650 {lab=vdd}
-N 1030 2650 1030 2520 {lab=vdd}
-N 1030 2520 1020 2520 {lab=vdd}
+C {lab_pin.sym} 1020 2490 1 0 {name=l122 sig_type=std_logic lab=vdd}
 N 1020 2550 1030 2550 {lab=vdd}
-N 1020 2580 1020 2620 {lab=lo2_stack}
-C {lab_wire.sym} 1020 2600 0 0 {name=l62 sig_type=std_logic lab=lo2_stack}
-N 1020 2680 1020 2710 {lab=lo2_pullup}
-C {lab_wire.sym} 1020 2695 0 0 {name=l63 sig_type=std_logic lab=lo2_pullup}
-N 960 2740 1000 2740 {lab=vss}
-C {lab_pin.sym} 960 2740 0 0 {name=l64 sig_type=std_logic lab=vss}
-N 1020 2770 1020 2830 {lab=lo2}
-N 1020 2800 1270 2800 {lab=lo2}
-N 1270 2800 1270 2830 {lab=lo2}
-N 1270 2800 1380 2800 {lab=lo2}
-C {lab_pin.sym} 1380 2800 0 1 {name=l65 sig_type=std_logic lab=lo2}
-N 1020 2860 1030 2860 {lab=vss}
-N 1030 2860 1030 2890 {lab=vss}
-N 1030 2890 1020 2890 {lab=vss}
-N 1270 2860 1280 2860 {lab=vss}
-N 1280 2860 1280 2890 {lab=vss}
-N 1280 2890 1270 2890 {lab=vss}
-N 1020 2890 1020 2920 {lab=vss}
-N 1020 2920 1270 2920 {lab=vss}
-N 1270 2920 1270 2890 {lab=vss}
-N 1140 2920 1140 2950 {lab=vss}
-C {lab_pin.sym} 1140 2950 3 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 2550 0 0 {name=l67 sig_type=std_logic lab=qb}
-N 940 2550 980 2550 {lab=qb}
-C {lab_pin.sym} 940 2650 0 0 {name=l68 sig_type=std_logic lab=ckn}
-N 940 2650 980 2650 {lab=ckn}
-C {lab_pin.sym} 940 2860 0 0 {name=l69 sig_type=std_logic lab=qb}
-N 940 2860 980 2860 {lab=qb}
-C {lab_pin.sym} 1190 2860 0 0 {name=l70 sig_type=std_logic lab=ckn}
-N 1190 2860 1230 2860 {lab=ckn}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2550 0 0 {name=M37 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2650 0 0 {name=M38 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1520 2740 0 0 {name=R4 W=0.69 L=0.54 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2860 0 0 {name=M39 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 2860 0 0 {name=M40 W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0.1208 nrs=0.1208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1030 2550 1030 2520 {lab=vdd}
+N 1030 2520 1020 2520 {lab=vdd}
+N 1270 2520 1270 2490 {lab=vdd}
+C {lab_pin.sym} 1270 2490 1 0 {name=l123 sig_type=std_logic lab=vdd}
+N 1270 2550 1280 2550 {lab=vdd}
+N 1280 2550 1280 2520 {lab=vdd}
+N 1280 2520 1270 2520 {lab=vdd}
+C {lab_pin.sym} 940 2550 0 0 {name=l124 sig_type=std_logic lab=q}
+N 940 2550 980 2550 {lab=q}
+C {lab_pin.sym} 1190 2550 0 0 {name=l125 sig_type=std_logic lab=ckp}
+N 1190 2550 1230 2550 {lab=ckp}
+N 1020 2580 1020 2680 {lab=pb2}
+N 1020 2620 1270 2620 {lab=pb2}
+N 1270 2580 1270 2620 {lab=pb2}
+N 1270 2620 1380 2620 {lab=pb2}
+C {lab_pin.sym} 1380 2620 0 1 {name=l126 sig_type=std_logic lab=pb2}
+C {sky130_fd_pr/res_high_po.sym} 1020 2710 0 0 {name=R3 W=1.41 L=0.51 model=res_high_po spiceprefix=X mult=1}
+N 960 2710 1000 2710 {lab=vss}
+C {lab_pin.sym} 960 2710 0 0 {name=l127 sig_type=std_logic lab=vss}
+N 1020 2740 1020 2790 {lab=pb2_res}
+C {lab_wire.sym} 1020 2765 0 0 {name=l128 sig_type=std_logic lab=pb2_res}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2820 0 0 {name=M35 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2920 0 0 {name=M36 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1020 2820 1030 2820 {lab=vss}
+N 1030 2820 1030 2950 {lab=vss}
+N 1030 2950 1020 2950 {lab=vss}
+N 1020 2920 1030 2920 {lab=vss}
+N 1020 2850 1020 2890 {lab=pb2_stack}
+C {lab_wire.sym} 1020 2870 0 0 {name=l129 sig_type=std_logic lab=pb2_stack}
+N 1020 2950 1020 2980 {lab=vss}
+C {lab_pin.sym} 1020 2980 3 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 2820 0 0 {name=l131 sig_type=std_logic lab=ckp}
+N 940 2820 980 2820 {lab=ckp}
+C {lab_pin.sym} 940 2920 0 0 {name=l132 sig_type=std_logic lab=q}
+N 940 2920 980 2920 {lab=q}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2550 0 0 {name=M37 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 2550 0 0 {name=M38 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1520 2520 1520 2490 {lab=vdd}
-C {lab_pin.sym} 1520 2490 1 0 {name=l71 sig_type=std_logic lab=vdd}
-N 1520 2650 1530 2650 {lab=vdd}
-N 1530 2650 1530 2520 {lab=vdd}
-N 1530 2520 1520 2520 {lab=vdd}
+C {lab_pin.sym} 1520 2490 1 0 {name=l133 sig_type=std_logic lab=vdd}
 N 1520 2550 1530 2550 {lab=vdd}
-N 1520 2580 1520 2620 {lab=lo3_stack}
-C {lab_wire.sym} 1520 2600 0 0 {name=l72 sig_type=std_logic lab=lo3_stack}
-N 1520 2680 1520 2710 {lab=lo3_pullup}
-C {lab_wire.sym} 1520 2695 0 0 {name=l73 sig_type=std_logic lab=lo3_pullup}
-N 1460 2740 1500 2740 {lab=vss}
-C {lab_pin.sym} 1460 2740 0 0 {name=l74 sig_type=std_logic lab=vss}
-N 1520 2770 1520 2830 {lab=lo3}
-N 1520 2800 1770 2800 {lab=lo3}
-N 1770 2800 1770 2830 {lab=lo3}
-N 1770 2800 1880 2800 {lab=lo3}
-C {lab_pin.sym} 1880 2800 0 1 {name=l75 sig_type=std_logic lab=lo3}
-N 1520 2860 1530 2860 {lab=vss}
-N 1530 2860 1530 2890 {lab=vss}
-N 1530 2890 1520 2890 {lab=vss}
-N 1770 2860 1780 2860 {lab=vss}
-N 1780 2860 1780 2890 {lab=vss}
-N 1780 2890 1770 2890 {lab=vss}
-N 1520 2890 1520 2920 {lab=vss}
-N 1520 2920 1770 2920 {lab=vss}
-N 1770 2920 1770 2890 {lab=vss}
-N 1640 2920 1640 2950 {lab=vss}
-C {lab_pin.sym} 1640 2950 3 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 2550 0 0 {name=l77 sig_type=std_logic lab=i}
-N 1440 2550 1480 2550 {lab=i}
-C {lab_pin.sym} 1440 2650 0 0 {name=l78 sig_type=std_logic lab=ckp}
-N 1440 2650 1480 2650 {lab=ckp}
-C {lab_pin.sym} 1440 2860 0 0 {name=l79 sig_type=std_logic lab=i}
-N 1440 2860 1480 2860 {lab=i}
-C {lab_pin.sym} 1690 2860 0 0 {name=l80 sig_type=std_logic lab=ckp}
-N 1690 2860 1730 2860 {lab=ckp}
-T {P 8 and 8 in series, the clock device at the output, so the stack
-node is already at vdd when the clock opens the gate. N 2.4 each.} 2000 2550 0 0 0.25 0.25 {}
-T {R1 to R4, res_high_po 0.69/0.54 um, 780 ohm at tt, slow the rise
-only. A phase rises on the same clock edge on which its neighbour
-falls through its NMOS, so the rise lags the fall. That lag is the
-designed non-overlap of adjacent phases.} 2000 2700 0 0 0.25 0.25 {}
+N 1530 2550 1530 2520 {lab=vdd}
+N 1530 2520 1520 2520 {lab=vdd}
+N 1770 2520 1770 2490 {lab=vdd}
+C {lab_pin.sym} 1770 2490 1 0 {name=l134 sig_type=std_logic lab=vdd}
+N 1770 2550 1780 2550 {lab=vdd}
+N 1780 2550 1780 2520 {lab=vdd}
+N 1780 2520 1770 2520 {lab=vdd}
+C {lab_pin.sym} 1440 2550 0 0 {name=l135 sig_type=std_logic lab=ib}
+N 1440 2550 1480 2550 {lab=ib}
+C {lab_pin.sym} 1690 2550 0 0 {name=l136 sig_type=std_logic lab=ckn}
+N 1690 2550 1730 2550 {lab=ckn}
+N 1520 2580 1520 2680 {lab=pb3}
+N 1520 2620 1770 2620 {lab=pb3}
+N 1770 2580 1770 2620 {lab=pb3}
+N 1770 2620 1880 2620 {lab=pb3}
+C {lab_pin.sym} 1880 2620 0 1 {name=l137 sig_type=std_logic lab=pb3}
+C {sky130_fd_pr/res_high_po.sym} 1520 2710 0 0 {name=R4 W=1.41 L=0.51 model=res_high_po spiceprefix=X mult=1}
+N 1460 2710 1500 2710 {lab=vss}
+C {lab_pin.sym} 1460 2710 0 0 {name=l138 sig_type=std_logic lab=vss}
+N 1520 2740 1520 2790 {lab=pb3_res}
+C {lab_wire.sym} 1520 2765 0 0 {name=l139 sig_type=std_logic lab=pb3_res}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2820 0 0 {name=M39 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2920 0 0 {name=M40 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1520 2820 1530 2820 {lab=vss}
+N 1530 2820 1530 2950 {lab=vss}
+N 1530 2950 1520 2950 {lab=vss}
+N 1520 2920 1530 2920 {lab=vss}
+N 1520 2850 1520 2890 {lab=pb3_stack}
+C {lab_wire.sym} 1520 2870 0 0 {name=l140 sig_type=std_logic lab=pb3_stack}
+N 1520 2950 1520 2980 {lab=vss}
+C {lab_pin.sym} 1520 2980 3 0 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 2820 0 0 {name=l142 sig_type=std_logic lab=ckn}
+N 1440 2820 1480 2820 {lab=ckn}
+C {lab_pin.sym} 1440 2920 0 0 {name=l143 sig_type=std_logic lab=ib}
+N 1440 2920 1480 2920 {lab=ib}
+T {Clock PMOS 8 um pulls pb up at the edge that closes
+the gate. The data input falls only while the clock holds
+pb high, so the data PMOS is a 2 um keeper that loads
+the latch little.} 2000 2500 0 0 0.25 0.25 {}
+T {R1 to R4 (res_high_po 1.41/0.51 um, 395 ohm at tt) slow
+only the fall of pb, which reaches the switch gate as its rise
+two driver inverters and a final half later. The neighbour's pb
+rises through its clock PMOS on the same clock edge, so the
+neighbour's switch gate falls first. That lag is the designed
+non-overlap of adjacent phases. L is 0.51 um, the shortest
+that the drawn cell passes DRC with.} 2000 2660 0 0 0.25 0.25 {}
+T {N 8 and 8 in series, the clock device on the output side.
+The data input settles while the gate is closed, so the
+stack node is already at vss when the clock opens it.} 2000 2820 0 0 0.25 0.25 {}

@@ -8,13 +8,17 @@ set latch_p      8.0          ;# M1 M2 M5 M6 M13 M14 M17 M18
 set latch_n      3.0          ;# M3 M4 M7 M8 M15 M16 M19 M20
 set keeper_big   {2.4 1.2}    ;# M11 M12, M23 M24
 set keeper_small {2.0 1.0}    ;# M9 M10, M21 M22
-set gate_p       8.0          ;# data and clock PMOS of each gate
-set gate_n       2.4          ;# data and clock NMOS of each gate
+set gate_clock_p 8.0          ;# clock PMOS of each gate
+set gate_data_p  2.0          ;# data PMOS of each gate, a keeper
+set gate_n       8.0          ;# clock and data NMOS of each gate
 
-# R1 to R4: res_high_po 0.69 um wide, 780 ohm at tt with the kit's model.
-# The kit's contact heads reach 2.08 um beyond the length.
-set resistor_l    0.54
+# R1 to R4: res_high_po 1.41 um wide, 395 ohm at tt with the kit's model.
+# The kit's contact heads reach 2.08 um beyond the length, and each head's
+# metal1 is centred 1.0 um beyond it. At 0.5 um the PCell draws a body of
+# 0.34 um, under the 0.35 um of P+poly.1a, so the length is 0.51 um.
+set resistor_l    0.51
 set resistor_half [expr {$resistor_l / 2.0 + 2.08}]
+set resistor_head [expr {$resistor_l / 2.0 + 1.0}]
 
 # ---- floorplan (um) ------------------------------------------------------------
 # Every PMOS has its diffusion's lower edge at y = 0 and its gate contact below
@@ -27,6 +31,9 @@ set resistor_half [expr {$resistor_l / 2.0 + 2.08}]
 # own device to a metal3 track over the PMOS row or the NMOS row. ckp and ckn
 # swap places between the two rows, so their risers have the same lengths, and
 # they join on metal2 at the left edge.
+#
+# Each gate's resistor stands under its own NMOS pair, so the gates are as
+# narrow as their devices and the latch outputs' tracks stay short.
 set tracks       {i q ib qb}
 set track_top    -0.7
 set track_pitch  0.7
@@ -36,19 +43,25 @@ set clock_p      {ckp 1.0 ckn 1.7}
 set clock_n      [list ckn [expr {$nmos_top - 1.0}] ckp [expr {$nmos_top - 1.7}]]
 set clock_x      {ckp 0.35 ckn 0.95}
 set well_tap_y   8.85
-set sub_tap_y    [expr {$nmos_top - 2 * $resistor_half - 0.75}]
+
+# The resistor's poly keeps 0.74 um from the N+ diffusion above it (rpm.3 with
+# nsd.5a), and its centre stands 0.72 um right of the data NMOS, so that the
+# upper head reaches under the clock NMOS's drain strip and the data NMOS's
+# source strip passes the heads on the left.
+set resistor_gap 0.74
+set resistor_x   0.72
+set resistor_y   [expr {$nmos_top - $gate_n - $resistor_gap - $resistor_half}]
+set sub_tap_y    [expr {$resistor_y - $resistor_half - 0.75}]
 set bottom_y     [expr {$sub_tap_y - 0.65}]
 
 # Columns, left to right: each column's first device pair at x, the clock pair
-# 1.1 um to its right, its drain line 0.5 um beyond that. A gate's resistor
-# keeps 1.45 um from the NMOS centres on either side (rpm.3 with nsd.5a).
+# 1.1 um to its right, its drain line 0.5 um beyond that.
 set first_x      1.9
-set gate_step    4.0
+set gate_step    2.25
 set inverter_step 2.25
 set keeper_step  1.2
 set pair_step    1.1
 set drain_step   0.5
-set resistor_step 1.45
 
 # kit drawing of an nf = 1 device: strips at +-0.22, gate contact 0.205 to
 # 0.435 below a PMOS and 0.16 to 0.39 above an NMOS
@@ -208,52 +221,50 @@ proc latch {name x out_a out_b in_a in_b pclock nclock} {
     return [expr {$x + $inverter_step}]
 }
 
-# Retiming gate, lo = nor(data, clock): the PMOS pair pulls up through the
-# resistor, which stands in the NMOS row right of the pair; both pull-down
-# drains and the resistor's lower head join on metal2, which carries lo down
-# to the cell's lower edge.
-proc gate {name x data clock lo} {
-    global gate_p gate_n strip nmos_top well_tap_y sub_tap_y resistor_l resistor_half
-    global pair_step resistor_step wire_half bottom_y devices
+# Retiming gate, pb = nand(data, clock). The PMOS share pb between them on a
+# bar at their lower edge, and a metal1 line takes it down the channel to
+# metal2, which runs over the NMOS to the resistor's lower head and on to the
+# cell's lower edge. The NMOS stack runs from vss through the data NMOS and
+# the clock NMOS, whose drain strip reaches down to the resistor's upper head.
+proc gate {name x data clock} {
+    global gate_clock_p gate_data_p gate_n strip nmos_top well_tap_y sub_tap_y
+    global pair_step wire_half bottom_y devices resistor_l resistor_x resistor_y resistor_head
     set xc [expr {$x + $pair_step}]
-    set xr [expr {$xc + $resistor_step}]
-    device ${name}_pd pfet_01v8 $gate_p $x
-    device ${name}_pc pfet_01v8 $gate_p $xc
+    set xr [expr {$x + $resistor_x}]
+    device ${name}_pd pfet_01v8 $gate_data_p $x
+    device ${name}_pc pfet_01v8 $gate_clock_p $xc
     device ${name}_nd nfet_01v8 $gate_n $x
     device ${name}_nc nfet_01v8 $gate_n $xc
 
-    set p [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
+    set p [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
     dict set p l $resistor_l
     dict set p guard 0
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 {*}$p]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 {*}$p]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [u $xr] [u [expr {$nmos_top - $resistor_half}]]
+    getcell $cell child 0 0 parent [u $xr] [u $resistor_y]
     identify ${name}_r
     lappend devices ${name}_r
 
-    strip_to [expr {$x - $strip}] $gate_p $well_tap_y
-    bar [expr {$x + $strip}] [expr {$xc - $strip}] [expr {$gate_p - 0.23}] $gate_p
     gate_pair $x $data
     clock_pair $xc $clock $clock
 
-    # pull-up: clock PMOS drain down the channel to the resistor's upper head
-    drain_pair $xc $xr
-    rect metal1 [expr {$xr - $wire_half}] [expr {$nmos_top - 0.6}] [expr {$xr + $wire_half}] 0.23
+    # pull-up: sources at vdd outside, pb between the pair
+    strip_to [expr {$x - $strip}] $gate_data_p $well_tap_y
+    strip_to [expr {$xc + $strip}] $gate_clock_p $well_tap_y
+    bar [expr {$x + $strip}] [expr {$xc - $strip}] 0 0.23
+    set pb_x [expr {$x + $pair_step / 2.0}]
+    set pb_y [expr {$nmos_top + 0.33}]
+    rect metal1 [expr {$pb_x - $wire_half}] [expr {$pb_y - 0.16}] [expr {$pb_x + $wire_half}] 0.23
+    via1 $pb_x $pb_y
+    rect metal2 [expr {$pb_x - 0.2}] $bottom_y [expr {$pb_x + 0.2}] [expr {$pb_y + 0.2}]
+    via1 $pb_x [expr {$resistor_y - $resistor_head}]
 
-    # pull-down: vss outside, lo between the pair, joined below the NMOS
+    # pull-down: vss outside, the stack node between the pair, drain to the resistor
     set n_bottom [expr {$nmos_top - $gate_n}]
-    set lo_y [expr {$n_bottom - 0.6}]
     strip_to [expr {$x - $strip}] $sub_tap_y $n_bottom
-    strip_to [expr {$xc + $strip}] $sub_tap_y $n_bottom
-    strip_to [expr {$x + $strip}] [expr {$lo_y - 0.16}] $n_bottom
-    strip_to [expr {$xc - $strip}] [expr {$lo_y - 0.16}] $n_bottom
-    bar [expr {$x + $strip}] [expr {$xc - $strip}] [expr {$lo_y - 0.16}] [expr {$lo_y + 0.16}]
-    set lo_x [expr {$x + $pair_step / 2.0}]
-    via1 $lo_x $lo_y
-    via1 $xr $lo_y
-    rect metal2 [expr {$lo_x - 0.2}] [expr {$lo_y - 0.2}] [expr {$xr + 0.2}] [expr {$lo_y + 0.2}]
-    rect metal2 [expr {$xr - 0.2}] $bottom_y [expr {$xr + 0.2}] [expr {$lo_y + 0.2}]
-    return $xr
+    bar [expr {$x + $strip}] [expr {$xc - $strip}] $n_bottom [expr {$n_bottom + 0.23}]
+    strip_to [expr {$xc + $strip}] [expr {$resistor_y + $resistor_head}] $n_bottom
+    return $pb_x
 }
 
 # ---- cell --------------------------------------------------------------------------
@@ -265,22 +276,22 @@ load aldpole_lodiv
 cellname delete (UNNAMED)
 
 # The gates flank the latches, each next to the latch whose output it
-# gates: lo3 = nor(i, ckp) and lo2 = nor(qb, ckn) on the left, lo1 = nor(ib,
-# ckp) and lo0 = nor(q, ckn) on the right. The master is transparent while ckp
-# is high, the slave while ckn is high.
+# gates: pb1 = nand(i, ckn) and pb0 = nand(qb, ckp) on the left, pb3 =
+# nand(ib, ckn) and pb2 = nand(q, ckp) on the right. The master is transparent
+# while ckp is high, the slave while ckn is high.
 set x $first_x
-set lo_x {}
-foreach {lo data clock} {lo3 i ckp lo2 qb ckn} {
-    lappend lo_x $lo [gate $lo $x $data $clock $lo]
+set pb_x {}
+foreach {pb data clock} {pb1 i ckn pb0 qb ckp} {
+    lappend pb_x $pb [gate $pb $x $data $clock]
     set x [expr {$x + $gate_step}]
 }
 set x [latch master $x ib i qb q ckn ckp]
 set x [latch slave  $x qb q i ib ckp ckn]
-foreach {lo data clock} {lo1 ib ckp lo0 q ckn} {
-    lappend lo_x $lo [gate $lo $x $data $clock $lo]
+foreach {pb data clock} {pb3 ib ckn pb2 q ckp} {
+    lappend pb_x $pb [gate $pb $x $data $clock]
     set x [expr {$x + $gate_step}]
 }
-set right_x [expr {$x - $gate_step + $pair_step + $resistor_step + 1.0}]
+set right_x [expr {$x - $gate_step + $pair_step + 1.0}]
 
 # ---- latch outputs -----------------------------------------------------------------
 # Every track is as long as the longest, so the four outputs carry equal wire.
@@ -343,9 +354,9 @@ foreach net {ckp ckn} {
     pin $net $index metal2 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
     incr index
 }
-foreach lo {lo0 lo1 lo2 lo3} {
-    set x [dict get $lo_x $lo]
-    pin $lo $index metal2 [expr {$x - 0.2}] $bottom_y [expr {$x + 0.2}] [expr {$bottom_y + 0.4}]
+foreach pb {pb0 pb1 pb2 pb3} {
+    set x [dict get $pb_x $pb]
+    pin $pb $index metal2 [expr {$x - 0.2}] $bottom_y [expr {$x + 0.2}] [expr {$bottom_y + 0.4}]
     incr index
 }
 
