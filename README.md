@@ -18,8 +18,8 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
                   |  rfp/rfn                                |
                   v                                 +-------v--------+
           +---------------+ lob0..lob3 (25%) +-----+ | aldpole_lodiv  |
-          | aldpole_mixer |<-----------------| 4 x |<| 2 latches, NOR |
-          | 8 NMOS lvt,   |                  |lodrv| | gating         |
+          | aldpole_mixer |<-----------------| 4 x |<| 2 latches,     |
+          | 8 NMOS lvt,   |                  |lodrv| | NAND gating    |
           | 8 final halves|                  +-----+ +----------------+
           +--+---------+--+
       bbip/bbin     bbqp/bbqn
@@ -154,7 +154,7 @@ The table below lists every cell with its ports in netlist order.
 
 | cell | ports | contents |
 |---|---|---|
-| aldpole_lodiv | vdd vss ckp ckn lo0 lo1 lo2 lo3 | two static latches (master on ckp, slave on ckn) and four NOR gates retimed by the clock, lo0 = nor(q, ckn), lo1 = nor(ib, ckp), lo2 = nor(qb, ckn), lo3 = nor(i, ckp); each pull-up runs through 780 ohm of res_high_po, which sets the non-overlap of adjacent phases; drawn |
+| aldpole_lodiv | vdd vss ckp ckn pb0 pb1 pb2 pb3 | two static latches (master on ckp, slave on ckn) and four NAND gates retimed by the clock, with outputs active low: pb0 = nand(qb, ckp), pb1 = nand(i, ckn), pb2 = nand(q, ckp), pb3 = nand(ib, ckn); each pull-down runs through 395 ohm of res_high_po, which sets the non-overlap of adjacent phases; drawn |
 | aldpole_lodrv | vdd vss in out | three tapered inverters (8/3.5, 34/13 and 110/52 um); out is lobK, active low, into its phase's two final halves; drawn |
 | aldpole_mixer | rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 240/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd), and against each switch the final half of its phase's driver (243/81 um inverter from lobK to the gate net loKp or loKn); drawn |
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
@@ -181,11 +181,13 @@ cell alone. The plots in doc/plots/ are made from the GDS by doc/plot_layout.py.
 | aldpole_lodrv | 622 um2 | three stages side by side, each P over its N | lodrv_fall <= 120 ps: 104.6 ps at ss_hot |
 | aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV |
 | aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50 |
-| aldpole_lodiv | 618 um2 | four retiming gates drawn alike in one orientation, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz |
+| aldpole_lodiv | 707 um2 | four retiming gates drawn alike in one orientation, each resistor under its gate's NMOS pair, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz |
 | aldpole_bias | 1933 um2 | NMOS mirror in one row of 5 uA units, I and Q common-centroid; MBP and MBR in one common-centroid row; replica fingers with a dummy at each end | vcm_offset -5 to +5 mV |
 
 The areas of the first three cells are from run S1. aldpole_bias was drawn after it, and its
-area is from `signoff run signoff/aldpole_bias.toml` on commit 236d758, which passed.
+area is from `signoff run signoff/aldpole_bias.toml` on commit 236d758, which passed. The
+area of aldpole_lodiv is from `signoff run signoff/aldpole_lodiv.toml` on commit 8360d97, which
+passed.
 
 ## 6. Repository
 
