@@ -15,15 +15,15 @@ rckn     ckn_source ckn 50
 
 xdivider vdd vss ckp ckn phase0 phase1 phase2 phase3 aldpole_lodiv
 
-* ---- loads: one driver input stage a phase, P 30 um and N 26 um, output open ----
+* ---- loads: one driver input stage a phase, P 30 um and N 24 um, output open ----
 xp0 stage0 phase0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.00967 nrs=0.00967 sa=0 sb=0 sd=0 mult=1 m=1
-xn0 stage0 phase0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0.01115 nrs=0.01115 sa=0 sb=0 sd=0 mult=1 m=1
+xn0 stage0 phase0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 mult=1 m=1
 xp1 stage1 phase1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.00967 nrs=0.00967 sa=0 sb=0 sd=0 mult=1 m=1
-xn1 stage1 phase1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0.01115 nrs=0.01115 sa=0 sb=0 sd=0 mult=1 m=1
+xn1 stage1 phase1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 mult=1 m=1
 xp2 stage2 phase2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.00967 nrs=0.00967 sa=0 sb=0 sd=0 mult=1 m=1
-xn2 stage2 phase2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0.01115 nrs=0.01115 sa=0 sb=0 sd=0 mult=1 m=1
+xn2 stage2 phase2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 mult=1 m=1
 xp3 stage3 phase3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0.00967 nrs=0.00967 sa=0 sb=0 sd=0 mult=1 m=1
-xn3 stage3 phase3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=26 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0.01115 nrs=0.01115 sa=0 sb=0 sd=0 mult=1 m=1
+xn3 stage3 phase3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 mult=1 m=1
 
 .save v(vdd) v(ckp) v(ckn) v(xdivider.i) v(xdivider.q)
 

@@ -17,7 +17,7 @@ C {lab_pin.sym} -120 250 0 0 {name=l2 sig_type=std_logic lab=vss}
 N -120 250 420 250 {lab=vss}
 C {lab_pin.sym} -120 75 0 0 {name=l3 sig_type=std_logic lab=in}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=30 L=0.15 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2 W=26 L=0.15 nf=4 mult=1 ad=3.77 as=5.655 pd=27.16 ps=40.74 nrd=0.01115 nrs=0.01115 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2 W=24 L=0.15 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {first stage: in is pbK, active low,
 from the divider's NAND. The N is
 nearly as wide as the P, so the

@@ -5,7 +5,7 @@
 # ---- sizes (design/aldpole_lodrv.sch): P finger, P fingers, N finger, N fingers --
 set pitch  0.48
 set stages {
-    {5.0  6   6.5  4}
+    {5.0  6   6.0  4}
     {5.0  22  5.8  10}
 }
 

@@ -155,7 +155,7 @@ The table below lists every cell with its ports in netlist order.
 | cell | ports | contents |
 |---|---|---|
 | aldpole_lodiv | vdd vss ckp ckn pb0 pb1 pb2 pb3 | two static latches (master on ckp, slave on ckn) and four NAND gates retimed by the clock, with outputs active low: pb0 = nand(qb, ckp), pb1 = nand(i, ckn), pb2 = nand(q, ckp), pb3 = nand(ib, ckn); each pull-down runs through 395 ohm of res_high_po, which sets the non-overlap of adjacent phases; drawn |
-| aldpole_lodrv | vdd vss in out | two inverters (30/26 and 110/58 um); in is pbK, active low, from the divider's gating NAND, and out is lobK, active low, into its phase's two final halves; drawn |
+| aldpole_lodrv | vdd vss in out | two inverters (30/24 and 110/58 um); in is pbK, active low, from the divider's gating NAND, and out is lobK, active low, into its phase's two final halves; drawn |
 | aldpole_mixer | rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 240/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd), and against each switch the final half of its phase's driver (243/81 um inverter from lobK to the gate net loKp or loKn); drawn |
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
 | aldpole_fbnet | inp inn outp outn yp yn vss | C1, C2, Ca, Co (cap_mim_m3_1 units of 29.2 um), RF, Ra1, Ra2, Ro (res_high_po); drawn |

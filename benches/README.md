@@ -71,7 +71,7 @@ extractions. The table below lists what each bench prints.
 | offstate | aldpole_rx in operation; clock and bias stopped at 0.2 us, restarted at 0.6 us | tran 1 us at 20 ps, then measure.settle | off_ua (mean over 0.45 to 0.6 us), restart_us |
 | lodiv | aldpole_lodiv with its drivers and the mixer's final halves and switches | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
 | lodiv_start | aldpole_lodiv with the same loads, forced to i = ib high, q = qb low | tran 24 LO periods, then measure.mode | escape_periods |
-| lodiv_cell | aldpole_lodiv alone, each phase into a bench-owned inverter of P 30 um and N 26 um (a driver's first stage) with its output open | tran, clock 1.6 to 5 GHz in 0.2 GHz steps, as lodiv | fmax_ghz, latch_delay_ps |
+| lodiv_cell | aldpole_lodiv alone, each phase into a bench-owned inverter of P 30 um and N 24 um (a driver's first stage) with its output open | tran, clock 1.6 to 5 GHz in 0.2 GHz steps, as lodiv | fmax_ghz, latch_delay_ps |
 | lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz, measured at the eight gate nets lo0p to lo3n | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |
 | lodrv | aldpole_lodrv alone into two 243/81 um inverters on 240 um switches (kit devices), active-low 25% pulses at 0.9 GHz with 100 ps ramps | tran | fall_ps, rise_ps |
 | amp | aldpole_bbamp alone, with a bench copy of the bias block's replica for vcm (four 10/0.3 fingers at 66.7 uA), a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
