@@ -35,9 +35,9 @@ set wr_singlescale
 set wr_vecnames
 
 * small signal alone; 0.25 us to settle, then the 0.35 us window of the fit. The
-* 10 ps step moved drop_db by 0.005 dB against 5 ps at ss_cold, under a tenth of
-* the row's 0.39 dB margin there.
-tran 10p 0.6u 0.25u 10p
+* 12.5 ps step moved drop_db by 0.017 dB against 10 ps at ss_cold, under a tenth
+* of the row's 0.48 dB margin there.
+tran 12.5p 0.6u 0.25u 12.5p
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 let rfp = v(xb.rfp)
 let rfn = v(xb.rfn)
@@ -50,7 +50,7 @@ wrdata small.txt src outip outin outqp outqn rfp rfn ampip ampin ampqp ampqn
 * with the 0 dBm blocker, sqrt(8 R P) peak
 alterparam vblock = 0.632456
 reset
-tran 10p 0.6u 0.25u 10p
+tran 12.5p 0.6u 0.25u 12.5p
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 let rfp = v(xb.rfp)
 let rfn = v(xb.rfn)

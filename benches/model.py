@@ -267,6 +267,16 @@ def block_parameters(directory, header, netlist):
             os.remove(os.path.join(directory, stale))
     ngspice("blocks.sp", deck_head("aldpole model blocks", header, netlist) + body, directory)
 
+    # the mixer and the LO chain in decks of their own, about the common mode found
+    common = scalars(os.path.join(directory, "scalars.txt")).get("v0")
+    if common is None:
+        raise BenchError("scalars.txt: the block deck gave no v0")
+    for deck, title in (("mixer", "aldpole model mixer"), ("lo", "aldpole model LO chain")):
+        with open(os.path.join(ROOT, "benches", f"model_{deck}.sp"), encoding="ascii") as handle:
+            body = handle.read()
+        ngspice(f"{deck}.sp", deck_head(title, header, netlist)
+                + f".param v0 = {common:.6g}\n" + body, directory)
+
     found = scalars(os.path.join(directory, "scalars.txt"))
     units = scalars(os.path.join(directory, "units.txt"))
     for name in names.values():

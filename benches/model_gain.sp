@@ -23,14 +23,18 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
 .save v(src) v(outip) v(outin)
 
+.param tstep = 20e-12
+.tran {tstep} 0.6u 0.255u {tstep}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * 0.255 us to settle, then the 0.345 us window of the fit. The single tone
-* allows a 10 ps step, which moved gain by 0.012 dB against 5 ps.
-tran 10p 0.6u 0.255u 10p
+* allows a 20 ps step, which moved gain by 0.030 dB against 10 ps at ff_cold,
+* under a tenth of model_agreement's 0.74 dB margin.
+run
 linearize v(src) v(outip) v(outin)
 wrdata gain.txt src outip outin
 .endc

@@ -9,12 +9,12 @@
 
 .param flo = 9e8
 
-* supply; bias on, off at 0.2 us, on again at 0.6 us
+* supply; bias on, off at 0.15 us, on again at 0.45 us
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  pwl(0 20u 0.2u 20u 0.201u 0 0.6u 0 0.601u 20u)
+iib    vdd    ibias  pwl(0 20u 0.15u 20u 0.151u 0 0.45u 0 0.451u 20u)
 
 * clock gated with the bias; stopped with ckp low, ckn high
-ven    en     0      pwl(0 1 0.2u 1 0.201u 0 0.6u 0 0.601u 1)
+ven    en     0      pwl(0 1 0.15u 1 0.151u 0 0.45u 0 0.451u 1)
 vckr   ckr    0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
 bckp   ckps   0      v = v(ckr)*v(en)
 bckn   ckns   0      v = {vdd} - v(ckr)*v(en)
@@ -27,13 +27,19 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 .save v(vdd) i(vdd) v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p)
 +     v(outip) v(outin) v(outqp) v(outqn)
 
+* the step is set at the worst corner against a tenth of each row's margin
+* 40 ps: off_ua and restart_us at ss_hot within 0.1% of a 20 ps run
+.param tstep = 40e-12
+
+.tran {tstep} 0.85u 0 {tstep}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * a restart longer than about 0.3 us leaves no final window and fails the row
-tran 20p 1u 0 20p
-meas tran ioff avg i(vdd) from=0.45u to=0.6u
+run
+meas tran ioff avg i(vdd) from=0.35u to=0.45u
 let off_ua = -ioff*1e6
 echo "off_ua = $&off_ua"
 linearize v(vdd) v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p) v(outip) v(outin) v(outqp) v(outqn)

@@ -26,9 +26,10 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
 .save v(port) i(vsense)
 
-* 10 ps step: at ss_hot and 0.9 GHz, where S11 is worst, it reads 0.002 dB from a 5 ps
-* run. 0.25 us to settle, then the 0.35 us window of the least-squares fit
-.param tstep = 10e-12
+* 20 ps step: at ss_hot and 0.9 GHz, where S11 is worst, it reads 0.018 dB from a 10 ps
+* run, a tenth of the row's margin being 0.15 dB. 0.25 us to settle, then the 0.35 us
+* window of the least-squares fit
+.param tstep = 20e-12
 .tran {tstep} 0.6u 0.25u {tstep}
 
 .control

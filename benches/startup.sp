@@ -25,12 +25,18 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 .save v(vdd) v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p)
 +     v(outip) v(outin) v(outqp) v(outqn)
 
+* the step is set at the worst corner against a tenth of each row's margin
+* 40 ps: settle_us at ss_cold moved by 0.02 ns against 20 ps
+.param tstep = 40e-12
+
+.tran {tstep} 0.5u 0 {tstep}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * a start-up longer than about 0.3 us leaves no final window and fails the row
-tran 20p 0.5u 0 20p
+run
 linearize
 let lo0 = v(xb.xrx.xmix.lo0p)
 let lo1 = v(xb.xrx.xmix.lo1p)

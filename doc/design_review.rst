@@ -302,6 +302,38 @@ failing case, cause and fix. The table below lists them.
    * - lo-overlap-device-order.md
      - the redrawn schematics dealt new mismatch dice, and one LO sample overlapped by
        0.26 ps at ff_cold
+   * - bias-mirror-output-current.md
+     - the bias mirror's outputs gave 6 to 12% less than 10 uA at L = 1 um
+   * - layout-aldpole_lodiv-resistor-spacing.md
+     - the divider's first drawing broke the resistor to N+ diffusion spacing (rpm.3)
+   * - layout-aldpole_lodiv-clock-coupling.md
+     - ckp and ckn beside q and qb coupled about 4.2 fF each
+   * - layout-aldpole_lodiv-output-wiring.md
+     - 19 to 20.5 fF of wiring on each latch output held the divider to 2.2 GHz at ss
+   * - layout-aldpole_lodiv-resistor-length.md
+     - a 0.5 um gate resistor failed Magic's poly resistor width rule; drawn at 0.51 um
+   * - layout-aldpole_lodrv-input-load.md
+     - 10.9 fF on the driver's input stopped the LO at ss_hot and ss_cold
+   * - layout-aldpole_lodrv-second-stage-gate-wiring.md
+     - the two-stage driver's first drawing put 51 fF on the first stage's output
+   * - layout-aldpole_lodrv-gate-pad-area.md
+     - bare gate pads of the kit's drawing broke the metal1 minimum area
+   * - layout-aldpole_mixer-lumped-contacts.md
+     - a continuous poly contact strip read 145 ohm a gate in Magic's resistance network
+   * - layout-aldpole_mixer-gate-net-capacitance.md
+     - the final halves' drain and source metal loaded the gate nets (lo_edge 56.75 ps)
+   * - layout-via1-strip-enclosure.md
+     - via.5a errors at vias over the kit's 0.23 um strips once the GDS is read back
+   * - model-switch-sweep-gate-drive.md
+     - the model bench's switch sweep stalled once the gate was behind a final half
+   * - lo-gap-final-halves.md
+     - with the last stage in the mixer the hand-set LO gap overlapped by 7.9 ps at ff_cold
+   * - lo-gap-pmos-transitions.md
+     - NOR retiming into three inverters gave a 10% LO gap at ss_cold against 9 ps at
+       ff_cold: three PMOS transitions on the rising path
+   * - noise-stab-switch-replica.md
+     - the time-invariant benches took the switch from a kit device and the port as a
+       fixed 0.85 pF, both low once contacts and 240 um switches were in
 
 5. Review of the model and the curves
 =====================================
