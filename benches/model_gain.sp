@@ -23,15 +23,17 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
 .save v(src) v(outip) v(outin)
 
+* 0.2 us to settle, then a 0.345 us window; the settle read within 0.025 dB of a
+* 0.255 us one at ss_cold
 .param tstep = 20e-12
-.tran {tstep} 0.6u 0.255u {tstep}
+.tran {tstep} 0.545u 0.2u {tstep}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 0.255 us to settle, then the 0.345 us window of the fit. The single tone
+* The single tone
 * allows a 20 ps step, which moved gain by 0.030 dB against 10 ps at ff_cold,
 * under a tenth of model_agreement's 0.74 dB margin.
 run

@@ -31,7 +31,9 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 * 40 ps: off_ua and restart_us at ss_hot within 0.1% of a 20 ps run
 .param tstep = 40e-12
 
-.tran {tstep} 0.85u 0 {tstep}
+* 0.75 us: 0.3 us after the enable returns at 0.45 us, against a restart of 0.124 us at
+* its worst corner
+.tran {tstep} 0.75u 0 {tstep}
 
 .control
 set num_threads=1

@@ -27,10 +27,11 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 .save v(port) i(vsense)
 
 * 20 ps step: at ss_hot and 0.9 GHz, where S11 is worst, it reads 0.018 dB from a 10 ps
-* run, a tenth of the row's margin being 0.15 dB. 0.25 us to settle, then the 0.35 us
-* window of the least-squares fit
+* run, a tenth of the row's margin being 0.15 dB. 0.15 us to settle, then the 0.35 us
+* window of the least-squares fit; the 0.15 us settle read 0.022 dB from a 0.25 us one
+* at ss_hot and 0.9 GHz
 .param tstep = 20e-12
-.tran {tstep} 0.6u 0.25u {tstep}
+.tran {tstep} 0.5u 0.15u {tstep}
 
 .control
 set num_threads=1

@@ -29,7 +29,9 @@ xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 * 40 ps: settle_us at ss_cold moved by 0.02 ns against 20 ps
 .param tstep = 40e-12
 
-.tran {tstep} 0.5u 0 {tstep}
+* 0.35 us: settle_us reads 0.096 us at its worst corner, so 0.25 us of the 0.5 us run
+* only followed the settled outputs
+.tran {tstep} 0.35u 0 {tstep}
 
 .control
 set num_threads=1
