@@ -75,12 +75,44 @@ meas tran supply find v(vdd) at=10n
 let low  = 0.1*supply
 let high = 0.9*supply
 
+* ---- which gates pulse: a gate whose pulse never crosses the threshold in the
+* window (a phase lost in the divider or a driver) has no edges to measure. It is
+* counted out of pulsed_gates, which the row lo_pulses holds at all eight, and
+* drops out of the spacings, widths and edges below, so that the run still prints
+* what the other phases do. A run in which no gate pulses stops.
+let pulsed       = vector(8)
+let pulsed_gates = 0
+let gate         = 0
+foreach k 0 1 2 3
+  foreach side p n
+    let up   = -1
+    let down = -1
+    meas tran up when v(xmixer.lo{$k}{$side})=$&threshold rise=1 from=$&start
+    if up gt 0
+      meas tran down when v(xmixer.lo{$k}{$side})=$&threshold fall=1 from=$&up
+    end
+    if up gt 0 & down gt up
+      let pulsed[$&gate] = 1
+      let pulsed_gates   = pulsed_gates + 1
+    else
+      let pulsed[$&gate] = 0
+    end
+    let gate = gate + 1
+  end
+end
+if pulsed_gates lt 1
+  echo "lo: no switch gate crosses the threshold"
+  quit 1
+end
+
 * adjacent phases at the eight switch gates: the rise of either gate of the next
 * phase against the fall of either gate of this one, at the threshold, signed so
-* that an overlap reads negative
-let spacing = vector(16)
-let width   = vector(8)
-let edges   = vector(16)
+* that an overlap reads negative. Slots of a missing gate keep a spacing of +1 s
+* for the least and -1 s for the largest, so that neither figure reads them.
+let spacing_least   = vector(16)*0 + 1
+let spacing_largest = vector(16)*0 - 1
+let width   = vector(8)*0
+let edges   = vector(16)*0
 let failed  = 0
 let slot    = 0
 let gate    = 0
@@ -91,35 +123,46 @@ foreach k 0 1 2 3
     let following = $k + 1
   end
   foreach side p n
-    let up = -1
-    let down = -1
-    let edge_rise = -1
-    let edge_fall = -1
-    meas tran up when v(xmixer.lo{$k}{$side})=$&threshold rise=1 from=$&start
-    meas tran down when v(xmixer.lo{$k}{$side})=$&threshold fall=1 from=$&up
-    let search = down - quarter
-    foreach other p n
-      let next_up = -1
-      meas tran next_up when v(xmixer.lo{$&following}{$other})=$&threshold rise=1 from=$&search
-      if next_up lt 0
+    let here = pulsed[$&gate]
+    if here gt 0
+      let up = -1
+      let down = -1
+      let edge_rise = -1
+      let edge_fall = -1
+      meas tran up when v(xmixer.lo{$k}{$side})=$&threshold rise=1 from=$&start
+      meas tran down when v(xmixer.lo{$k}{$side})=$&threshold fall=1 from=$&up
+      let search = down - quarter
+      let next_gate = 2*following
+      foreach other p n
+        let there = pulsed[$&next_gate]
+        if there gt 0
+          let next_up = -1
+          meas tran next_up when v(xmixer.lo{$&following}{$other})=$&threshold rise=1 from=$&search
+          if next_up lt 0
+            let failed = 1
+          end
+          let spacing_least[$&slot]   = next_up - down
+          let spacing_largest[$&slot] = next_up - down
+        end
+        let slot      = slot + 1
+        let next_gate = next_gate + 1
+      end
+      let before_up = up - quarter
+      let before_down = down - quarter
+      meas tran edge_rise trig v(xmixer.lo{$k}{$side}) val=$&low rise=1 td=$&before_up targ v(xmixer.lo{$k}{$side}) val=$&high rise=1 td=$&before_up
+      meas tran edge_fall trig v(xmixer.lo{$k}{$side}) val=$&high fall=1 td=$&before_down targ v(xmixer.lo{$k}{$side}) val=$&low fall=1 td=$&before_down
+      if up lt 0 | down lt 0 | edge_rise lt 0 | edge_fall lt 0
         let failed = 1
       end
-      let spacing[$&slot] = next_up - down
-      let slot = slot + 1
+      let width[$&gate]     = down - up
+      let rising            = 2*gate
+      let falling           = 2*gate + 1
+      let edges[$&rising]   = edge_rise
+      let edges[$&falling]  = edge_fall
+    else
+      let slot = slot + 2
     end
-    let before_up = up - quarter
-    let before_down = down - quarter
-    meas tran edge_rise trig v(xmixer.lo{$k}{$side}) val=$&low rise=1 td=$&before_up targ v(xmixer.lo{$k}{$side}) val=$&high rise=1 td=$&before_up
-    meas tran edge_fall trig v(xmixer.lo{$k}{$side}) val=$&high fall=1 td=$&before_down targ v(xmixer.lo{$k}{$side}) val=$&low fall=1 td=$&before_down
-    if up lt 0 | down lt 0 | edge_rise lt 0 | edge_fall lt 0
-      let failed = 1
-    end
-    let width[$&gate]     = down - up
-    let rising            = 2*gate
-    let falling           = 2*gate + 1
-    let edges[$&rising]   = edge_rise
-    let edges[$&falling]  = edge_fall
-    let gate              = gate + 1
+    let gate = gate + 1
   end
 end
 
@@ -133,13 +176,13 @@ if failed gt 0
   quit 1
 end
 
-let min_gap_ps  = 1e12*vecmin(spacing)
-let gap_pct     = 100*max(0, vecmax(spacing))/period
+let min_gap_ps  = 1e12*vecmin(spacing_least)
+let gap_pct     = 100*max(0, vecmax(spacing_largest))/period
 let edge_ps     = 1e12*vecmax(edges)
 let lo_power_mw = -1e3*supply*supply_current
 let duty_pct    = 100*vecmin(width)/period
 let vth_switch_v = op1.vth_switch_v
-print vth_switch_v min_gap_ps gap_pct edge_ps lo_power_mw duty_pct
+print vth_switch_v min_gap_ps gap_pct edge_ps lo_power_mw duty_pct pulsed_gates
 .endc
 
 .end

@@ -416,3 +416,121 @@ row names another run, figures are from the sign-off run named in the README (se
      - The sign-off run took 124.7 CPU-minutes in all, within the 200 CPU-minute budget
        (benches/README.md).
 
+
+6. Review of the drawn receiver
+===============================
+
+Readers who had no part in the design read the drawn receiver of commit f28f252, ran its block
+benches at the worst corners and crossings, and then reviewed the plan for making it robust.
+The rows below hold the findings that the LO path's drawing, the lumped resistance and the
+clock port answer. Unless a row names another run, figures are from run RUN of the README
+(section 2), on the extractions of all six drawn cells.
+
+.. list-table:: Findings on the LO path, the switch path, the benches and the cost
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, and result
+   * - D1
+     - No resistance between a driver and the switch gates reached any row: lo_edge read
+       59.5 ps at ss_hot with 0 ohm and 66.7 ps with 12 ohm a phase (a metal3 route, the
+       metal1 gate bars and the poly). lo0 and lo1 reached their two switches 1.9 ohm apart.
+     - serious
+     - Each phase's last stage is split into two halves inside aldpole_mixer, one against
+       each switch, every finger fed at both ends through strapped metal1 bars. The
+       extraction writes each gate net's lumped resistance (Magic's extresist of the
+       unmerged cell, the fingers' poly as its distributed equivalent) into the merged
+       netlist (layout/resist.tcl, measure/resistance.py, tests/test_resistance.py).
+     - Row lo_edge: LOEDGE at ss_hot beyond 6.33 ohm a gate net, equal on all eight
+       (build/resist/aldpole_mixer/lumped.txt). Every transistor row runs on that netlist.
+   * - D2
+     - The non-overlap was tuned by one device's width: 4.3 ps at ff_cold, 1.75 ps with ckn
+       6 ps late, an overlap with 10 ps; a 51.8% duty cycle moved the I and Q pulse widths
+       to 25.5% and 23.7%.
+     - serious
+     - The clock port is specified (skew within +-5 ps, duty 50 +- 1%, datasheet section
+       4.1). Each phase is a NAND of one latch output and one clock, so every edge follows a
+       clock edge; a res_high_po in each NAND's pull-down slows the fall that becomes the
+       switch gate's rise, and each edge's path holds two PMOS and two NMOS transitions
+       (doc/notes/lo-gap-pmos-transitions.md).
+     - Rows lo_overlap (MINGAP at ff_cold), lo_overlap_clock_skew (SKEW),
+       lo_overlap_clock_duty (DUTY), lo_overlap_mismatch (MISMATCH), lo_gap (GAP) and
+       lo_gap_mismatch (GAPMM at ss_cold); the design target lo_gap_target (at least 10 ps
+       nominal at ff_cold) reads MINGAP.
+   * - D6
+     - mixer_ron was met only without contacts and wiring: 9.84 ohm at ss_hot on the merged
+       extraction, 12.21 ohm with them, against 11 ohm; every receiver row ran on the lower
+       figure.
+     - serious
+     - 240 um switches of 48 fingers of 5 um; each switch terminal's lumped resistance
+       (contacts, diffusion and wiring, about 1.1 ohm a side) is in the merged netlist, and
+       the noise and stab benches take Rsw and the port capacitance from a copy of the drawn
+       mixer (doc/notes/noise-stab-switch-replica.md).
+     - Row mixer_ron of signoff/aldpole_mixer.toml: RON at ss_hot. noise_figure
+       NF at ss_hot with the drawn switch path.
+   * - V1
+     - The function rows took the absolute angle of I3/Q3, so a receiver with its sidebands
+       swapped passed every row.
+     - serious
+     - measure/tone.py judges the signed phase of Q against I, which leads by 90 degrees for
+       a tone above the LO (datasheet section 3).
+     - tests/test_tone.py (a mirrored receiver reads 180 degrees); the planted fault
+       outq_swapped (Q outputs crossed in spice/aldpole_rx.spice) fails function_tt:
+       OUTQ.
+   * - V2
+     - Bench lo clamped the overlap at 0 and printed only the largest gap, so no figure
+       showed how close a sample came to overlap.
+     - moderate
+     - Bench lo prints min_gap_ps, the least signed spacing between every gate of a phase
+       and every gate of the next at the switch threshold.
+     - The lo_overlap rows judge min_gap_ps >= 0 (figures under D2).
+   * - V3
+     - measure/mode.py printed 0 periods when the forced false state never appeared, so
+       lodiv_escape would pass if the .ic stopped taking effect.
+     - moderate
+     - A record that does not start in the forced state is refused; the divider's i, ib, q
+       and qb are labelled in its layout, so the .ic reaches them in the extraction.
+     - tests/test_mode.py; rows lodiv_escape (ESCAPE) and lodiv_escape_mismatch on the
+       extracted divider.
+   * - K1
+     - The sign-off's CPU time depends on the host, and on a slow 2-core host CI would
+       need about 150 minutes against 120.
+     - serious
+     - The budget is counted in gain runs at tt on the same machine, at most 36. The model
+       bench's mixer and LO chain have decks of their own, and the steps of s11, blocker,
+       startup, offstate and the model's transistor run are set at their worst corners
+       against a tenth of each row's margin (benches/README.md, section 1).
+     - COST
+   * - P1
+     - A fixed resistance budget for the LO path contradicts lo_edge, and a slower rise than
+       fall has no room because the rise sets lo_edge.
+     - serious
+     - No budget: lo_edge is judged with the layout's resistance, and the non-overlap comes
+       from delay (the NAND's resistor and the driver's first-stage NMOS), not from edge
+       rate.
+     - Rows lo_edge and lo_overlap (figures under D1 and D2).
+   * - P2
+     - Meeting mixer_ron with contacts needs wider switches and drivers, which costs LO power.
+     - serious
+     - Switch, driver and final halves sized together; power is a row at tt and a printed
+       figure at ff_cold, 1.98 V.
+     - Row power: POWER at tt; POWERFF at ff_cold, 1.98 V (benches/README.md).
+   * - P5
+     - The new runs take most of the CPU headroom, and an R+C extraction of the LO and switch
+       nets would stop finger merging.
+     - serious
+     - Lumped resistance a net in the merged netlist; fingers stay merged.
+     - The merged mixer holds 24 device lines and 40 lumped resistors; sign-off cost under K1.
+
+The same review raised D3 (amplifier headroom at the hot, low-supply crossings), D4 and P3 (RF
+pins without protection or pad capacitance), D5 (I/Q gain error following the input common
+mode), D7 (bias current range), D8 and P4 (LO supply and decoupling), M1 to M5 (the model's
+IIP3, its blocker mechanism, the fitted Q, its tests, the datasheet's figures and contents),
+and V4 and V5 (the tone fit's residual, bench lo's switch terminals). None of them was worked
+with the drawing of the LO path: each stands in signoff/pending (amp_headroom_hot_low,
+crossed_amp_headroom_fs_hot, package_and_pins, bias_current_range, lo_supply) or is left to
+the review of the model, and none is covered by a run here.

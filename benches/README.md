@@ -55,36 +55,38 @@ extraction. The gain bench runs at 7.5 ps, because 10 ps moved its rejection at 
 Every whole-receiver bench drives aldpole_rx through benches/rx_bench.spice: a 50 ohm port into
 the coupled-inductor balun (200 nH and 400 nH, k = 0.999, 0.5 and 1 ohm windings), the clock
 rail to rail through 50 ohm with 40 ps edges, 20 uA into ibias, and 1 pF on each output with
-10 kohm across each pair. Tones sit on a 1 MHz grid. The tone benches run 0.6 us and fit the
-known tones by least squares over the last 0.345 to 0.35 us, after 0.25 us of settling
-(doc/notes/tone-fit-settling.md). The drawn cells enter every bench as their merged
-extractions. The table below lists what each bench prints.
+10 kohm across each pair. Tones sit on a 1 MHz grid. The tone benches fit the known tones by
+least squares over a window of 0.345 to 0.35 us after a settle of 0.15 to 0.255 us
+(doc/notes/tone-fit-settling.md); each bench's settle and step were checked at its worst corner
+against a tenth of its row's margin, as its deck states. All six drawn cells enter every bench
+as their merged extractions, with the lumped resistance of section 6 written in. The table
+below lists what each bench prints.
 
 | bench | circuit | analysis | prints |
 |---|---|---|---|
 | gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 7.5 ps, then measure.tone gain (window 0.345 us) | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold, at the gate of each phase's switch from rfp), cm_i_v, cm_q_v, offset_i_mv, offset_q_mv (each amplifier's input common mode and offset) |
-| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 10 ps, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs) |
-| s11 | aldpole_rx, LO {flo}, -40 dBm at +3 MHz | tran 0.6 us at 10 ps, port voltage and current, then measure.s11 | s11_db |
-| noise | time-invariant network (ideal 1:sqrt2 balun, Rsh, Rsw, ideal translation) with aldpole_bbamp, aldpole_fbnet and aldpole_bias | .noise from 0.5 to 20 MHz in 0.5 MHz steps, then measure.noise at 3 MHz | nf_db (an estimate from .noise, not a periodic noise analysis), resistor_share |
+| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 12.5 ps, 0.25 us settle, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs) |
+| s11 | aldpole_rx, LO {flo}, -40 dBm at +3 MHz | tran 0.5 us at 20 ps, 0.15 us settle, port voltage and current, then measure.s11 | s11_db |
+| noise | time-invariant network (ideal 1:sqrt2 balun, Rsh, Rsw and the port capacitance from a copy of the drawn mixer, ideal translation) with aldpole_bbamp, aldpole_fbnet and aldpole_bias | .noise from 0.5 to 20 MHz in 0.5 MHz steps, then measure.noise at 3 MHz | nf_db (an estimate from .noise, not a periodic noise analysis), resistor_share |
 | stab | the same network, source {rs} | .ac, Tian's double injection at the amplifier input and at the CMFB input (between cms and cmi), then measure.loop | pm_deg, cm_pm_deg |
-| startup | aldpole_rx, supply and bias ramp 0 to {vdd} in 100 ns, clock on | tran 0.5 us at 20 ps, then measure.settle | settle_us |
-| offstate | aldpole_rx in operation; clock and bias stopped at 0.2 us, restarted at 0.6 us | tran 1 us at 20 ps, then measure.settle | off_ua (mean over 0.45 to 0.6 us), restart_us |
+| startup | aldpole_rx, supply and bias ramp 0 to {vdd} in 100 ns, clock on | tran 0.35 us at 40 ps, then measure.settle | settle_us |
+| offstate | aldpole_rx in operation; clock and bias stopped at 0.15 us, restarted at 0.45 us | tran 0.75 us at 40 ps, then measure.settle from 0.45 us | off_ua (mean over 0.35 to 0.45 us), restart_us |
 | lodiv | aldpole_lodiv with its drivers and the mixer's final halves and switches | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
 | lodiv_start | aldpole_lodiv with the same loads, forced to i = ib high, q = qb low | tran 24 LO periods, then measure.mode | escape_periods |
 | lodiv_cell | aldpole_lodiv alone, each phase into a bench-owned inverter of P 30 um and N 24 um (a driver's first stage) with its output open | tran, clock 1.6 to 5 GHz in 0.2 GHz steps, as lodiv | fmax_ghz, latch_delay_ps |
-| lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz, measured at the eight gate nets lo0p to lo3n | tran | overlap_ps, gap_pct, edge_ps, lo_power_mw, duty_pct, vth_switch_v |
+| lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz, ckn skewed by {skew} and ckp at duty {duty}, measured at the eight gate nets lo0p to lo3n | tran | min_gap_ps (least signed spacing from each gate's fall to the next phase's rises at the switch threshold), gap_pct (largest spacing over the period), edge_ps, lo_power_mw, duty_pct, vth_switch_v |
 | lodrv | aldpole_lodrv alone into two 243/81 um inverters on 240 um switches (kit devices), active-low 25% pulses at 0.9 GHz with 100 ps ramps | tran | fall_ps, rise_ps |
 | amp | aldpole_bbamp alone, with a bench copy of the bias block's replica for vcm (four 10/0.3 fingers at 66.7 uA), a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
 | mixer | aldpole_mixer, lob0 low (lo0 on) | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
 | bias | aldpole_bias, 20 uA into ibias from a PMOS mirror, ib_i and ib_q into diode loads, a bench-owned input finger | op | vcm_v, design_v, offset_mv, ibias_ua, ib_i_ua, ib_q_ua |
 | fbnet | aldpole_fbnet alone | ac at 100 kHz | c2_c1_ratio, attenuator gain |
-| model | block decks at the corner (benches/model_blocks.sp), the Verilator model, and a transistor gain run of aldpole_rx (benches/model_gain.sp) | see section 2.1 | bw_mhz, f0_mhz, q, gain3_db, iip3_dbm, drop0_db, b1db_dbm, transistor_gain_db, agree_db |
+| model | block decks at the corner (benches/model_blocks.sp, model_mixer.sp, model_lo.sp), the Verilator model, and a transistor gain run of aldpole_rx (benches/model_gain.sp) | see section 2.1 | bw_mhz, f0_mhz, q, gain3_db, iip3_dbm, drop0_db, b1db_dbm, transistor_gain_db, agree_db |
 
 ### 2.1 model
 
 Bench model is one command (benches/model.py) that runs in its run folder at the corner that
 signoff gives it. Its decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn cells
-are their extractions. The block deck measures, at the corner:
+are their extractions. The block decks measure, at the corner (the amplifier in model_blocks.sp, the switch and the capacitances in model_mixer.sp, the LO in model_lo.sp, each handed the common mode v0 that the first finds):
 
 | parameter | how |
 |---|---|
@@ -102,8 +104,8 @@ model (build/model/aldpole_model) from it: a filter-shape run (tones on a 0.5 MH
 at +3 MHz for gain3_db; two -10 dBm tones at +80 and +160.5 MHz (2 us window) for iip3_dbm,
 referred through the gain at -0.5 MHz; and the 3 MHz gain under a blocker at +80 MHz for
 drop0_db (0 dBm) and, by bisection from -20 to +10 dBm, b1db_dbm, printed only where the drop
-reaches 1 dB. The transistor run (one -40 dBm tone at +3 MHz, tran 0.6 us at 10 ps, fitted over
-the last 0.345 us) gives transistor_gain_db, and agree_db is the magnitude of the difference.
+reaches 1 dB. The transistor run (one -40 dBm tone at +3 MHz, tran 0.545 us at 20 ps, fitted
+over the last 0.345 us after 0.2 us) gives transistor_gain_db, and agree_db is the magnitude of the difference.
 Nothing is kept between runs.
 
 The longer records are `make records` (model and noise benches at the four corners, then
@@ -113,9 +115,10 @@ against offset. The datasheet (doc/datasheet.md) names the run behind its curves
 
 A power-up with the clock running is what the startup bench checks. The offstate bench covers
 the case where the SoC stops the clock and takes ibias to 0 with the supply on, then restarts.
-The noise bench takes a parameter that is 0 in the sign-off and set once by hand for an
-estimate: `--at rgate=R` puts the gate resistance of the amplifier inputs in the bench. The
-switch gates' resistance lies inside aldpole_mixer (doc/notes/lo-edge-gate-resistance.md).
+The noise and stab benches take the switch's on-resistance and the port capacitance from a
+copy of the drawn mixer in the bench, with its lumped terminal resistance, instead of fixed
+values (doc/notes/noise-stab-switch-replica.md); the amplifier's extraction carries its input
+and output resistance. The parameter rgate is gone from every bench.
 
 ## 3. mixer
 
@@ -133,18 +136,21 @@ L 0.15 um, body at its source as in the cell's p-wells, gate at vdd like lo0p).
 | ron_ohm | slope of the rfp current over +-1 mV of rfp, through the on switch |
 | cport_pf | capacitance from rfp to ground at 900 MHz, baseband nodes an ac ground |
 
-The figures below come from `signoff sim signoff/aldpole.toml mixer` at each corner on the
-merged extraction of the drawn mixer (uncommitted tree of branch mix, 240 um switches). The
-extraction carries no nrd or nrs, so ron_ohm reads about 0.55 ohm below the schematic, and it
-has no wiring or contact resistance, which adds about 2.3 ohm
-(doc/notes/layout-aldpole_mixer-wiring-resistance.md).
+The figures below come from the mixer bench at each corner in run S3 (the sign-off of a clean
+clone of commit f49c65c, section 1), on the merged extraction of the drawn mixer with the lumped
+resistance of its switch terminals and gate nets written in (section 6). ron_ohm includes the
+contacts, diffusion and wiring of both terminals of the on switch.
 
 | corner | vcm_v | vov_v | ron_ohm | cport_pf |
 |---|---|---|---|---|
-| tt | 0.563 | 0.618 | 4.44 | 0.974 |
-| ss_cold | 0.616 | 0.310 | 6.94 | 1.015 |
-| ss_hot | 0.560 | 0.467 | 8.05 | 1.043 |
-| ff_cold | 0.562 | 0.788 | 2.85 | 0.905 |
+| tt | 0.563 | 0.618 | 6.73 | 0.915 |
+| ss_cold | 0.616 | 0.310 | 9.23 | 0.965 |
+| ss_hot | 0.560 | 0.467 | 10.34 | 0.993 |
+| ff_cold | 0.562 | 0.788 | 5.14 | 0.845 |
+
+mixer_ron (at most 11 ohm, signoff/aldpole_mixer.toml) reads 10.34 ohm at ss_hot. The lumped
+terminal resistances add about 2.3 ohm to the switch's channel
+(doc/notes/layout-aldpole_mixer-wiring-resistance.md).
 
 ## 4. bias
 
@@ -215,3 +221,61 @@ of the drawn driver (commit b84fee6).
 | ss_cold | 81.3 | 136.3 |
 | ss_hot | 97.3 | 132.2 |
 | ff_cold | 55.2 | 81.5 |
+
+## 6. Lumped resistance of the drawn nets
+
+The merged extraction of a drawn cell is capacitance only, and an R+C extraction of the LO and
+switch nets would unmerge about 500 fingers. Instead, `make layout` derives one resistance for
+each listed net from the drawn cell and writes it into the merged netlist, with its derivation
+in a comment above it. layout/resist.tcl flattens a copy of the cell, extracts it with every
+finger a device of its own, and runs Magic's extresist, which gives each net's network of
+wire, via, contact, diffusion and poly resistors. measure/resistance.py then reduces each net
+to one resistor a merged device terminal:
+
+- a net driven by drains or sources and read by gates (the switch gate nets lo0p to lo3n, and
+  lob0 to lob3 into the final halves) has its origin at the drivers and its sinks at the
+  gates, weighted by the fingers' gate capacitance, so that the resistance is the Elmore
+  delay's equivalent. Magic draws a finger's poly as arms from its contacted ends to one
+  centre node; the arms are scaled by a third (fed at both ends) or two thirds (one end) to the
+  distributed line's R/12 and R/3. The drivers move to NET_drive, and the gates keep the net's
+  name, so the benches probe the far end;
+- any other net (rfp, rfn, bbip to bbqn, the amplifier's inp, inn, outp and outn) has its
+  origin at its driving point, the node named after its label, and its sinks at every
+  finger's terminal on it, weighted by width: the resistance of the path when the fingers
+  carry equal current density.
+
+The nets are listed in the Makefile (LUMPED_aldpole_mixer, LUMPED_aldpole_bbamp), the reduction
+is known-answer tested in tests/test_resistance.py, and build/resist/CELL/lumped.txt lists each
+figure. In run S3 the eight switch gate nets read 6.33 ohm each and the switch terminals 1.09
+to 1.15 ohm; lob0 to lob3 read 4.9 to 5.7 ohm into the 54-finger PMOS of a final half and 12.4
+to 13.2 ohm into its 18-finger NMOS; the amplifier's inputs read 4.3 to 4.8 ohm and its outputs
+0.39 to 0.61 ohm. The two switches of each phase sit against their own final halves, so their gate
+nets read the same to the milliohm. The resistance of the nets between cells (lob from the
+driver to the mixer's port, the baseband nets, the supplies) is not in any row: those routes
+are not drawn (signoff/pending, top_level_routes).
+
+## 7. lo
+
+Bench lo runs aldpole_lo (the drawn divider and four drawn drivers) into the drawn mixer at a
+1.8 GHz clock, with every switch terminal held at the switch common mode, and reads the eight
+gate nets at the threshold of a replica switch. The rows of the LO path judge its figures:
+lo_overlap, lo_overlap_mismatch (10 samples at ff_cold), lo_overlap_clock_skew (ckn 5 ps early
+and late), lo_overlap_clock_duty (ckp at 49 and 51%) and lo_gap_target on min_gap_ps; lo_gap and
+lo_gap_mismatch (10 samples at ss_cold) on gap_pct; lo_edge on edge_ps. The figures below are
+from run S3.
+
+| corner | min_gap_ps | gap_pct | edge_ps | duty_pct | lo_power_mw | vth_switch_v |
+|---|---|---|---|---|---|---|
+| tt | 22.96 | 2.29 | 45.02 | 22.78 | 31.27 | 0.620 |
+| ss_cold | 45.34 | 4.40 | 50.41 | 20.70 | 23.77 | 0.691 |
+| ss_hot | 45.62 | 4.41 | 55.73 | 20.68 | 24.72 | 0.590 |
+| ff_cold | 11.46 | 1.19 | 36.46 | 23.86 | 38.96 | 0.633 |
+
+At the clock port's limits the least gap is 6.93 ps (ff_cold, ckn 5 ps late) and 6.94 ps
+(ff_cold, ckp at 51%); in the ten samples at ff_cold it is 9.26 ps (sample 2), and the largest
+gap in the ten samples at ss_cold is 4.84% (sample 10). The project's design target of a
+nominal least gap of at least 10 ps at ff_cold reads 11.46 ps.
+
+The power of the whole receiver at ff_cold (1.98 V, -20 C), which the specification does not
+limit, is 67.4 mW in the gain bench of run S3, against 56.0 mW at tt; bench lo puts
+39.0 mW of it in the LO chain at a 1.8 GHz clock.

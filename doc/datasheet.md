@@ -32,8 +32,9 @@ testbenches), not of the receiver.
                                           |
                                   +-------v--------+     +-----------+
                                   | aldpole_lodiv  |---->| 4 x       |
-                                  | 2 latches, NOR |     | aldpole_  |
-                                  +----------------+     | lodrv     |
+                                  | 2 latches,     |     | aldpole_  |
+                                  | 4 NAND, retimed|     | lodrv     |
+                                  +----------------+     | 2 stages  |
                                                          +-----+-----+
  50 ohm port -> balun 1:sqrt2 (board)                          |
                    | rfp, rfn                                  | lob0..lob3 (25%)
@@ -122,10 +123,10 @@ temperature. The passives move with the process, as the table below states.
 
 Unless a row states otherwise, the LO is 0.9 GHz, the wanted tone is -40 dBm at +3 MHz, and
 gain is the output over the available source voltage (EMF/2 of the 50 ohm source). The column
-"from" gives the netlist of each figure. "extracted" names the drawn cells that the run
-simulated as their merged-finger extractions, and the other cells of the bench, which have no
-layout, are schematics. "model" is the real-number model with the block parameters of the
-corner. The noise figure is
+"from" gives the netlist of each figure. "extracted" means that every cell of the bench ran as
+its merged-finger extraction, with the lumped resistance of the mixer's LO and switch nets and
+of the amplifier's inputs and outputs written in; where a bench holds only some cells, it
+names them. "model" is the real-number model with the block parameters of the corner. The noise figure is
 an estimate from .noise on the time-invariant equivalent network, not a periodic noise
 analysis. The tables are written by doc/datasheet_table.py from the values.csv that each run
 leaves in its folder. After a sign-off (`make check`) they are rewritten from its figures with:
