@@ -2,6 +2,10 @@
 * blocker.sp  3 MHz gain drop under a 0 dBm blocker at +80 MHz
 * ----------------------------------------------------------------------------
 
+* KLU: drop_db at ss_cold read the same to 1e-6 dB as Sparse's, and the
+* bench ran 1.09 times faster at ss_cold and ss_hot (benches/README.md, section 1)
+.options klu
+
 .include spice/aldpole_lo.spice
 .include spice/aldpole_bb.spice
 .include spice/aldpole_rx.spice

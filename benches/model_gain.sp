@@ -4,6 +4,11 @@
 * benches/model.py puts the corner's header, the cells, the levels above them
 * and benches/rx_bench.spice ahead of this body.
 
+* KLU: transistor_gain_db at ss_hot read 0.014 dB from Sparse's, a tenth of
+* model_agreement's margin being 0.076 dB; the model bench ran 1.12 times
+* faster at ss_cold and ss_hot (benches/README.md, section 1)
+.options klu
+
 .param flo   = 9e8
 .param vtone = {sqrt(8*50*1e-3*10**(-40/10))}
 

@@ -2,6 +2,10 @@
 * offstate.sp  clock and bias stopped, supply on, then restart
 * ----------------------------------------------------------------------------
 
+* KLU: off_ua and restart_us at ss_cold and ss_hot read the same as Sparse's to
+* four digits, and the bench ran 1.06 times faster at ss_cold and ss_hot (benches/README.md, section 1)
+.options klu
+
 .include spice/aldpole_lo.spice
 .include spice/aldpole_bb.spice
 .include spice/aldpole_rx.spice

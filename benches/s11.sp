@@ -2,6 +2,10 @@
 * s11.sp  input reflection at 3 MHz offset, LO at {flo}
 * ----------------------------------------------------------------------------
 
+* KLU: s11_db at ss_hot and 0.9 GHz read 0.006 dB from Sparse's, a tenth of the
+* margin being 0.156 dB, and the bench ran 1.14 times faster at ss_cold and ss_hot (benches/README.md, section 1)
+.options klu
+
 .include spice/aldpole_lo.spice
 .include spice/aldpole_bb.spice
 .include spice/aldpole_rx.spice

@@ -2,6 +2,10 @@
 * startup.sp  power-up to settled LO and output common modes
 * ----------------------------------------------------------------------------
 
+* KLU: settle_us at ss_cold read 0.5 ps from Sparse's, and the
+* bench ran 1.24 times faster at ss_cold and ss_hot (benches/README.md, section 1)
+.options klu
+
 .include spice/aldpole_lo.spice
 .include spice/aldpole_bb.spice
 .include spice/aldpole_rx.spice

@@ -35,90 +35,92 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
 
 The table below gives, for every row of the specification and the project's own rows, the
 worst figure over the corners tt, ss_cold, ss_hot and ff_cold, and its margin to the limit.
-Every figure comes from one run, S1: the whole `make check` in the `.ci/run` of a clean clone
-of commit d865e89 (2026-12-20, 28 minutes on 8 cores). "Extracted" means that the three drawn
-cells (mixer, amplifier, network) are simulated as their merged-finger extractions; the LO
-chain and the bias are schematics with estimated wire loads in every row. "Model" is the
-real-number model (model/, Verilator) with the block parameters that bench model measures on
-the extracted cells at that corner. Rows that are not met stand in signoff/pending with their
-reasons. A second clean-clone check, S2, of commit 7b81c8d (the model's net constants moved into
-its package, a test variable renamed, documents) gave the same verdicts and worst figures; its
-largest change is blocker_drop at tt, 0.295 against 0.304 dB.
+Every figure comes from one run, S4: the whole `make check` in the `.ci/run` of a clean clone
+of commit @S4COMMIT@ (@S4DATE@, @S4WALL@ minutes on 8 cores). "Extracted" means that all six
+drawn cells (divider, driver, mixer, amplifier, network, bias) are simulated as their
+merged-finger extractions, with the lumped resistance of the mixer's LO and switch nets and of
+the amplifier's inputs and outputs written in (benches/README.md, section 6). The nets between
+the cells are not drawn and carry no resistance or capacitance (signoff/pending,
+top_level_routes). "Model" is the real-number model (model/, Verilator) with the block
+parameters that bench model measures on the extracted cells at that corner. Rows that are not
+met stand in signoff/pending with their reasons.
 
 | row | limit | figure | corner | run | from | margin | status |
 |---|---|---|---|---|---|---|---|
-| gain | >= 14 dB | 21.70 dB | ff_cold | S1 | extracted | 7.70 dB | met |
-| rejection_80mhz | >= 30 dB | 34.84 dB | ff_cold | S1 | extracted | 4.84 dB | met |
-| blocker_drop | <= 1.0 dB | 0.615 dB | ss_cold | S1 | extracted | 0.385 dB | met; the project's target of 0.6 dB on the schematic is missed (pending, three attempts) |
-| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.86 dB | ss_hot, 0.9 GHz | S1 | extracted | 1.86 dB | met |
-| noise_figure | <= 7 dB | 5.30 dB | ss_hot | S1 | extracted amplifier and network in the time-invariant network, estimate from .noise | 1.70 dB | met |
-| bandwidth | 4 to 10 MHz | 4.93 to 8.23 MHz | ss_hot, ff_cold | S1 | model | 0.93 MHz (ss_hot) | met |
-| power | <= 60 mW | 43.1 mW | tt | S1 | extracted | 16.9 mW | met |
-| function_tt | <= 3 deg | 0.004 deg | tt | S1 | extracted | 3.0 deg | met |
-| function | <= 3 deg | 0.037 deg | ss_cold | S1 | extracted | 2.96 deg | met |
-| stability (rs 25, 50, 100 ohm) | >= 45 deg | 108.8 deg | ss_cold, rs 100 | S1 | extracted amplifier and network in the time-invariant network | 63.8 deg | met |
-| cm_stability | >= 45 deg | 62.95 deg | ff_cold | S1 | extracted | 17.95 deg | met |
-| startup | <= 2 us | 0.097 us | ss_cold | S1 | extracted | 1.90 us | met |
-| model_agreement | <= 1 dB | 0.186 dB | tt | S1 | model against a transistor gain run, extracted | 0.814 dB | met |
-| iip3_oob (stretch) | >= +20 dBm | +26.1 dBm | ss_hot | S1 | model | 6.1 dB | met |
-| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.332 dB | tt, sample 7 (the other nine 0.03 to 0.26 dB) | S1 | extracted | -0.032 dB | missed, pending (three attempts) |
-| divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | S1 | schematic | 0.1 GHz | met |
-| lo_overlap (own) | <= 0 ps | 0 ps | every corner | S1 | schematic, drawn mixer as load | | met; the nominal gap at ff_cold is 0.39% of the period |
-| lo_overlap_mismatch (own, 10 samples at ff_cold) | <= 0 ps | 0 ps | every sample | S1 | schematic, drawn mixer as load | | met |
-| lo_gap (own) | <= 5 % | 4.34 % | ss_cold | S1 | schematic, drawn mixer as load | 0.66 % | met |
-| lo_gap_mismatch (own, 10 samples at ss_cold) | <= 5 % | 4.82 % | ss_cold, sample 1 | S1 | schematic, drawn mixer as load | 0.18 % | met |
-| lo_edge (own) | <= 60 ps | 59.5 ps | ss_hot | S1 | schematic, drawn mixer as load | 0.5 ps | met; 61.4 ps with the gate resistance estimated (pending) |
-| lodiv_escape (own) | <= 10 periods | 0.35 periods | ss_cold | S1 | schematic | 9.65 | met |
-| lodiv_escape_mismatch (own, 10 samples at tt) | <= 10 periods | 0.21 periods | tt, sample 10 | S1 | schematic | 9.79 | met |
-| switch_vov (own) | >= 0.3 V | 0.334 V | ss_cold | S1 | extracted | 0.034 V | met |
-| amp_headroom (own) | >= 50 mV | 160.3 mV | ss_cold | S1 | extracted | 110 mV | met |
-| amp_headroom_hot_low (own, ff, 85 C, 1.62 V) | >= 50 mV | -13.3 mV | ff, 85 C, 1.62 V | S1 | extracted | -63.3 mV | missed, pending |
-| off_current (own) | <= 100 uA | 2.03 uA | ss_hot | S1 | extracted | 98 uA | met |
-| off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | 16.7 uA | ff, 85 C, 1.62 V | S1 | extracted | 83 uA | met |
-| restart (own) | <= 2 us | 0.127 us | ss_cold | S1 | extracted | 1.87 us | met |
+| gain | >= 14 dB | 21.58 dB | ff_cold | S4 | extracted | 7.58 dB | met |
+| rejection_80mhz | >= 30 dB | 34.96 dB | ff_cold | S4 | extracted | 4.96 dB | met |
+| blocker_drop | <= 1.0 dB | 0.504 dB | ss_cold | S4 | extracted | 0.496 dB | met |
+| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.56 dB | ss_hot, 0.9 GHz | S4 | extracted | 1.56 dB | met |
+| noise_figure | <= 7 dB | 5.51 dB | ss_hot | S4 | extracted amplifier, network and bias, switch path from a copy of the drawn mixer, in the time-invariant network; estimate from .noise | 1.49 dB | met |
+| bandwidth | 4 to 10 MHz | 4.93 to 8.18 MHz | ss_hot, ff_cold | S4 | model | 0.93 MHz (ss_hot) | met |
+| power | <= 60 mW | 55.97 mW | tt | S4 | extracted | 4.03 mW | met; 67.4 mW at ff_cold, 1.98 V, which no row limits |
+| function_tt | <= 3 deg | 0.065 deg | tt | S4 | extracted | 2.93 deg | met; the signed phase of Q against I (datasheet, section 3) |
+| function | <= 3 deg | 0.131 deg | ss_cold | S4 | extracted | 2.87 deg | met |
+| stability (rs 25, 50, 100 ohm) | >= 45 deg | 106.8 deg | ss_cold, rs 100 | S4 | extracted amplifier and network, switch path from a copy of the drawn mixer, in the time-invariant network | 61.8 deg | met |
+| cm_stability | >= 45 deg | 62.31 deg | ff_cold | S4 | extracted | 17.31 deg | met |
+| startup | <= 2 us | 0.096 us | ss_cold | S4 | extracted | 1.90 us | met |
+| model_agreement | <= 1 dB | 0.244 dB | tt | S4 | model against a transistor gain run, extracted | 0.756 dB | met |
+| iip3_oob (stretch) | >= +20 dBm | +25.1 dBm | ss_cold | S4 | model | 5.1 dB | met |
+| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.123 dB | tt, sample 2 | S4 | extracted | 0.177 dB | met |
+| divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | S4 | extracted | 0.1 GHz | met |
+| lo_overlap (own, least signed gap) | >= 0 ps | 11.46 ps | ff_cold | S4 | extracted | 11.46 ps | met |
+| lo_overlap_mismatch (own, 10 samples at ff_cold) | >= 0 ps | 9.26 ps | ff_cold, sample 2 | S4 | extracted | 9.26 ps | met |
+| lo_overlap_clock_skew (own, ckn 5 ps early and late) | >= 0 ps | 6.93 ps | ff_cold, ckn 5 ps late | S4 | extracted | 6.93 ps | met |
+| lo_overlap_clock_duty (own, ckp at 49 and 51%) | >= 0 ps | 6.94 ps | ff_cold, 51% | S4 | extracted | 6.94 ps | met |
+| lo_gap_target (own, design target) | >= 10 ps | 11.46 ps | ff_cold | S4 | extracted | 1.46 ps | met |
+| lo_pulses (own) | 8 gates | 8 gates | every corner | S4 | extracted | | met |
+| lo_gap (own) | <= 5 % | 4.41 % | ss_hot | S4 | extracted | 0.59 % | met |
+| lo_gap_mismatch (own, 10 samples at ss_cold) | <= 5 % | 4.84 % | ss_cold, sample 10 | S4 | extracted | 0.16 % | met |
+| lo_edge (own) | <= 60 ps | 55.73 ps | ss_hot | S4 | extracted, 6.33 ohm lumped on each gate net | 4.27 ps | met |
+| lodiv_escape (own) | <= 10 periods | 0.35 periods | ss_cold | S4 | extracted | 9.65 | met |
+| lodiv_escape_mismatch (own, 10 samples at tt) | <= 10 periods | 0.21 periods | tt, sample 3 | S4 | extracted | 9.79 | met |
+| switch_vov (own) | >= 0.3 V | 0.310 V | ss_cold | S4 | extracted | 0.010 V | met |
+| amp_headroom (own) | >= 50 mV | 160.0 mV | ss_cold | S4 | extracted | 110 mV | met |
+| amp_headroom_hot_low (own, ff, 85 C, 1.62 V) | >= 50 mV | -13.2 mV | ff, 85 C, 1.62 V | S4 | extracted | -63.2 mV | missed, pending |
+| off_current (own) | <= 100 uA | 7.28 uA | ss_hot | S4 | extracted | 92.7 uA | met |
+| off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | 31.6 uA | ff, 85 C, 1.62 V | S4 | extracted | 68.4 uA | met |
+| restart (own) | <= 2 us | 0.122 us | ss_cold | S4 | extracted | 1.88 us | met |
 
 The model bench prints, beside its rows, the pole pair that it fits to the model's response and
-the 3 MHz gain of both. The table below gives them from run S1.
+the 3 MHz gain of both. The table below gives them from run S4.
 
 | corner | bw_mhz | f0_mhz | q | gain3_db, model | gain at 3 MHz, transistors | agree_db | iip3_dbm | blocker drop at 0 dBm, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.36 | 7.35 | 0.570 | 22.11 dB | 22.30 dB | 0.186 | 32.8 | -0.04 dB |
-| ss_cold | 5.21 | 5.82 | 0.567 | 22.77 dB | 22.88 dB | 0.112 | 27.4 | 0.10 dB (1 dB at +8.9 dBm) |
-| ss_hot | 4.93 | 5.68 | 0.548 | 21.87 dB | 22.01 dB | 0.138 | 26.1 | 0.05 dB |
-| ff_cold | 8.23 | 8.67 | 0.635 | 21.53 dB | 21.70 dB | 0.169 | 34.5 | -0.08 dB |
+| tt | 6.33 | 7.28 | 0.572 | 21.96 dB | 22.20 dB | 0.244 | 34.2 | -0.04 dB |
+| ss_cold | 5.20 | 5.83 | 0.566 | 22.68 dB | 22.85 dB | 0.165 | 25.1 | 0.11 dB (1 dB at +8.5 dBm) |
+| ss_hot | 4.93 | 5.71 | 0.547 | 21.82 dB | 22.00 dB | 0.175 | 29.1 | 0.05 dB |
+| ff_cold | 8.18 | 8.64 | 0.635 | 21.35 dB | 21.59 dB | 0.234 | 37.7 | -0.07 dB |
 
 At tt, ss_hot and ff_cold the model's drop stays under 1 dB up to +10 dBm, the top of its
 sweep, and the bench says so in its log instead of printing b1db_dbm. The model's blocker drop
-is far below the transistors' (0.27 to 0.62 dB in bench blocker), so
-the blocker row is judged on the transistors only (doc/design_review.rst, MR4). The datasheet,
-doc/datasheet.md, gives the electrical characteristics over the corners and the curves per
-corner. Its main curve, the baseband gain from the model, is below (`make records` on the
-circuits and benches of commit d865e89).
+is far below the transistors' (0.26 to 0.50 dB in bench blocker), so the blocker row is judged
+on the transistors only (doc/design_review.rst, MR4). The datasheet, doc/datasheet.md, gives
+the electrical characteristics over the corners, the clock port (section 4.1) and the curves
+per corner. Its main curve, the baseband gain from the model, is below (`make records` on the
+circuits and benches of commit d865e89; the records have not been rerun on the drawn LO path).
 
 ![Baseband gain against offset, model, four corners](doc/plots/curve_gain.png)
 
 The drawn cells' own configurations, run in the same `make check`, give the figures below.
-They describe the mixer of that commit (200 um switches, LO drivers as schematics); section 5
-gives the cells as drawn now.
 
 | configuration | DRC | LVS | area | row | figure, worst corner |
 |---|---|---|---|---|---|
-| signoff/aldpole_mixer.toml | clean | matched | 2828 um2 | mixer_ron <= 11 ohm | 9.84 ohm, ss_hot |
-| signoff/aldpole_bbamp.toml | clean | matched | 20364 um2 | amp_headroom >= 50 mV | 160.3 mV, ss_cold |
-| signoff/aldpole_fbnet.toml | clean | matched | 272540 um2 | c2_c1_ratio 1.44 to 1.50 | 1.4743 to 1.4757 (ss_cold, ff_cold) |
+@CELLROWS@
 
-The same run planted all four faults, and caught each: with the slave latch clocked by ckp,
-function_tt read 40.2 deg at tt; with Ra1 shorted in the schematic and the drawn network,
-stability read -1.9 deg at ss_cold with rs = 100 ohm; with C1 built from twice its units in the
-schematic and the drawn network, the model's bandwidth read 2.29 to 3.50 MHz (ss_hot to
-ff_cold); with one C2 unit left unconnected in the drawn network, lvs failed. Each run leaves the figure of every corner in
-build/signoff/NAME/spec/values.csv; benches/README.md describes each bench and what it prints,
-and gives the sign-off's CPU time. The crossed corners of the specification's ranges are in
-doc/crossed_corners.md. Two estimates stand beside the rows, because the extraction is
-capacitance only: with the switch gates' poly resistance, lo_edge reads 61.4 ps at ss_hot
-(doc/notes/lo-edge-gate-resistance.md); with 1.3 ohm of gate resistance at each amplifier
-input, noise_figure reads 5.37 dB at ss_hot against 5.29 dB without it (a run of commit
-e25e67f).
+The same run planted five faults. It caught three: with the Q outputs crossed at the receiver's
+level, function_tt read @OUTQ@ deg at tt; with Ra1 shorted in the schematic and the drawn
+network, stability read @RA1@ deg at ss_cold with rs = 100 ohm; with C1 built from twice its
+units in the schematic and the drawn network, the model's bandwidth read @C1BW@ MHz; with pb1's
+NAND clocked by ckp instead of ckn, lo_overlap read @GCS@ ps at ff_cold. The fault
+slave_on_ckp (the slave latch clocked by ckp) is not caught by function_tt: the retimed gating
+keeps the phases in quadrature (0.29 deg) while I's gain falls to 16.4 dB against Q's 22.8 dB.
+It stays as a listed miss in signoff/pending (doc/notes/fault-slave-latch-retimed.md). The
+fbnet configuration's fault (one C2 unit left unconnected in the drawn network) fails lvs.
+Each run leaves the figure of every corner in build/signoff/NAME/spec/values.csv, whose
+netlist column reads "configured": the netlists that the configuration names, here the
+extractions of every drawn cell. benches/README.md describes each bench and what it prints,
+and gives the sign-off's CPU time against the gain run. The crossed corners of the
+specification's ranges are in doc/crossed_corners.md.
 
 ## 3. Getting started
 
