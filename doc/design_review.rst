@@ -334,6 +334,15 @@ failing case, cause and fix. The table below lists them.
    * - noise-stab-switch-replica.md
      - the time-invariant benches took the switch from a kit device and the port as a
        fixed 0.85 pF, both low once contacts and 240 um switches were in
+   * - model-block-deck-gmin.md
+     - the model bench's block deck took about 2 minutes at tt once the LO chain and the
+       final halves were in it: gmin stepping at every point of its dc sweeps
+   * - fault-slave-latch-retimed.md
+     - the planted slave latch on ckp passed function_tt once the gating was retimed by the
+       clock (phase error 0.29 deg, I gain 6.4 dB below Q)
+   * - lo-bench-lost-phase.md
+     - bench lo stopped on a lost LO phase, so the planted gate_clock_swapped was an error,
+       not a catch
 
 5. Review of the model and the curves
 =====================================
@@ -423,7 +432,7 @@ row names another run, figures are from the sign-off run named in the README (se
 Readers who had no part in the design read the drawn receiver of commit f28f252, ran its block
 benches at the worst corners and crossings, and then reviewed the plan for making it robust.
 The rows below hold the findings that the LO path's drawing, the lumped resistance and the
-clock port answer. Unless a row names another run, figures are from run RUN of the README
+clock port answer. Unless a row names another run, figures are from run S4 of the README
 (section 2), on the extractions of all six drawn cells.
 
 .. list-table:: Findings on the LO path, the switch path, the benches and the cost
@@ -445,7 +454,7 @@ clock port answer. Unless a row names another run, figures are from run RUN of t
        extraction writes each gate net's lumped resistance (Magic's extresist of the
        unmerged cell, the fingers' poly as its distributed equivalent) into the merged
        netlist (layout/resist.tcl, measure/resistance.py, tests/test_resistance.py).
-     - Row lo_edge: LOEDGE at ss_hot beyond 6.33 ohm a gate net, equal on all eight
+     - Row lo_edge: 55.73 ps at ss_hot beyond 6.33 ohm a gate net, equal on all eight
        (build/resist/aldpole_mixer/lumped.txt). Every transistor row runs on that netlist.
    * - D2
      - The non-overlap was tuned by one device's width: 4.3 ps at ff_cold, 1.75 ps with ckn
@@ -457,10 +466,11 @@ clock port answer. Unless a row names another run, figures are from run RUN of t
        clock edge; a res_high_po in each NAND's pull-down slows the fall that becomes the
        switch gate's rise, and each edge's path holds two PMOS and two NMOS transitions
        (doc/notes/lo-gap-pmos-transitions.md).
-     - Rows lo_overlap (MINGAP at ff_cold), lo_overlap_clock_skew (SKEW),
-       lo_overlap_clock_duty (DUTY), lo_overlap_mismatch (MISMATCH), lo_gap (GAP) and
-       lo_gap_mismatch (GAPMM at ss_cold); the design target lo_gap_target (at least 10 ps
-       nominal at ff_cold) reads MINGAP.
+     - Rows lo_overlap (11.46 ps at ff_cold), lo_overlap_clock_skew (6.93 ps, ff_cold, ckn
+       5 ps late), lo_overlap_clock_duty (6.94 ps, ff_cold, 51%), lo_overlap_mismatch
+       (9.26 ps, ff_cold sample 2), lo_gap (4.41% at ss_hot) and lo_gap_mismatch (4.84%,
+       ss_cold sample 10); the design target lo_gap_target (at least 10 ps nominal at
+       ff_cold) reads 11.46 ps.
    * - D6
      - mixer_ron was met only without contacts and wiring: 9.84 ohm at ss_hot on the merged
        extraction, 12.21 ohm with them, against 11 ohm; every receiver row ran on the lower
@@ -470,8 +480,8 @@ clock port answer. Unless a row names another run, figures are from run RUN of t
        (contacts, diffusion and wiring, about 1.1 ohm a side) is in the merged netlist, and
        the noise and stab benches take Rsw and the port capacitance from a copy of the drawn
        mixer (doc/notes/noise-stab-switch-replica.md).
-     - Row mixer_ron of signoff/aldpole_mixer.toml: RON at ss_hot. noise_figure
-       NF at ss_hot with the drawn switch path.
+     - Row mixer_ron of signoff/aldpole_mixer.toml: 10.34 ohm at ss_hot. noise_figure
+       5.51 dB at ss_hot with the drawn switch path.
    * - V1
      - The function rows took the absolute angle of I3/Q3, so a receiver with its sidebands
        swapped passed every row.
@@ -480,31 +490,35 @@ clock port answer. Unless a row names another run, figures are from run RUN of t
        a tone above the LO (datasheet section 3).
      - tests/test_tone.py (a mirrored receiver reads 180 degrees); the planted fault
        outq_swapped (Q outputs crossed in spice/aldpole_rx.spice) fails function_tt:
-       OUTQ.
+       179.9 deg at tt.
    * - V2
      - Bench lo clamped the overlap at 0 and printed only the largest gap, so no figure
        showed how close a sample came to overlap.
      - moderate
      - Bench lo prints min_gap_ps, the least signed spacing between every gate of a phase
        and every gate of the next at the switch threshold.
-     - The lo_overlap rows judge min_gap_ps >= 0 (figures under D2).
+     - The lo_overlap rows judge min_gap_ps >= 0 (figures under D2). Row lo_pulses holds
+       all eight gates pulsing, so that a lost phase fails a row instead of stopping the
+       bench; the planted fault gate_clock_swapped (pb1's NAND on ckp) fails lo_overlap:
+       @GCS@ ps at ff_cold.
    * - V3
      - measure/mode.py printed 0 periods when the forced false state never appeared, so
        lodiv_escape would pass if the .ic stopped taking effect.
      - moderate
      - A record that does not start in the forced state is refused; the divider's i, ib, q
        and qb are labelled in its layout, so the .ic reaches them in the extraction.
-     - tests/test_mode.py; rows lodiv_escape (ESCAPE) and lodiv_escape_mismatch on the
-       extracted divider.
+     - tests/test_mode.py; rows lodiv_escape (0.35 periods at ss_cold) and
+       lodiv_escape_mismatch on the extracted divider.
    * - K1
      - The sign-off's CPU time depends on the host, and on a slow 2-core host CI would
        need about 150 minutes against 120.
      - serious
      - The budget is counted in gain runs at tt on the same machine, at most 36. The model
-       bench's mixer and LO chain have decks of their own, and the steps of s11, blocker,
-       startup, offstate and the model's transistor run are set at their worst corners
-       against a tenth of each row's margin (benches/README.md, section 1).
-     - COST
+       bench's mixer and LO chain have decks of their own; the steps and settles of s11,
+       blocker, startup, offstate and the model's transistor run are set at their worst
+       corners against a tenth of each row's margin; those five decks use KLU, checked
+       against Sparse at ss_cold and ss_hot (benches/README.md, section 1).
+     - @COSTCELL@
    * - P1
      - A fixed resistance budget for the LO path contradicts lo_edge, and a slower rise than
        fall has no room because the rise sets lo_edge.
@@ -518,7 +532,7 @@ clock port answer. Unless a row names another run, figures are from run RUN of t
      - serious
      - Switch, driver and final halves sized together; power is a row at tt and a printed
        figure at ff_cold, 1.98 V.
-     - Row power: POWER at tt; POWERFF at ff_cold, 1.98 V (benches/README.md).
+     - Row power: 55.97 mW at tt; 67.4 mW at ff_cold, 1.98 V (benches/README.md).
    * - P5
      - The new runs take most of the CPU headroom, and an R+C extraction of the LO and switch
        nets would stop finger merging.

@@ -179,19 +179,14 @@ cell alone. The plots in doc/plots/ are made from the GDS by doc/plot_layout.py.
 
 | cell | area | matching | row of its own configuration |
 |---|---|---|---|
-| aldpole_mixer | 6546 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal rf and bb route lengths; each final half against its switch, every finger's gate fed at both ends through strapped metal1 bars, 4.86 ohm on every gate net | mixer_ron <= 11 ohm: 8.05 ohm at ss_hot (10.34 ohm with the estimated wiring and contacts) |
-| aldpole_lodrv | 444 um2 | two stages side by side, each P over its N; the first stage's gates fed from one metal1 riser, the second stage's at both ends from one trunk | lodrv_fall <= 115 ps: 97.3 ps at ss_hot |
-| aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV |
-| aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50 |
-| aldpole_lodiv | 707 um2 | four retiming gates drawn alike in one orientation, each resistor under its gate's NMOS pair, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz |
-| aldpole_bias | 1933 um2 | NMOS mirror in one row of 5 uA units, I and Q common-centroid; MBP and MBR in one common-centroid row; replica fingers with a dummy at each end | vcm_offset -5 to +5 mV |
+| aldpole_mixer | 6546 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal rf and bb route lengths; each final half against its switch, every finger's gate fed at both ends through strapped metal1 bars, 6.33 ohm lumped on every gate net | mixer_ron <= 11 ohm: 10.34 ohm at ss_hot with its lumped contacts and wiring |
+| aldpole_lodrv | 432 um2 | two stages side by side, each P over its N; the first stage's gates fed from one metal1 riser, the second stage's at both ends from one trunk | lodrv_fall <= 115 ps: 97.2 ps at ss_hot |
+| aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV: 160.0 mV at ss_cold |
+| aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50: @FBNET@ |
+| aldpole_lodiv | 707 um2 | four retiming gates drawn alike in one orientation, each resistor under its gate's NMOS pair, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz: 2.4 GHz at ss_cold |
+| aldpole_bias | 1933 um2 | NMOS mirror in one row of 5 uA units, I and Q common-centroid; MBP and MBR in one common-centroid row; replica fingers with a dummy at each end | vcm_offset -5 to +5 mV: -2.21 mV at ss_cold |
 
-The areas of aldpole_mixer and aldpole_bbamp are from run S1. aldpole_bias was drawn after it,
-and its area is from `signoff run signoff/aldpole_bias.toml` on commit 236d758, which passed.
-aldpole_lodrv's area and row are from `signoff run signoff/aldpole_lodrv.toml` on commit
-b84fee6, which passed.
-The area of aldpole_lodiv is from `signoff run signoff/aldpole_lodiv.toml` on commit 8360d97,
-which passed.
+Every area and figure in the table is from the cell's own configuration in run S4.
 
 ## 6. Repository
 

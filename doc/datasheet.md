@@ -262,20 +262,25 @@ not a periodic noise analysis. The row noise_figure reads this curve at 3 MHz.
 
 ## 7. Layout
 
-Five cells are drawn. The LO drivers are schematics with estimated wire loads. The areas
-below are from each drawn cell's own configuration (signoff/CELL.toml), where each gave
-SIGNOFF PASS: the mixer, amplifier and network in the sign-off run S1 of the README (commit
-d865e89), the bias in `signoff run signoff/aldpole_bias.toml` of commit 236d758 and the divider
-in `signoff run signoff/aldpole_lodiv.toml` of commit 7f13d78. The plots are made from the
-GDS by doc/plot_layout.py.
+Six cells are drawn: the divider, the LO driver (four instances), the mixer with the final
+halves of the LO drivers, the amplifier and the network (two instances each) and the bias. The
+areas below are from each drawn cell's own configuration (signoff/CELL.toml) in the sign-off
+run S4 of the README (commit @S4COMMIT@), where each gave SIGNOFF PASS with DRC clean and LVS
+matched. The nets between the cells are not drawn yet. The plots are made from the GDS by
+doc/plot_layout.py.
 
 | cell | area | DRC, LVS |
 |---|---|---|
-| aldpole_mixer | 2828 um2 | clean, matched |
+| aldpole_lodiv | 707 um2 | clean, matched |
+| aldpole_lodrv | 432 um2 | clean, matched |
+| aldpole_mixer | 6546 um2 | clean, matched |
 | aldpole_bbamp | 20364 um2 | clean, matched |
 | aldpole_fbnet | 272540 um2 | clean, matched |
 | aldpole_bias | 1933 um2 | clean, matched |
-| aldpole_lodiv | 618 um2 | clean, matched |
+
+![aldpole_lodiv](plots/aldpole_lodiv.png)
+
+![aldpole_lodrv](plots/aldpole_lodrv.png)
 
 ![aldpole_mixer](plots/aldpole_mixer.png)
 
@@ -284,4 +289,3 @@ GDS by doc/plot_layout.py.
 ![aldpole_fbnet](plots/aldpole_fbnet.png)
 
 ![aldpole_bias](plots/aldpole_bias.png)
-![aldpole_lodiv](plots/aldpole_lodiv.png)
