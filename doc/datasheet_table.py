@@ -15,8 +15,8 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MAIN = "signoff/aldpole.toml"
-CELLS = ["signoff/aldpole_mixer.toml", "signoff/aldpole_bbamp.toml", "signoff/aldpole_fbnet.toml",
-         "signoff/aldpole_bias.toml", "signoff/aldpole_lodiv.toml"]
+CELLS = ["signoff/aldpole_lodiv.toml", "signoff/aldpole_lodrv.toml", "signoff/aldpole_mixer.toml",
+         "signoff/aldpole_bbamp.toml", "signoff/aldpole_fbnet.toml", "signoff/aldpole_bias.toml"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 BEGIN = "<!-- datasheet_table.py begin -->"
 END = "<!-- datasheet_table.py end -->"

@@ -500,7 +500,7 @@ clock port answer. Unless a row names another run, figures are from run S4 of th
      - The lo_overlap rows judge min_gap_ps >= 0 (figures under D2). Row lo_pulses holds
        all eight gates pulsing, so that a lost phase fails a row instead of stopping the
        bench; the planted fault gate_clock_swapped (pb1's NAND on ckp) fails lo_overlap:
-       @GCS@ ps at ff_cold.
+       -181.7 ps at ff_cold.
    * - V3
      - measure/mode.py printed 0 periods when the forced false state never appeared, so
        lodiv_escape would pass if the .ic stopped taking effect.
@@ -518,7 +518,8 @@ clock port answer. Unless a row names another run, figures are from run S4 of th
        blocker, startup, offstate and the model's transistor run are set at their worst
        corners against a tenth of each row's margin; those five decks use KLU, checked
        against Sparse at ss_cold and ss_hot (benches/README.md, section 1).
-     - @COSTCELL@
+     - Run S4: 256.6 CPU-minutes of user time against 6.58 for one gain run at tt
+       on the same machine, 39.0 gain runs: over the 36, pending (sign_off_cost).
    * - P1
      - A fixed resistance budget for the LO path contradicts lo_edge, and a slower rise than
        fall has no room because the rise sets lo_edge.

@@ -36,7 +36,7 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
 The table below gives, for every row of the specification and the project's own rows, the
 worst figure over the corners tt, ss_cold, ss_hot and ff_cold, and its margin to the limit.
 Every figure comes from one run, S4: the whole `make check` in the `.ci/run` of a clean clone
-of commit @S4COMMIT@ (@S4DATE@, @S4WALL@ minutes on 8 cores). "Extracted" means that all six
+of commit 59643e4 (2026-12-21, 62 minutes on 8 cores). "Extracted" means that all six
 drawn cells (divider, driver, mixer, amplifier, network, bias) are simulated as their
 merged-finger extractions, with the lumped resistance of the mixer's LO and switch nets and of
 the amplifier's inputs and outputs written in (benches/README.md, section 6). The nets between
@@ -50,7 +50,7 @@ met stand in signoff/pending with their reasons.
 | gain | >= 14 dB | 21.58 dB | ff_cold | S4 | extracted | 7.58 dB | met |
 | rejection_80mhz | >= 30 dB | 34.96 dB | ff_cold | S4 | extracted | 4.96 dB | met |
 | blocker_drop | <= 1.0 dB | 0.504 dB | ss_cold | S4 | extracted | 0.496 dB | met |
-| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.56 dB | ss_hot, 0.9 GHz | S4 | extracted | 1.56 dB | met |
+| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.55 dB | ss_hot, 0.9 GHz | S4 | extracted | 1.55 dB | met |
 | noise_figure | <= 7 dB | 5.51 dB | ss_hot | S4 | extracted amplifier, network and bias, switch path from a copy of the drawn mixer, in the time-invariant network; estimate from .noise | 1.49 dB | met |
 | bandwidth | 4 to 10 MHz | 4.93 to 8.18 MHz | ss_hot, ff_cold | S4 | model | 0.93 MHz (ss_hot) | met |
 | power | <= 60 mW | 55.97 mW | tt | S4 | extracted | 4.03 mW | met; 67.4 mW at ff_cold, 1.98 V, which no row limits |
@@ -59,7 +59,7 @@ met stand in signoff/pending with their reasons.
 | stability (rs 25, 50, 100 ohm) | >= 45 deg | 106.8 deg | ss_cold, rs 100 | S4 | extracted amplifier and network, switch path from a copy of the drawn mixer, in the time-invariant network | 61.8 deg | met |
 | cm_stability | >= 45 deg | 62.31 deg | ff_cold | S4 | extracted | 17.31 deg | met |
 | startup | <= 2 us | 0.096 us | ss_cold | S4 | extracted | 1.90 us | met |
-| model_agreement | <= 1 dB | 0.244 dB | tt | S4 | model against a transistor gain run, extracted | 0.756 dB | met |
+| model_agreement | <= 1 dB | 0.234 dB | ff_cold | S4 | model against a transistor gain run, extracted | 0.766 dB | met |
 | iip3_oob (stretch) | >= +20 dBm | +25.1 dBm | ss_cold | S4 | model | 5.1 dB | met |
 | iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.123 dB | tt, sample 2 | S4 | extracted | 0.177 dB | met |
 | divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | S4 | extracted | 0.1 GHz | met |
@@ -86,9 +86,9 @@ the 3 MHz gain of both. The table below gives them from run S4.
 
 | corner | bw_mhz | f0_mhz | q | gain3_db, model | gain at 3 MHz, transistors | agree_db | iip3_dbm | blocker drop at 0 dBm, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.33 | 7.28 | 0.572 | 21.96 dB | 22.20 dB | 0.244 | 34.2 | -0.04 dB |
+| tt | 6.33 | 7.28 | 0.572 | 21.96 dB | 22.19 dB | 0.231 | 34.2 | -0.04 dB |
 | ss_cold | 5.20 | 5.83 | 0.566 | 22.68 dB | 22.85 dB | 0.165 | 25.1 | 0.11 dB (1 dB at +8.5 dBm) |
-| ss_hot | 4.93 | 5.71 | 0.547 | 21.82 dB | 22.00 dB | 0.175 | 29.1 | 0.05 dB |
+| ss_hot | 4.93 | 5.71 | 0.547 | 21.82 dB | 21.98 dB | 0.161 | 29.1 | 0.05 dB |
 | ff_cold | 8.18 | 8.64 | 0.635 | 21.35 dB | 21.59 dB | 0.234 | 37.7 | -0.07 dB |
 
 At tt, ss_hot and ff_cold the model's drop stays under 1 dB up to +10 dBm, the top of its
@@ -105,13 +105,18 @@ The drawn cells' own configurations, run in the same `make check`, give the figu
 
 | configuration | DRC | LVS | area | row | figure, worst corner |
 |---|---|---|---|---|---|
-@CELLROWS@
+| signoff/aldpole_lodiv.toml | clean | matched | 707 um2 | lodiv_fmax >= 2.3 GHz | 2.4 GHz, ss_cold |
+| signoff/aldpole_lodrv.toml | clean | matched | 432 um2 | lodrv_fall <= 115 ps | 97.2 ps, ss_hot |
+| signoff/aldpole_mixer.toml | clean | matched | 6546 um2 | mixer_ron <= 11 ohm, with its lumped contacts and wiring | 10.34 ohm, ss_hot |
+| signoff/aldpole_bbamp.toml | clean | matched | 20364 um2 | amp_headroom >= 50 mV | 160.0 mV, ss_cold |
+| signoff/aldpole_fbnet.toml | clean | matched | 272540 um2 | c2_c1_ratio 1.44 to 1.50 | 1.4743 to 1.4757 |
+| signoff/aldpole_bias.toml | clean | matched | 1933 um2 | vcm_offset -5 to +5 mV | -2.21 mV, ss_cold |
 
-The same run planted five faults. It caught three: with the Q outputs crossed at the receiver's
-level, function_tt read @OUTQ@ deg at tt; with Ra1 shorted in the schematic and the drawn
-network, stability read @RA1@ deg at ss_cold with rs = 100 ohm; with C1 built from twice its
-units in the schematic and the drawn network, the model's bandwidth read @C1BW@ MHz; with pb1's
-NAND clocked by ckp instead of ckn, lo_overlap read @GCS@ ps at ff_cold. The fault
+The same run planted five faults in signoff/aldpole.toml. It caught four: with the Q outputs crossed at the receiver's
+level, function_tt read 179.9 deg at tt; with Ra1 shorted in the schematic and the drawn
+network, stability read -2.18 deg at ss_cold with rs = 100 ohm; with C1 built from twice its
+units in the schematic and the drawn network, the model's bandwidth read 2.29 to 3.47 MHz (ss_hot to ff_cold); with pb1's
+NAND clocked by ckp instead of ckn, lo_overlap read -181.7 ps at ff_cold. The fault
 slave_on_ckp (the slave latch clocked by ckp) is not caught by function_tt: the retimed gating
 keeps the phases in quadrature (0.29 deg) while I's gain falls to 16.4 dB against Q's 22.8 dB.
 It stays as a listed miss in signoff/pending (doc/notes/fault-slave-latch-retimed.md). The
@@ -119,7 +124,8 @@ fbnet configuration's fault (one C2 unit left unconnected in the drawn network) 
 Each run leaves the figure of every corner in build/signoff/NAME/spec/values.csv, whose
 netlist column reads "configured": the netlists that the configuration names, here the
 extractions of every drawn cell. benches/README.md describes each bench and what it prints,
-and gives the sign-off's CPU time against the gain run. The crossed corners of the
+and gives the sign-off's CPU time against the gain run: 39.0 gain runs in S4, against at most
+36, which stands in signoff/pending (sign_off_cost). The crossed corners of the
 specification's ranges are in doc/crossed_corners.md.
 
 ## 3. Getting started
@@ -182,7 +188,7 @@ cell alone. The plots in doc/plots/ are made from the GDS by doc/plot_layout.py.
 | aldpole_mixer | 6546 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal rf and bb route lengths; each final half against its switch, every finger's gate fed at both ends through strapped metal1 bars, 6.33 ohm lumped on every gate net | mixer_ron <= 11 ohm: 10.34 ohm at ss_hot with its lumped contacts and wiring |
 | aldpole_lodrv | 432 um2 | two stages side by side, each P over its N; the first stage's gates fed from one metal1 riser, the second stage's at both ends from one trunk | lodrv_fall <= 115 ps: 97.2 ps at ss_hot |
 | aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV: 160.0 mV at ss_cold |
-| aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50: @FBNET@ |
+| aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50: 1.4743 to 1.4757 |
 | aldpole_lodiv | 707 um2 | four retiming gates drawn alike in one orientation, each resistor under its gate's NMOS pair, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz: 2.4 GHz at ss_cold |
 | aldpole_bias | 1933 um2 | NMOS mirror in one row of 5 uA units, I and Q common-centroid; MBP and MBR in one common-centroid row; replica fingers with a dummy at each end | vcm_offset -5 to +5 mV: -2.21 mV at ss_cold |
 

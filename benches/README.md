@@ -7,24 +7,46 @@ The sign-off's CPU time and each bench's run time are recorded below, with the r
 
 The budget is counted in gain runs: the whole sign-off's user time divided by the user time of
 one run of bench gain at tt, both measured on the same machine, at most 36. Both figures below
-come from run S4 of the README (the `.ci/run` of a clean clone of commit @S4COMMIT@ on 8 cores):
+come from run S4 of the README (the `.ci/run` of a clean clone of commit 59643e4 on 8 cores):
 
 | figure | command | user time |
 |---|---|---|
-| whole sign-off | `time bash .ci/run` in the clean clone (install, netlists, layout and extraction, the model's build, the tests, then `signoff run` on the seven configurations in signoff/) | @S4USER@ CPU-minutes (@S4WALL@ minutes of wall time, @S4SYS@ minutes of system time) |
-| one gain run at tt | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine | @UNIT@ CPU-minutes |
-| ratio | | @RATIO@ gain runs, against at most 36 |
+| whole sign-off | `time bash .ci/run` in the clean clone (install, netlists, layout and extraction, the model's build, the tests, then `signoff run` on the seven configurations in signoff/) | 256.6 CPU-minutes (62 minutes of wall time, 2.4 minutes of system time) |
+| one gain run at tt | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine | 6.58 CPU-minutes |
+| ratio | | 39.0 gain runs, against at most 36 |
 
-@RATIOSTATUS@
-
-The same run's gain runs inside the sign-off took 292 to 392 s each; a gain run's time on this
-machine varies by about a quarter from run to run, so the ratio is known to a few units.
+The ratio is over the budget and stands in signoff/pending (sign_off_cost). Four levers were
+taken and are listed below; the largest that remain are the c1_double fault, whose four reruns
+of the model bench repeat its transistor gain run, which the bandwidth row does not read
+(13.4 minutes of its runs in S4), and the model's mixer deck at ff_cold, which took 220 s against
+under 10 s at the other corners. Run S3, which stopped after the main configuration (its new fault failed), took
+215.8 CPU-minutes against a gain run of 6.35 CPU-minutes measured the same way after it.
 
 The table below gives, for each bench, the runs that one sign-off makes and the wall time of
 one run, from the time stamps of the files in its run folders in S4, while up to eight runs
 shared the 8 cores.
 
-@COSTTABLE@
+| bench | analyses | runs in one sign-off | wall time of one run, S4 |
+|---|---|---|---|
+| gain | tran 0.6 us at 7.5 ps, whole receiver (Sparse) | 4 corners, 10 samples at tt; 2 more under faults (outq_swapped, slave_on_ckp) | 402 to 465 s, mean 437 s |
+| blocker | two tran 0.6 us at 12.5 ps, whole receiver (KLU) | 4 | 537 s |
+| s11 | tran 0.5 us at 20 ps, whole receiver (KLU) | 8 (two LO frequencies) | 208 s |
+| startup | tran 0.35 us at 40 ps, whole receiver (KLU) | 4 | 140 s |
+| offstate | tran 0.75 us at 40 ps, whole receiver (KLU) | 5 (one at ff, 85 C, 1.62 V) | 189 s |
+| model | block decks, model runs, tran 0.545 us at 20 ps of the whole receiver (KLU) | 4; 4 more under the c1_double fault | 287 to 539 s (ff_cold, where the mixer deck took 220 s); 210 to 685 s under the fault |
+| lodiv | tran, clock sweep 1.6 to 5 GHz | 4 | 42 s |
+| lodiv_start | tran 24 LO periods | 4, 10 samples at tt | 10 s |
+| lo | tran 12.5 ns | 4, 8 at the clock port's limits, 10 samples each at ff_cold and ss_cold, 4 more under a fault | 7 s |
+| noise, stab, amp, mixer | op, ac, noise | 4 to 16 each, stab 12 more under a fault | under 2 s |
+
+The spec group of signoff/aldpole.toml took 1812 s of wall time in S4 and its five faults 1258 s
+(the c1_double fault's four model runs most of it). The six cells' own configurations (DRC,
+LVS, extraction and one row each) took about 11 minutes of wall time together, 4.3 of them the
+DRC of aldpole_fbnet; the build before them (netlists, layout, extraction with the lumped
+resistance, the model's build) and the tests about 4 minutes. The same benches ran 20 to 40%
+longer in S4 than in S3 (the clean clone of commit f49c65c, earlier the same day, before KLU):
+the gain runs at tt took 292 s there against 422 s in S4, so the host's own speed moved that
+much between the two runs.
 
 The levers, each checked at its bench's worst corner against a tenth of its row's margin, as
 the decks state:
@@ -170,8 +192,9 @@ is 3.33 mA a side over 200 fingers.
 
 The row vcm_offset allows -5 to +5 mV. The amplifier's input finger has a gm/Id of 17 to
 22 /V over the corners, so 5 mV moves each amplifier's current by about 10%, under half of
-the +-25% spread of gm over which the network was sized. The figures below come from `signoff run
-signoff/aldpole_bias.toml` on the merged extraction of commit 236d758.
+the +-25% spread of gm over which the network was sized. The figures below come from
+signoff/aldpole_bias.toml in run S4 (clean clone of commit 59643e4), on the merged extraction;
+they are the same as in the cell's first run on commit 236d758.
 
 | corner | vcm_v | design_v | offset_mv | ibias_ua | ib_i_ua | ib_q_ua |
 |---|---|---|---|---|---|---|
@@ -211,15 +234,15 @@ fall of 111 ps gave a rise of 58.3 ps, so ss_hot sets the limit.
 | 8 | 115.1 | 126.4 | 59.9 |
 | 7 | 126.9 | 141.0 | 62.9 |
 
-The figures below come from `signoff run signoff/aldpole_lodrv.toml` on the merged extraction
-of the drawn driver (commit b84fee6).
+The figures below come from signoff/aldpole_lodrv.toml in run S4 (clean clone of commit
+59643e4), on the merged extraction of the drawn driver with its first-stage NMOS at 24 um.
 
 | corner | fall_ps | rise_ps |
 |---|---|---|
-| tt | 74.2 | 102.5 |
-| ss_cold | 81.3 | 136.3 |
-| ss_hot | 97.3 | 132.2 |
-| ff_cold | 55.2 | 81.5 |
+| tt | 74.1 | 102.9 |
+| ss_cold | 81.2 | 136.6 |
+| ss_hot | 97.2 | 132.8 |
+| ff_cold | 55.1 | 81.5 |
 
 ## 6. Lumped resistance of the drawn nets
 

@@ -134,55 +134,63 @@ leaves in its folder. After a sign-off (`make check`) they are rewritten from it
     make datasheet
 
 <!-- datasheet_table.py begin -->
-The figures below come from the sign-off run S1 of the README, the whole make check in the .ci/run of a clean clone of commit d865e89 on 2026-12-20. Min and max are over the corners and samples that a row runs at, with the corner (and sample) in parentheses. Typ is the figure at tt, or the mean of its samples there.
+The figures below come from the sign-off run S4 of the README, the whole make check in the .ci/run of a clean clone of commit 59643e4 on 2026-12-21. Min and max are over the corners and samples that a row runs at, with the corner (and sample) in parentheses. Typ is the figure at tt, or the mean of its samples there.
 
 | row | condition | min | typ | max | unit | limit | from | run |
 |---|---|---|---|---|---|---|---|---|
-| gain |  | 21.7 (ff_cold) | 22.3 | 22.9 (ss_cold) | dB | >= 14 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| rejection_80mhz |  | 34.8 (ff_cold) | 38.9 | 43.0 (ss_hot) | dB | >= 30 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| blocker_drop |  | 0.274 (ff_cold) | 0.304 | 0.615 (ss_cold) | dB | <= 1 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| s11 | LO 0.4 GHz | -13.1 (tt) | -13.1 | -12.1 (ss_hot) | dB | <= -8 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| s11 | LO 0.9 GHz | -11.0 (tt) | -11.0 | -9.86 (ss_hot) | dB | <= -8 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| noise_figure |  | 3.99 (ff_cold) | 4.49 | 5.30 (ss_hot) | dB | <= 7 | extracted bbamp, fbnet | build/signoff/aldpole |
-| bandwidth |  | 4.93 (ss_hot) | 6.36 | 8.23 (ff_cold) | MHz | 4 to 10 | model | build/signoff/aldpole |
-| power | tt | 43.1 (tt) | 43.1 | 43.1 (tt) | mW | <= 60 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| function_tt | tt | 0.0037 (tt) | 0.0037 | 0.0037 (tt) | deg | <= 3 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| function |  | 0.00024 (ff_cold) | 0.0037 | 0.037 (ss_cold) | deg | <= 3 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| stability | rs 25 ohm | 114.9 (ss_cold) | 121.0 | 122.2 (ff_cold) | deg | >= 45 | extracted bbamp, fbnet | build/signoff/aldpole |
-| stability | rs 50 ohm | 111.1 (ss_cold) | 116.0 | 117.1 (ff_cold) | deg | >= 45 | extracted bbamp, fbnet | build/signoff/aldpole |
-| stability | rs 100 ohm | 108.8 (ss_cold) | 113.1 | 114.3 (ff_cold) | deg | >= 45 | extracted bbamp, fbnet | build/signoff/aldpole |
-| cm_stability |  | 63.0 (ff_cold) | 65.8 | 68.4 (ss_cold) | deg | >= 45 | extracted bbamp, fbnet | build/signoff/aldpole |
-| startup |  | 0.062 (ff_cold) | 0.073 | 0.097 (ss_cold) | us | <= 2 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| model_agreement |  | 0.112 (ss_cold) | 0.186 | 0.186 (tt) | dB | <= 1 | model against extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| iip3_oob (stretch) |  | 26.1 (ss_hot) | 32.8 | 34.5 (ff_cold) | dBm | >= 20 | model | build/signoff/aldpole |
-| iq_mismatch (stretch) | 10 samples, tt | 0.03 (tt s4) | 0.147 | 0.332 (tt s7) | dB | <= 0.3 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
+| gain |  | 21.6 (ff_cold) | 22.2 | 22.8 (ss_cold) | dB | >= 14 | configured | build/signoff/aldpole |
+| rejection_80mhz |  | 35.0 (ff_cold) | 39.1 | 42.8 (ss_hot) | dB | >= 30 | configured | build/signoff/aldpole |
+| blocker_drop |  | 0.257 (tt) | 0.257 | 0.504 (ss_cold) | dB | <= 1 | configured | build/signoff/aldpole |
+| s11 | LO 0.4 GHz | -13.5 (tt) | -13.5 | -12.0 (ss_hot) | dB | <= -8 | configured | build/signoff/aldpole |
+| s11 | LO 0.9 GHz | -11.2 (tt) | -11.2 | -9.55 (ss_hot) | dB | <= -8 | configured | build/signoff/aldpole |
+| noise_figure |  | 4.19 (ff_cold) | 4.72 | 5.51 (ss_hot) | dB | <= 7 | configured | build/signoff/aldpole |
+| bandwidth |  | 4.93 (ss_hot) | 6.33 | 8.18 (ff_cold) | MHz | 4 to 10 | model | build/signoff/aldpole |
+| power | tt | 56.0 (tt) | 56.0 | 56.0 (tt) | mW | <= 60 | configured | build/signoff/aldpole |
+| function_tt | tt | 0.065 (tt) | 0.065 | 0.065 (tt) | deg | <= 3 | configured | build/signoff/aldpole |
+| function |  | 0.021 (ff_cold) | 0.065 | 0.131 (ss_cold) | deg | <= 3 | configured | build/signoff/aldpole |
+| stability | rs 25 ohm | 112.8 (ss_cold) | 119.2 | 120.0 (ff_cold) | deg | >= 45 | configured | build/signoff/aldpole |
+| stability | rs 50 ohm | 109.1 (ss_cold) | 114.2 | 115.1 (ff_cold) | deg | >= 45 | configured | build/signoff/aldpole |
+| stability | rs 100 ohm | 106.8 (ss_cold) | 111.3 | 112.3 (ff_cold) | deg | >= 45 | configured | build/signoff/aldpole |
+| cm_stability |  | 62.3 (ff_cold) | 65.3 | 67.8 (ss_hot) | deg | >= 45 | configured | build/signoff/aldpole |
+| startup |  | 0.069 (ff_cold) | 0.079 | 0.096 (ss_cold) | us | <= 2 | configured | build/signoff/aldpole |
+| model_agreement |  | 0.161 (ss_hot) | 0.231 | 0.234 (ff_cold) | dB | <= 1 | model against configured | build/signoff/aldpole |
+| iip3_oob (stretch) |  | 25.1 (ss_cold) | 34.2 | 37.7 (ff_cold) | dBm | >= 20 | model | build/signoff/aldpole |
+| iq_mismatch (stretch) | 10 samples, tt | 0.0023 (tt s4) | 0.044 | 0.123 (tt s2) | dB | <= 0.3 | configured | build/signoff/aldpole |
 
 The project's own rows, of signoff/aldpole.toml and of the drawn cells' configurations, are given below in the same way.
 
 | row | condition | min | typ | max | unit | limit | from | run |
 |---|---|---|---|---|---|---|---|---|
-| divider_fmax |  | 2.40 (ss_cold) | 3.40 | 4.60 (ff_cold) | GHz | >= 2.3 | extracted mixer | build/signoff/aldpole |
-| lo_overlap |  | 0 (tt) | 0 | 0 (tt) | ps | <= 0 | extracted mixer | build/signoff/aldpole |
-| lo_overlap_mismatch | 10 samples, ff_cold | 0 (ff_cold s1) |  | 0 (ff_cold s1) | ps | <= 0 | extracted mixer | build/signoff/aldpole |
-| lo_gap |  | 0.389 (ff_cold) | 1.09 | 4.34 (ss_cold) | % | <= 5 | extracted mixer | build/signoff/aldpole |
-| lo_gap_mismatch | 10 samples, ss_cold | 4.09 (ss_cold s3) |  | 4.82 (ss_cold s1) | % | <= 5 | extracted mixer | build/signoff/aldpole |
-| lodiv_escape |  | 0.148 (ff_cold) | 0.191 | 0.351 (ss_cold) | periods | <= 10 | extracted mixer | build/signoff/aldpole |
-| lodiv_escape_mismatch | 10 samples, tt | 0.179 (tt s5) | 0.191 | 0.206 (tt s10) | periods | <= 10 | extracted mixer | build/signoff/aldpole |
-| lo_edge |  | 38.3 (ff_cold) | 47.5 | 59.5 (ss_hot) | ps | <= 60 | extracted mixer | build/signoff/aldpole |
-| switch_vov |  | 0.334 (ss_cold) | 0.659 | 0.838 (ff_cold) | V | >= 0.3 | extracted | build/signoff/aldpole |
-| amp_headroom |  | 160.3 (ss_cold) | 212.8 | 212.8 (tt) | mV | >= 50 | extracted | build/signoff/aldpole |
-| amp_headroom_hot_low | 85 C, 1.62 V, ff_cold | -13.3 (ff_cold) |  | -13.3 (ff_cold) | mV | >= 50 | extracted | build/signoff/aldpole |
-| off_current |  | 0.983 (ff_cold) | 1.27 | 2.03 (ss_hot) | uA | <= 100 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| off_current_hot_low | 85 C, 1.62 V, ff_cold | 16.7 (ff_cold) |  | 16.7 (ff_cold) | uA | <= 100 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| restart |  | 0.107 (ff_cold) | 0.115 | 0.127 (ss_cold) | us | <= 2 | extracted mixer, bbamp, fbnet | build/signoff/aldpole |
-| mixer_ron |  | 3.43 (ff_cold) | 5.43 | 9.84 (ss_hot) | ohm | <= 11 | extracted | build/signoff/aldpole_mixer |
-| amp_headroom |  | 160.3 (ss_cold) | 212.8 | 212.8 (tt) | mV | >= 50 | extracted | build/signoff/aldpole_bbamp |
-| c2_c1_ratio |  | 1.47 (ss_cold) | 1.47 | 1.48 (ff_cold) |  | 1.44 to 1.5 | extracted | build/signoff/aldpole_fbnet |
+| divider_fmax |  | 2.40 (ss_cold) | 3.40 | 4.60 (ff_cold) | GHz | >= 2.3 | configured | build/signoff/aldpole |
+| lo_overlap |  | 11.5 (ff_cold) | 23.0 | 45.6 (ss_hot) | ps | >= 0 | configured | build/signoff/aldpole |
+| lo_overlap_mismatch | 10 samples, ff_cold | 9.26 (ff_cold s2) |  | 12.3 (ff_cold s7) | ps | >= 0 | configured | build/signoff/aldpole |
+| lo_overlap_clock_skew | skew -5e-12 | 7.46 (ff_cold) | 19.3 | 42.1 (ss_hot) | ps | >= 0 | configured | build/signoff/aldpole |
+| lo_overlap_clock_skew | skew 5e-12 | 6.93 (ff_cold) | 18.4 | 41.0 (ss_cold) | ps | >= 0 | configured | build/signoff/aldpole |
+| lo_overlap_clock_duty | duty 0.49 | 11.5 (ff_cold) | 22.9 | 45.4 (ss_hot) | ps | >= 0 | configured | build/signoff/aldpole |
+| lo_overlap_clock_duty | duty 0.51 | 6.93 (ff_cold) | 18.5 | 40.5 (ss_cold) | ps | >= 0 | configured | build/signoff/aldpole |
+| lo_gap_target (stretch) | ff_cold | 11.5 (ff_cold) |  | 11.5 (ff_cold) | ps | >= 10 | configured | build/signoff/aldpole |
+| lo_pulses |  | 8.00 (tt) | 8.00 | 8.00 (tt) | gates | >= 8 | configured | build/signoff/aldpole |
+| lo_gap |  | 1.19 (ff_cold) | 2.29 | 4.41 (ss_hot) | % | <= 5 | configured | build/signoff/aldpole |
+| lo_gap_mismatch | 10 samples, ss_cold | 4.10 (ss_cold s2) |  | 4.84 (ss_cold s10) | % | <= 5 | configured | build/signoff/aldpole |
+| lodiv_escape |  | 0.158 (ff_cold) | 0.199 | 0.353 (ss_cold) | periods | <= 10 | configured | build/signoff/aldpole |
+| lodiv_escape_mismatch | 10 samples, tt | 0.178 (tt s10) | 0.198 | 0.211 (tt s3) | periods | <= 10 | configured | build/signoff/aldpole |
+| lo_edge |  | 36.5 (ff_cold) | 45.0 | 55.7 (ss_hot) | ps | <= 60 | configured | build/signoff/aldpole |
+| switch_vov |  | 0.31 (ss_cold) | 0.618 | 0.788 (ff_cold) | V | >= 0.3 | configured | build/signoff/aldpole |
+| amp_headroom |  | 160.0 (ss_cold) | 212.9 | 212.9 (tt) | mV | >= 50 | configured | build/signoff/aldpole |
+| amp_headroom_hot_low | 85 C, 1.62 V, ff_cold | -13.2 (ff_cold) |  | -13.2 (ff_cold) | mV | >= 50 | configured | build/signoff/aldpole |
+| off_current |  | 2.90 (ff_cold) | 3.84 | 7.28 (ss_hot) | uA | <= 100 | configured | build/signoff/aldpole |
+| off_current_hot_low | 85 C, 1.62 V, ff_cold | 31.6 (ff_cold) |  | 31.6 (ff_cold) | uA | <= 100 | configured | build/signoff/aldpole |
+| restart |  | 0.105 (ff_cold) | 0.113 | 0.122 (ss_cold) | us | <= 2 | configured | build/signoff/aldpole |
+| lodiv_fmax |  | 2.40 (ss_cold) | 3.40 | 4.60 (ff_cold) | GHz | >= 2.3 | layout | build/signoff/aldpole_lodiv |
+| lodrv_fall |  | 55.1 (ff_cold) | 74.1 | 97.2 (ss_hot) | ps | <= 115 | layout | build/signoff/aldpole_lodrv |
+| mixer_ron |  | 5.14 (ff_cold) | 6.73 | 10.3 (ss_hot) | ohm | <= 11 | layout | build/signoff/aldpole_mixer |
+| amp_headroom |  | 160.0 (ss_cold) | 212.9 | 212.9 (tt) | mV | >= 50 | layout | build/signoff/aldpole_bbamp |
+| c2_c1_ratio |  | 1.47 (ss_cold) | 1.47 | 1.48 (ff_cold) |  | 1.44 to 1.5 | layout | build/signoff/aldpole_fbnet |
+| vcm_offset |  | -2.21 (ss_cold) | -0.664 | -0.051 (ff_cold) | mV | -5 to 5 | layout | build/signoff/aldpole_bias |
 
 The figures below are outside their limits.
 
-- iq_mismatch 0.332 dB (tt, sample 7, a stretch row)
-- amp_headroom_hot_low -13.3 mV (ff_cold, 85 C, 1.62 V)
+- amp_headroom_hot_low -13.2 mV (ff_cold, 85 C, 1.62 V)
 <!-- datasheet_table.py end -->
 
 ## 6. Curves
@@ -265,7 +273,7 @@ not a periodic noise analysis. The row noise_figure reads this curve at 3 MHz.
 Six cells are drawn: the divider, the LO driver (four instances), the mixer with the final
 halves of the LO drivers, the amplifier and the network (two instances each) and the bias. The
 areas below are from each drawn cell's own configuration (signoff/CELL.toml) in the sign-off
-run S4 of the README (commit @S4COMMIT@), where each gave SIGNOFF PASS with DRC clean and LVS
+run S4 of the README (commit 59643e4), where each gave SIGNOFF PASS with DRC clean and LVS
 matched. The nets between the cells are not drawn yet. The plots are made from the GDS by
 doc/plot_layout.py.
 
