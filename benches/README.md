@@ -95,7 +95,7 @@ below lists what each bench prints.
 | lodiv | aldpole_lodiv with its drivers and the mixer's final halves and switches | tran, clock 1.6 to 5 GHz in 0.2 GHz steps | fmax_ghz, latch_delay_ps |
 | lodiv_start | aldpole_lodiv with the same loads, forced to i = ib high, q = qb low | tran 24 LO periods, then measure.mode | escape_periods |
 | lodiv_cell | aldpole_lodiv alone, each phase into a bench-owned inverter of P 30 um and N 24 um (a driver's first stage) with its output open | tran, clock 1.6 to 5 GHz in 0.2 GHz steps, as lodiv | fmax_ghz, latch_delay_ps |
-| lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz, ckn skewed by {skew} and ckp at duty {duty}, measured at the eight gate nets lo0p to lo3n | tran | min_gap_ps (least signed spacing from each gate's fall to the next phase's rises at the switch threshold), gap_pct (largest spacing over the period), edge_ps, lo_power_mw, duty_pct, vth_switch_v |
+| lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz, ckn skewed by {skew} and ckp at duty {duty}, measured at the eight gate nets lo0p to lo3n | tran | min_gap_ps (least signed spacing from each gate's fall to the next phase's rises at the switch threshold), gap_pct (largest spacing over the period), edge_ps, lo_power_mw, duty_pct, vth_switch_v, pulsed_gates (gates whose pulse crosses the threshold; the others drop out of the figures before it) |
 | lodrv | aldpole_lodrv alone into two 243/81 um inverters on 240 um switches (kit devices), active-low 25% pulses at 0.9 GHz with 100 ps ramps | tran | fall_ps, rise_ps |
 | amp | aldpole_bbamp alone, with a bench copy of the bias block's replica for vcm (four 10/0.3 fingers at 66.7 uA), a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
 | mixer | aldpole_mixer, lob0 low (lo0 on) | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
@@ -283,7 +283,8 @@ Bench lo runs aldpole_lo (the drawn divider and four drawn drivers) into the dra
 gate nets at the threshold of a replica switch. The rows of the LO path judge its figures:
 lo_overlap, lo_overlap_mismatch (10 samples at ff_cold), lo_overlap_clock_skew (ckn 5 ps early
 and late), lo_overlap_clock_duty (ckp at 49 and 51%) and lo_gap_target on min_gap_ps; lo_gap and
-lo_gap_mismatch (10 samples at ss_cold) on gap_pct; lo_edge on edge_ps. The figures below are
+lo_gap_mismatch (10 samples at ss_cold) on gap_pct; lo_edge on edge_ps; lo_pulses on
+pulsed_gates (doc/notes/lo-bench-lost-phase.md). The figures below are
 from run S3.
 
 | corner | min_gap_ps | gap_pct | edge_ps | duty_pct | lo_power_mw | vth_switch_v |
