@@ -454,8 +454,8 @@ clock port answer. Unless a row names another run, figures are from run S4 of th
        extraction writes each gate net's lumped resistance (Magic's extresist of the
        unmerged cell, the fingers' poly as its distributed equivalent) into the merged
        netlist (layout/resist.tcl, measure/resistance.py, tests/test_resistance.py).
-     - Row lo_edge: 55.73 ps at ss_hot beyond 6.33 ohm a gate net, equal on all eight
-       (build/resist/aldpole_mixer/lumped.txt). Every transistor row runs on that netlist.
+     - Row lo_edge: 55.73 ps at ss_hot with 6.33 ohm lumped on each gate net, equal on
+       all eight (build/resist/aldpole_mixer/lumped.txt). Every transistor row runs on that netlist.
    * - D2
      - The non-overlap was tuned by one device's width: 4.3 ps at ff_cold, 1.75 ps with ckn
        6 ps late, an overlap with 10 ps; a 51.8% duty cycle moved the I and Q pulse widths
