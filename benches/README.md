@@ -6,17 +6,24 @@ The sign-off's CPU time and each bench's run time are recorded below, with the r
 ## 1. CPU time
 
 The budget is counted in gain runs: the whole sign-off's user time divided by the user time of
-one run of bench gain at tt, both measured on the same machine, at most 36. Both figures below
-come from run S4 of the README (the `.ci/run` of a clean clone of commit 59643e4 on 8 cores):
+one run of bench gain at tt, both measured on the same machine, at most 36. The figures below
+come from two runs on the same 8-core machine: S4, the `.ci/run` of a clean clone of commit
+59643e4 (the README's run), and S5, the same of commit 512604d, which changes only documents,
+plots, the datasheet's table script and the project's own pending rows, and gave the same verdicts and figures (s11 within
+0.0003 dB, model_agreement within 0.0004 dB).
 
-| figure | command | user time |
-|---|---|---|
-| whole sign-off | `time bash .ci/run` in the clean clone (install, netlists, layout and extraction, the model's build, the tests, then `signoff run` on the seven configurations in signoff/) | 256.6 CPU-minutes (62 minutes of wall time, 2.4 minutes of system time) |
-| one gain run at tt | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine | 6.58 CPU-minutes |
-| ratio | | 39.0 gain runs, against at most 36 |
+| figure | command | S4 | S5 |
+|---|---|---|---|
+| whole sign-off, user time | `time bash .ci/run` in the clean clone (install, netlists, layout and extraction, the model's build, the tests, then `signoff run` on the seven configurations in signoff/) | 256.6 CPU-minutes (62 minutes of wall time) | 223.8 CPU-minutes (52.5 minutes of wall time) |
+| one gain run at tt, user time | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine | 6.58 CPU-minutes | 6.86 CPU-minutes |
+| ratio | | 39.0 gain runs | 32.6 gain runs |
 
-The ratio is over the budget and stands in signoff/pending (sign_off_cost). Four levers were
-taken and are listed below; the largest that remain are the c1_double fault, whose four reruns
+The ratio is within the budget in S5 and over it in S4. The two sign-offs ran the same benches
+on the same circuits, and their user times differ by 15%. The gain runs at tt inside them took
+422 s (S4) and 404 s (S5), while the gain runs measured alone took 395 s and 411 s. So this
+host's speed moved during the runs by more than the budget's margin. The budget is not met with
+margin, and it stays in signoff/pending (sign_off_cost). Four levers were taken and are listed
+below; the largest that remain are the c1_double fault, whose four reruns
 of the model bench repeat its transistor gain run, which the bandwidth row does not read
 (13.4 minutes of its runs in S4), and the model's mixer deck at ff_cold, which took 220 s against
 under 10 s at the other corners. Run S3, which stopped after the main configuration (its new fault failed), took
