@@ -100,8 +100,8 @@ def db(ratio):
 def quadrature_error(in_phase, quadrature):
     """Signed phase of Q against I, less the convention's 90 degrees, as a magnitude
     in 0 to 180 degrees."""
-    lead = math.degrees(np.angle(quadrature / in_phase))
-    return abs((lead - Q_LEADS_I_DEG + 180.0) % 360.0 - 180.0)
+    q_phase_deg = math.degrees(np.angle(quadrature / in_phase))
+    return abs((q_phase_deg - Q_LEADS_I_DEG + 180.0) % 360.0 - 180.0)
 
 
 # ---- receiver outputs -----------------------------------------------------------
