@@ -519,9 +519,8 @@ clock port answer. Unless a row names another run, figures are from run S4 of th
        corners against a tenth of each row's margin; those five decks use KLU, checked
        against Sparse at ss_cold and ss_hot (benches/README.md, section 1).
      - Run S4: 256.6 CPU-minutes of user time against 6.58 for one gain run at tt
-       on the same machine, 39.0 gain runs; run S5 of the same circuits: 32.6. The host's
-       speed moved 15% between them, so the budget is not met with margin: pending
-       (sign_off_cost).
+       on the same machine, 39.0 gain runs; runs S5 and S6 of the same circuits: 32.6 and
+       40.2. Two of three are over the 36: pending (sign_off_cost).
    * - P1
      - A fixed resistance budget for the LO path contradicts lo_edge, and a slower rise than
        fall has no room because the rise sets lo_edge.

@@ -124,9 +124,9 @@ fbnet configuration's fault (one C2 unit left unconnected in the drawn network) 
 Each run leaves the figure of every corner in build/signoff/NAME/spec/values.csv, whose
 netlist column reads "configured": the netlists that the configuration names, here the
 extractions of every drawn cell. benches/README.md describes each bench and what it prints,
-and gives the sign-off's CPU time against the gain run. It was 39.0 gain runs in S4 and 32.6 in
-a second clean-clone run of the same circuits (S5, commit 512604d), against at most 36. The
-budget is not met with margin, and it stands in signoff/pending (sign_off_cost). The crossed corners of the
+and gives the sign-off's CPU time against the gain run. It was 39.0 gain runs in S4, 32.6 and 40.2
+in two later clean-clone runs of the same circuits (S5, S6), against at most 36. The budget is
+not met, and it stands in signoff/pending (sign_off_cost). The crossed corners of the
 specification's ranges are in doc/crossed_corners.md.
 
 ## 3. Getting started

@@ -18,11 +18,14 @@ plots, the datasheet's table script and the project's own pending rows, and gave
 | one gain run at tt, user time | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine | 6.58 CPU-minutes | 6.86 CPU-minutes |
 | ratio | | 39.0 gain runs | 32.6 gain runs |
 
-The ratio is within the budget in S5 and over it in S4. The two sign-offs ran the same benches
+A third clean-clone run, S6, of commit 914194f (a variable renamed in measure/tone.py, tests
+passing, same verdicts and rows) took 208.0 CPU-minutes (49.9 minutes of wall time) against
+5.18 for the gain run measured the same way after it: 40.2 gain runs. The ratio is within the
+budget in S5 and over it in S4 and S6. The two sign-offs ran the same benches
 on the same circuits, and their user times differ by 15%. The gain runs at tt inside them took
 422 s (S4) and 404 s (S5), while the gain runs measured alone took 395 s and 411 s. So this
-host's speed moved during the runs by more than the budget's margin. The budget is not met with
-margin, and it stays in signoff/pending (sign_off_cost). Four levers were taken and are listed
+host's speed moved during the runs by more than the budget's margin. The budget is not met, and it
+stays in signoff/pending (sign_off_cost). Four levers were taken and are listed
 below; the largest that remain are the c1_double fault, whose four reruns
 of the model bench repeat its transistor gain run, which the bandwidth row does not read
 (13.4 minutes of its runs in S4), and the model's mixer deck at ff_cold, which took 220 s against
