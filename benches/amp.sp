@@ -3,16 +3,19 @@
 * amp.sp  amplifier operating point, headroom and off state
 * ----------------------------------------------------------------------------
 
+* current into ibias, 16 to 24 uA
+.param ibias_dc = 20u
+
 * ---- supplies and bias ------------------------------------------------------
 * the vcm replica has its own supply, so idd is the amplifier's alone; ib and
 * the replica's current stop at 1.1 us and return at 4.1 us
 vamp   vdd    0      {vdd}
 vrep   vddr   0      {vdd}
-iib    ib     0      pwl(0 10u 1u 10u 1.1u 0 4u 0 4.1u 10u)
-irep   vddr   vcm    pwl(0 66.667u 1u 66.667u 1.1u 0 4u 0 4.1u 66.667u)
+iib    ib     0      pwl(0 {ibias_dc/2} 1u {ibias_dc/2} 1.1u 0 4u 0 4.1u {ibias_dc/2})
+irep   vddr   vcm    pwl(0 {ibias_dc*10/3} 1u {ibias_dc*10/3} 1.1u 0 4u 0 4.1u {ibias_dc*10/3})
 
-* vcm: the bias block's replica, four 10/0.3 input fingers at 66.7 uA
-* (1.67 uA/um)
+* vcm: the bias block's replica, four 10/0.3 input fingers at 66.7 uA with 20 uA
+* into ibias (1.67 uA/um)
 xrep   vcm    vcm    0      0      sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1
 +      ad=1.45 as=1.45 pd=10.29 ps=10.29 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=4 m=4
 

@@ -15,9 +15,12 @@
 .param vtone   = {sqrt(8*50*1e-3*10**(-40/10))}
 .param vblock  = 0
 
+* current into ibias, 16 to 24 uA
+.param ibias_dc = 20u
+
 * supply and bias
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  20u
+iib    vdd    ibias  {ibias_dc}
 
 * clock at 2 flo, 40 ps edges
 vckp   ckps   0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
@@ -38,10 +41,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* small signal alone; 0.25 us to settle, then the 0.35 us window of the fit. The
-* 12.5 ps step moved drop_db by 0.017 dB against 10 ps at ss_cold, under a tenth
-* of the row's 0.48 dB margin there.
-tran 12.5p 0.6u 0.25u 12.5p
+* small signal alone; 0.25 us to settle, then the 0.35 us window of the fit. At
+* ss_cold drop_db read 0.4915 dB with a 16 ps step, 0.5043 dB with 12.5 ps and
+* 0.5161 dB with 20 ps, and 12.5 ps read 0.017 dB above 10 ps, all within a tenth
+* of the row's 0.496 dB margin there; 16 ps took 409 s against 478 s for 12.5 ps,
+* side by side on one machine.
+tran 16p 0.6u 0.25u 16p
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 let rfp = v(xb.rfp)
 let rfn = v(xb.rfn)
@@ -54,7 +59,7 @@ wrdata small.txt src outip outin outqp outqn rfp rfn ampip ampin ampqp ampqn
 * with the 0 dBm blocker, sqrt(8 R P) peak
 alterparam vblock = 0.632456
 reset
-tran 12.5p 0.6u 0.25u 12.5p
+tran 16p 0.6u 0.25u 16p
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 let rfp = v(xb.rfp)
 let rfn = v(xb.rfn)

@@ -10,9 +10,12 @@
 .param flo  = 9e8
 .param vtone = {sqrt(8*50*1e-3*10**(-40/10))}
 
+* current into ibias, 16 to 24 uA
+.param ibias_dc = 20u
+
 * supply and bias
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  20u
+iib    vdd    ibias  {ibias_dc}
 
 * clock at 2 flo, 40 ps edges
 vckp   ckps   0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})
@@ -35,6 +38,7 @@ xthr   thrd thrg thrs thrs sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=48 ad=34.
 .save v(vdd) v(src) v(outip) v(outin) v(outqp) v(outqn) i(vdd) v(xb.xrx.vcm)
 +     v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p)
 +     v(xb.xrx.bbip) v(xb.xrx.bbin) v(xb.xrx.bbqp) v(xb.xrx.bbqn)
++     v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 
 .control
 set num_threads=1
@@ -52,7 +56,7 @@ meas tran vsup avg v(vdd) from=0.255u to=0.6u
 let power_mw = -iavg*vsup*1e3
 echo "power_mw = $&power_mw"
 
-* ---- what separates I from Q: LO pulses at the switch threshold, amplifier inputs ----
+* ---- what separates I from Q: LO pulses at the switch threshold, amplifier common modes ----
 * each phase is read at the gate of its switch from rfp
 let threshold = op1.threshold
 * A phase with no pulse prints no width: the rows judge the tones, and a
@@ -87,10 +91,16 @@ let sum = (v(xb.xrx.bbip) + v(xb.xrx.bbin))/2
 meas tran cm_i avg sum from=0.255u to=0.6u
 let sum = (v(xb.xrx.bbqp) + v(xb.xrx.bbqn))/2
 meas tran cm_q avg sum from=0.255u to=0.6u
+let sum = (v(xb.xrx.xbbi.outp) + v(xb.xrx.xbbi.outn))/2
+meas tran ocm_i avg sum from=0.255u to=0.6u
+let sum = (v(xb.xrx.xbbq.outp) + v(xb.xrx.xbbq.outn))/2
+meas tran ocm_q avg sum from=0.255u to=0.6u
 let offset_i_mv = offset_i*1e3
 let offset_q_mv = offset_q*1e3
 echo "cm_i_v = $&cm_i"
 echo "cm_q_v = $&cm_q"
+echo "ocm_i_v = $&ocm_i"
+echo "ocm_q_v = $&ocm_q"
 echo "offset_i_mv = $&offset_i_mv"
 echo "offset_q_mv = $&offset_q_mv"
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn)

@@ -8,6 +8,8 @@
 * at the cold corners starts again with gmin stepping, so the sweep runs in a
 * deck that holds nothing but the mixers it measures.
 
+.include benches/pad.spice
+
 vsupply vdd    0      {vdd}
 vzero   zero   0      {v0}
 
@@ -18,25 +20,34 @@ vzero   zero   0      {v0}
 * is hard on, and lob1..lob3 at or above it hold the other gates at 0 V. Inputs
 * at the rail instead would leave the halves near threshold at the low end of
 * the sweep, where the operating point needs gmin stepping at every point.
+* lob1..lob3 and the capacitance mixers' off inputs sit at 2.5 V (vhold), above
+* every gsw of the sweep: at ff_cold an on nfet_01v8 of the halves with Vds near
+* 0 and Vgs between about 1.4 and 2.1 V fails Newton at every point and needs
+* gmin stepping (1388 times, 137 s of the deck), and the ac analysis read cport
+* 3.5% low there; at 2.3, 2.5 and 2.7 V the deck needs none, cport agrees within
+* 0.001% and the switch table within 1e-9 (doc/notes/model-mixer-off-gate-band.md).
+vhold   hold   0      dc 2.5
 vgs     vgssrc 0      dc 0
 vds     vdssrc 0      dc 0
 egate   gsw    0      vol = 'v(zero) + v(vgssrc)'
 elobon  lobon  0      vol = 'min(0, v(gsw) - vdd)'
-eloboff loboff 0      vol = 'max(v(gsw), vdd)'
+eloboff loboff 0      vol = 'max(v(gsw), v(hold))'
 erf     rfd    0      vol = 'v(zero) + v(vdssrc)'
 vmrf    rfd    srf    0
 ezero   mrest0 0      vol = 'v(zero)'
 xswitch srf mrest0 lobon loboff loboff loboff mrest0 mrest0 mrest0 mrest0 gsw 0 aldpole_mixer
 
 * ---- mixer capacitance: the port with lo0 on, the baseband with all off ---------
+* cport includes the pad ring of the RF pin, as the transistor benches load it
 vcp     cpd    0      dc 0 ac 0
 ecpd    cpd1   0      vol = 'v(zero) + v(cpd)'
 vmcp    cpd1   crf    0
 ecbb    cbbd   0      vol = 'v(zero) + v(cpd)'
 vmcb    cbbd   cbb    0
 ecm0    cz     0      vol = 'v(zero)'
-xcport  crf cz 0 vdd vdd vdd cz cz cz cz vdd 0 aldpole_mixer
-xcbb    cz cz vdd vdd vdd vdd cbb cz cz cz vdd 0 aldpole_mixer
+xcport  crf cz 0 hold hold hold cz cz cz cz vdd 0 aldpole_mixer
+xcpad   crf vdd 0 rf_pad
+xcbb    cz cz hold hold hold hold cbb cz cz cz vdd 0 aldpole_mixer
 
 .control
 set num_threads=1

@@ -14,15 +14,20 @@
 * circuit are at the corner's temperature.
 
 
+.include benches/pad.spice
+
 .param rs    = 50
 .param gamma = 0.2026423672846756
 
 * KLU breaks .noise
 .option sparse
 
+* current into ibias, 16 to 24 uA
+.param ibias_dc = 20u
+
 * ---- supply and bias ----------------------------------------------------------
 vsup   vdd  0  {vdd}
-ibias  vdd  ibias  20u
+ibias  vdd  ibias  {ibias_dc}
 xbias  vdd 0 ibias ib_i ib_q vcm aldpole_bias
 vibq   ib_q 0  {vdd}
 
@@ -37,6 +42,13 @@ bswz   swz  0  v = v(vcm)
 vswp   swd  swp  dc 0 ac 0
 xsw    swp swz 0 vdd vdd vdd sws swz swz swz vdd 0 aldpole_mixer
 
+* ---- pad ring of an RF pin --------------------------------------------------------
+* A copy at vcm: its capacitance at the LO frequency adds to cport. The package's
+* 1 nH a pin is not in this network (signoff/pending, noise_stab_package_inductance).
+bpdd   pdd  0  v = v(vcm)
+vpad   pdd  pdp  dc 0 ac 0
+xpad   pdp  vdd 0 rf_pad
+
 * ---- port and balun -------------------------------------------------------------
 vsrc   src   0     dc 0 ac 1
 rsrc   src   pa    {rs}   temp=16.85
@@ -44,8 +56,10 @@ rwpri  pa    pri   0.5    temp=16.85
 ebal   sp    sn    pri 0 {sqrt(2)}
 vbal   sp    sp1   0
 fbal   pri   0     vbal {sqrt(2)}
-rwsp   sp1   rfp   0.5    temp=16.85
-rwsn   sn    rfn   0.5    temp=16.85
+rwsp   sp1   pkp   0.5    temp=16.85
+rwsn   sn    pkn   0.5    temp=16.85
+rpkp   pkp   rfp   0.1    temp=16.85
+rpkn   pkn   rfn   0.1    temp=16.85
 rdcp   rfp   0     1g     noisy=0
 rdcn   rfn   0     1g     noisy=0
 
@@ -74,13 +88,17 @@ rload  outip outin 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vswp) v(outip) v(outin) v(outp) v(outn)
+save i(vswp) i(vpad) v(outip) v(outin) v(outp) v(outn)
 
 * ---- port capacitance of the drawn mixer at the LO frequency -----------------------
 alter vswp acmag = 1
+alter vpad acmag = 1
 ac lin 1 900meg 900meg
-let cport_pf = 1e12*imag(-i(vswp))/(2*pi*900e6)
+let pad_pf   = 1e12*imag(-i(vpad))/(2*pi*900e6)
+let cport_pf = 1e12*imag(-i(vswp))/(2*pi*900e6) + pad_pf
 alter vswp acmag = 0
+alter vpad acmag = 0
+print pad_pf
 if cport_pf < 0.1 or cport_pf > 5
   echo "noise: port capacitance out of range: $&cport_pf pF"
   quit 1
@@ -90,7 +108,7 @@ set port_pf = "$&cport_pf"
 op
 let gamma   = 2/(pi*pi)
 let rsw_ohm = 2m/abs(i(vswp))
-let rside   = @rsrc[resistance] + 1
+let rside   = @rsrc[resistance] + 1.2
 let cport   = $port_pf*1e-12
 let wlo     = 2*pi*900e6
 let kshunt  = 4*gamma/(1 - 4*gamma)

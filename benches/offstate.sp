@@ -13,9 +13,12 @@
 
 .param flo = 9e8
 
+* current into ibias, 16 to 24 uA
+.param ibias_dc = 20u
+
 * supply; bias on, off at 0.15 us, on again at 0.45 us
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  pwl(0 20u 0.15u 20u 0.151u 0 0.45u 0 0.451u 20u)
+iib    vdd    ibias  pwl(0 {ibias_dc} 0.15u {ibias_dc} 0.151u 0 0.45u 0 0.451u {ibias_dc})
 
 * clock gated with the bias; stopped with ckp low, ckn high
 ven    en     0      pwl(0 1 0.15u 1 0.151u 0 0.45u 0 0.451u 1)

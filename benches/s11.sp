@@ -13,9 +13,12 @@
 
 .param vtone = {sqrt(8*50*1e-3*10**(-40/10))}
 
+* current into ibias, 16 to 24 uA
+.param ibias_dc = 20u
+
 * supply and bias
 vdd    vdd    0      {vdd}
-iib    vdd    ibias  20u
+iib    vdd    ibias  {ibias_dc}
 
 * clock at 2 flo, 40 ps edges
 vckp   ckps   0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})

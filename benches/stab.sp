@@ -11,12 +11,17 @@
 * ideal scaling. The amplifier and its network are the two cells of aldpole_bb,
 * split at the amplifier input for the probe.
 
+.include benches/pad.spice
+
 .param rs    = 50
 .param gamma = 0.2026423672846756
 
+* current into ibias, 16 to 24 uA
+.param ibias_dc = 20u
+
 * ---- supply and bias ----------------------------------------------------------
 vsup   vdd  0  {vdd}
-ibias  vdd  ibias  20u
+ibias  vdd  ibias  {ibias_dc}
 xbias  vdd 0 ibias ib_i ib_q vcm aldpole_bias
 vibq   ib_q 0  {vdd}
 
@@ -31,6 +36,13 @@ bswz   swz  0  v = v(vcm)
 vswp   swd  swp  dc 0 ac 0
 xsw    swp swz 0 vdd vdd vdd sws swz swz swz vdd 0 aldpole_mixer
 
+* ---- pad ring of an RF pin --------------------------------------------------------
+* A copy at vcm: its capacitance at the LO frequency adds to cport. The package's
+* 1 nH a pin is not in this network (signoff/pending, noise_stab_package_inductance).
+bpdd   pdd  0  v = v(vcm)
+vpad   pdd  pdp  dc 0 ac 0
+xpad   pdp  vdd 0 rf_pad
+
 * ---- port and balun -------------------------------------------------------------
 * controlled sources: the coupled inductors of the transient benches would
 * short the port at a baseband frequency
@@ -40,8 +52,10 @@ rwpri  pa    pri   0.5
 ebal   sp    sn    pri 0 {sqrt(2)}
 vbal   sp    sp1   0
 fbal   pri   0     vbal {sqrt(2)}
-rwsp   sp1   rfp   0.5
-rwsn   sn    rfn   0.5
+rwsp   sp1   pkp   0.5
+rwsn   sn    pkn   0.5
+rpkp   pkp   rfp   0.1
+rpkn   pkn   rfn   0.1
 rdcp   rfp   0     1g
 rdcn   rfn   0     1g
 
@@ -85,14 +99,18 @@ rload  outip outin 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vswp) v(outp) v(outn) v(outip) v(outin) v(pa) i(vsrc) v(bbip) v(bbin) v(gip) v(gin) i(vprp) i(vprn) v(cms) v(cmi) i(vprc)
+save i(vswp) i(vpad) v(outp) v(outn) v(outip) v(outin) v(pa) i(vsrc) v(bbip) v(bbin) v(gip) v(gin) i(vprp) i(vprn) v(cms) v(cmi) i(vprc)
 
 * ---- switch and shunt resistance ----------------------------------------------------
 * ---- port capacitance of the drawn mixer at the LO frequency -----------------------
 alter vswp acmag = 1
+alter vpad acmag = 1
 ac lin 1 900meg 900meg
-let cport_pf = 1e12*imag(-i(vswp))/(2*pi*900e6)
+let pad_pf   = 1e12*imag(-i(vpad))/(2*pi*900e6)
+let cport_pf = 1e12*imag(-i(vswp))/(2*pi*900e6) + pad_pf
 alter vswp acmag = 0
+alter vpad acmag = 0
+print pad_pf
 if cport_pf < 0.1 or cport_pf > 5
   echo "stab: port capacitance out of range: $&cport_pf pF"
   quit 1
@@ -101,7 +119,7 @@ set port_pf = "$&cport_pf"
 
 op
 let rsw_ohm = 2m/abs(i(vswp))
-let rside   = @rsrc[resistance] + 1
+let rside   = @rsrc[resistance] + 1.2
 let gamma   = 2/(pi*pi)
 let cport   = $port_pf*1e-12
 let wlo     = 2*pi*900e6
@@ -125,7 +143,7 @@ alter vsrc acmag = 1
 ac dec 40 100k 1g
 let gain  = mag(v(outip) - v(outin))/0.5
 let zport = v(pa)/(-i(vsrc))
-let s11   = db((zport - op1.rside + 1)/(zport + op1.rside - 1))
+let s11   = db((zport - op1.rside + 1.2)/(zport + op1.rside - 1.2))
 meas ac g1m  find gain at=1e6
 meas ac g3m  find gain at=3e6
 meas ac g80m find gain at=80e6

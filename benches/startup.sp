@@ -13,9 +13,12 @@
 
 .param flo = 9e8
 
+* current into ibias, 16 to 24 uA
+.param ibias_dc = 20u
+
 * supply and bias ramp in 100 ns
 vdd    vdd    0      pwl(0 0 100n {vdd})
-iib    vdd    ibias  pwl(0 0 100n 20u)
+iib    vdd    ibias  pwl(0 0 100n {ibias_dc})
 
 * clock at 2 flo, 40 ps edges
 vckp   ckps   0      pulse(0 {vdd} {0.25/flo} 40p 40p {0.25/flo-40p} {0.5/flo})

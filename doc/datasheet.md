@@ -61,9 +61,9 @@ The ports of aldpole_rx (spice/aldpole_rx.spice) are listed below in netlist ord
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| rfp, rfn | input | differential RF input, driven from the floating secondary of a 1:sqrt2 balun; the baseband sets its common mode through the switches |
+| rfp, rfn | input | differential RF input, driven from the floating secondary of a 1:sqrt2 balun; the baseband sets its common mode through the switches. These two are package pins (section 4.3) |
 | ckp, ckn | input | differential clock at twice the LO frequency, rail to rail (section 4.1) |
-| ibias | input | bias current of 20 uA, sourced into the pin |
+| ibias | input | bias current of 16 to 24 uA, sourced into the pin |
 | outip, outin | output | differential I baseband output |
 | outqp, outqn | output | differential Q baseband output |
 
@@ -82,7 +82,8 @@ the load and source given here.
 | temperature | -20 | 27 | 85 | C |
 | clock frequency (2 fLO) | 0.8 | 1.8 | 1.8 | GHz |
 | clock edges (10 to 90%) | | 40 | 40 | ps |
-| bias current into ibias | | 20 | | uA |
+| bias current into ibias | 16 | 20 | 24 | uA |
+| pad ring capacitance on rfp or rfn, each to ground | | | 0.3 | pF |
 | source impedance, through the 1:sqrt2 balun | | 50 | | ohm |
 | load on each output pin | | 1 | | pF |
 | load across each output pair | | 10 | | kohm |
@@ -107,7 +108,21 @@ phases above 0 at every corner with the skew at -5 and +5 ps and the duty cycle 
 
 The benches drive the clock through 50 ohm from rail-to-rail sources. The balun of the benches
 has 0.5 and 1 ohm windings, and the ideal balun of the time-invariant benches (noise, stab) is
-made of controlled sources with the same winding resistance.
+made of controlled sources with the same winding resistance. The bias current is 20 uA unless
+a row names 16 or 24 uA.
+
+### 4.3 RF pins and package
+
+rfp and rfn leave the die through pads. The pad ring may put at most 0.3 pF on each, to
+ground, for its protection (1 kV HBM), pad and route. Every whole-receiver bench takes each
+RF pin through 1 nH and 0.1 ohm of package and loads its die side with the kit's pad diodes
+(sky130_fd_pr__diode_pw2nd_11v0 to vss and sky130_fd_pr__diode_pd2nw_11v0 to vdd, each 125 um2
+with a 255 um perimeter) and 0.1 pF of pad and route (benches/pad.spice). At the pin's common mode
+that load is 0.30 pF at tt, 0.33 pF at ss_hot and 0.27 pF at ff_cold. The HBM level of these
+diodes is not simulated. The time-invariant benches add the load's capacitance to the port
+capacitance and the package's resistance to the windings, but not its inductance, and the
+model takes the load's capacitance but no package. ckp, ckn, ibias and the outputs are nets
+of the SoC and take no package; vdd and vss are still ideal in every bench.
 
 Figures are given at four corners, which pair the process with its worst supply and
 temperature. The passives move with the process, as the table below states.
