@@ -42,7 +42,8 @@ rload  yp     yn     10k
 * ---- replicas ---------------------------------------------------------------
 * One finger of each saturated device, its terminals copied from the cell's
 * nets through buffers so that no replica current reaches the amplifier.
-* tail, pg, eo, cs and em are labelled in the layout.
+* tail, pg, eo, cs and em are labelled in the layout. The PMOS inputs' body
+* is vdd, as in the cell.
 ecvdd  c_vdd  0  vdd       0  1
 ecinp  c_inp  0  inp       0  1
 ecinn  c_inn  0  inn       0  1
@@ -57,14 +58,14 @@ eceo   c_eo   0  xamp.eo   0  1
 eccs   c_cs   0  xamp.cs   0  1
 ecem   c_em   0  xamp.em   0  1
 
-.param ad10=2.9  pd10=20.58 ad2=0.58 pd2=4.58
+.param ad10=2.9  pd10=20.58 ad4=1.16 pd4=8.58
 xrmn1  c_outp c_inp  0      0      sky130_fd_pr__nfet_01v8_lvt L=0.3  W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xrmn2  c_outn c_inn  0      0      sky130_fd_pr__nfet_01v8_lvt L=0.3  W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xrmp1  c_outp c_inp  c_tail c_tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
+xrmp1  c_outp c_inp  c_tail c_vdd  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xrmp2  c_outn c_inn  c_tail c_tail sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
+xrmp2  c_outn c_inn  c_tail c_vdd  sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xrmt   c_tail c_pg   c_vdd  c_vdd  sky130_fd_pr__pfet_01v8     L=0.5  W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
@@ -80,10 +81,10 @@ xrmb   c_ib   c_ib   c_vdd  c_vdd  sky130_fd_pr__pfet_01v8     L=1    W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 xrmdr  c_pg   c_eo   0      0      sky130_fd_pr__nfet_01v8     L=0.5  W=10 nf=1
 +      ad={ad10} as={ad10} pd={pd10} ps={pd10} nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xrmc3  c_em   c_em   0      0      sky130_fd_pr__nfet_01v8     L=2    W=2  nf=1
-+      ad={ad2} as={ad2} pd={pd2} ps={pd2} nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xrmc4  c_eo   c_em   0      0      sky130_fd_pr__nfet_01v8     L=2    W=2  nf=1
-+      ad={ad2} as={ad2} pd={pd2} ps={pd2} nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xrmc3  c_em   c_em   0      0      sky130_fd_pr__nfet_01v8     L=2    W=4  nf=1
++      ad={ad4} as={ad4} pd={pd4} ps={pd4} nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xrmc4  c_eo   c_em   0      0      sky130_fd_pr__nfet_01v8     L=2    W=4  nf=1
++      ad={ad4} as={ad4} pd={pd4} ps={pd4} nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xrrs   c_outp c_cm   0      sky130_fd_pr__res_high_po W=0.35 L=19.1 mult=1 m=1
 
 .control

@@ -18,8 +18,8 @@ set tail_row_nf  40
 set diode        {w 10   l 0.5   nf 3}    ;# MD, regular Vt
 set cm_source    {w 10   l 1     nf 2}    ;# MC0
 set cm_pair      {w 10   l 1     nf 10}   ;# MC1 MC2 and two dummies
-set cm_mirror    {w 2    l 2     nf 10}   ;# MC3 MC4 and two dummies
-set driver       {w 10   l 0.5   nf 2}    ;# MDR
+set cm_mirror    {w 4    l 2     nf 10}   ;# MC3 MC4 and two dummies
+set driver       {w 10   l 0.5   nf 8}    ;# MDR
 set pullup       {w 10   l 0.15  nf 1}    ;# MPU
 set ib_diode     {w 10   l 1     nf 1}    ;# MB
 set detector     {w 10   l 1     nf 1}    ;# MDET
@@ -151,7 +151,8 @@ proc bus {net y1 y2} {
 # A band is a row of devices whose gates (or lower resistor heads) drop to the
 # buses below and whose diffusion strips (or upper heads) rise to the buses
 # above. With over set, the upper buses run across the devices themselves.
-# Strips on the ring's net are carried over the guard ring and tied to it.
+# Strips on the ring's net are carried over the guard ring and tied to it. A
+# ring with no strip on its net is tied at its two upper corners to its bus.
 
 set cursor 0
 
@@ -264,6 +265,28 @@ proc band {devices below above {over 0}} {
             }
         }
 
+        # ring corners up
+        if {$ring ni $strips} {
+            set target {}
+            foreach {bnet y1 y2} $layout_above {
+                if {$bnet eq $ring} {
+                    set target [list [expr {$y1 + $shift}] [expr {$y2 + $shift}]]
+                    break
+                }
+            }
+            if {$target eq {}} {
+                error "band: no bus $ring above to tie the ring to"
+            }
+            lassign [dict get $shape box] bx1 by1 bx2 by2
+            lassign $target ty1 ty2
+            foreach cx [list [expr {$bx1 + $ox + 59}] [expr {$bx2 + $ox - 59}]] {
+                rect metal1 [expr {$cx - 23}] [expr {min($r1 - 12, $ty1 + 14)}] \
+                    [expr {$cx + 23}] [expr {max($r2 + 12, $ty2 - 14)}]
+                rect viali [expr {$cx - 17}] $r1 [expr {$cx + 17}] $r2
+                via1_on $cx $ty1 $ty2
+            }
+        }
+
         # gates down
         foreach {gx gy1 gy2} [dict get $shape gates] net $gates {
             if {$net eq "-"} continue
@@ -292,9 +315,11 @@ band [list [list res $sense {vss outp outn vss} {vss cms cms vss} vss]] \
 
 # ---- input rows ---------------------------------------------------------------
 # Unit pattern A B B A: A is MN1/MP1 (gate inp, drain outp), B is MN2/MP2. The
-# end fingers are dummies on the source net.
+# end fingers are dummies on the source net. The PMOS rows' ring, and so the
+# well of the pair and its dummies, is on vdd: the body effect gives the pair
+# the Vsd it needs when hot.
 
-proc input_row {model size source} {
+proc input_row {model size source {well ""}} {
     global input_abba
     set strips [list $source]
     set gates [list $source]
@@ -312,7 +337,10 @@ proc input_row {model size source} {
     lappend strips $source $source
     lappend gates $source
     dict set size nf [llength $gates]
-    return [list $model $size $strips $gates $source]
+    if {$well eq ""} {
+        set well $source
+    }
+    return [list $model $size $strips $gates $well]
 }
 
 # The gate bus next to the fingers has shorter stubs, so inp and inn take that
@@ -325,8 +353,8 @@ for {set row 0} {$row < $input_rows} {incr row} {
 }
 for {set row 0} {$row < $input_rows} {incr row} {
     set gates [expr {$row % 2 ? {inp 0.5 inn 0.5} : {inn 0.5 inp 0.5}}]
-    band [list [input_row sky130_fd_pr__pfet_01v8_lvt $input_p tail]] \
-        [concat $gates {tail 0.5}] {tail 2.8 outp 2.8 outn 2.8} 1
+    band [list [input_row sky130_fd_pr__pfet_01v8_lvt $input_p tail vdd]] \
+        [concat $gates {tail 0.5}] {tail 2.8 outp 2.8 outn 2.8 vdd 0.5} 1
 }
 
 # ---- tail rows ----------------------------------------------------------------
@@ -372,7 +400,8 @@ band [list \
     [list sky130_fd_pr__nfet_01v8 $cm_mirror \
         {vss vss em vss eo vss eo vss em vss vss} \
         {vss em em em em em em em em vss} vss] \
-    [list sky130_fd_pr__nfet_01v8 $driver     {vss pg vss} {eo eo}  vss] \
+    [list sky130_fd_pr__nfet_01v8 $driver     {vss pg vss pg vss pg vss pg vss} \
+        {eo eo eo eo eo eo eo eo} vss] \
     [list sky130_fd_pr__nfet_01v8 $inverter_n {detn vss}   {det}    vss] \
     [list sky130_fd_pr__nfet_01v8 $clamp      {eo vss}     {detn}   vss]] \
     {em 0.5 eo 0.5 det 0.5 detn 0.5 vss 0.5} {vss 0.8 em 0.5 eo 0.5 pg 0.8 detn 0.5}
