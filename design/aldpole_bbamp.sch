@@ -45,8 +45,8 @@ C {lab_wire.sym} 600 -300 0 0 {name=l3 sig_type=std_logic lab=pg}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -100 0 0 {name=MDR W=80 L=0.5 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {driver: 125 uA into the diode at tt,
 Vds 0.32 V at ss_cold (pg)
-80/0.5: its Vgs sets eo, low enough hot
-for MC1 (fs, 85 C, 1.62 V: 0.69 V at 60/0.5)} 60 30 0 0 0.25 0.25 {}
+80/0.5: eo equals its Vgs, 0.67 V at fs, 85 C,
+1.62 V, which keeps MC1 saturated (0.76 V at 20/0.5)} 60 30 0 0 0.25 0.25 {}
 N 180 -100 190 -100 {lab=vss}
 N 190 -100 190 -70 {lab=vss}
 N 190 -70 180 -70 {lab=vss}
@@ -70,8 +70,9 @@ N 920 -220 1380 -220 {lab=tail}
 C {lab_wire.sym} 1000 -220 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -150 0 0 {name=MP1 W=2000 L=0.35 nf=200 mult=1 ad=290.0 as=292.9 pd=2058.0 ps=2078.58 nrd=0.000145 nrs=0.000145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {input p: 1.6 uA/um
-body on vdd: the body effect raises Vsg, and with it Vsd,
-which equals Vsg through RF (0.21 V hot with the body on tail)} 380 -235 0 0 0.25 0.25 {}
+body on vdd: Vsd equals Vsg through RF,
+and the body effect raises both to 0.33 V
+at fs, 85 C, 1.62 V (0.21 V, body on tail)} 380 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 50 0 0 {name=MN1 W=2000 L=0.3 nf=200 mult=1 ad=290.0 as=292.9 pd=2058.0 ps=2078.58 nrd=0.000145 nrs=0.000145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {input n: 1.6 uA/um, Vgs = vcm, density of the replica
 gm 98 mS a side with MP1 (amp, tt)} 380 60 0 0 0.25 0.25 {}
@@ -146,8 +147,9 @@ so a bench can open the CM loop there.
 C {sky130_fd_pr/nfet_01v8.sym} 2240 50 0 1 {name=MC3 W=16 L=2 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 50 0 0 {name=MC4 W=16 L=2 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {mirror load: 16/2, twice the area of 8/2;
-its lower Vgs keeps em near eo, so MC2 stays
-saturated hot (fs, 85 C, 1.62 V)} 2160 190 0 0 0.25 0.25 {}
+em sits 26 mV below eo at fs, 85 C, 1.62 V
+(52 mV with 8/2 and MDR 20/0.5),
+which keeps MC2 saturated} 2160 190 0 0 0.25 0.25 {}
 N 2220 -150 2230 -150 {lab=cs}
 N 2230 -150 2230 -180 {lab=cs}
 N 2230 -180 2220 -180 {lab=cs}

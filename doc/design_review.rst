@@ -209,10 +209,11 @@ README's results.
        1.62 V.
      - serious
      - Tail and mirror diode on regular-threshold devices (amp-tail-leakage-hot.md); the
-       headroom has no mend that keeps the locked corners.
-     - doc/crossed_corners.md (off_ua 5.9 uA at fs, 85 C, 1.62 V, a run of commit
-       3d7bb31); own rows off_current_hot_low (16.7 uA in the sign-off run) and
-       amp_headroom_hot_low (-13.3 mV, pending).
+       input pair's body on vdd, MDR 80/0.5 and MC3/MC4 16/2 for the headroom
+       (amp-headroom-hot-low.md).
+     - doc/crossed_corners.md (off_ua and amp_headroom at both crossings, runs of commit
+       16daf2e); own rows off_current_hot_low and amp_headroom_hot_low (104.2 mV in a run
+       of bench amp, not yet in a sign-off run).
 
 3. Checked and holding
 ======================
@@ -547,6 +548,7 @@ pins without protection or pad capacitance), D5 (I/Q gain error following the in
 mode), D7 (bias current range), D8 and P4 (LO supply and decoupling), M1 to M5 (the model's
 IIP3, its blocker mechanism, the fitted Q, its tests, the datasheet's figures and contents),
 and V4 and V5 (the tone fit's residual, bench lo's switch terminals). None of them was worked
-with the drawing of the LO path: each stands in signoff/pending (amp_headroom_hot_low,
-crossed_amp_headroom_fs_hot, package_and_pins, bias_current_range, lo_supply) or is left to
-the review of the model, and none is covered by a run here.
+with the drawing of the LO path: each stands in signoff/pending (package_and_pins,
+bias_current_range, lo_supply) or is left to the review of the model, and none is covered by
+a run here. D3 was worked afterwards (amp-headroom-hot-low.md), and its two pending rows
+were dropped.

@@ -24,10 +24,14 @@ corners, and they are run by hand outside the sign-off:
 
 Each block's shortest bench ran once at every crossed corner, nominal (no mismatch), with the
 drawn mixer, amplifier and network as their merged extractions and the LO chain and bias as
-schematics. The LO chain, mixer and noise figures are from runs of commit 3d7bb31, the
-amplifier and loop figures from runs of commit 5a09691 (regular-threshold tail,
-amp-tail-leakage-hot.md, and the CMFB pair sized for matching, cmfb-offset-iq-gain.md); the
-limits are those of the rows named.
+schematics. The LO chain, mixer and noise figures are from runs of commit 3d7bb31. The
+amplifier (bench amp) and loop (bench stab) figures are from runs of commit 16daf2e, with the
+PMOS input pair's body on vdd, MDR 80/0.5 and MC3/MC4 16/2 (amp-headroom-hot-low.md):
+
+    signoff sim benches/crossed.toml amp --corner NAME,... --samples 0
+    signoff sim benches/crossed.toml stab --corner NAME,... --samples 0
+
+The limits are those of the rows named.
 
 The table below gives the LO chain (benches lo, lodiv and lodiv_start).
 
@@ -45,44 +49,48 @@ The table below gives the mixer (bench mixer) and the amplifier (bench amp).
 
 | corner | vov_v (0.3) | ron_ohm | cport_pf | headroom_mv (50) | gm_ms | ro_ohm | off_ua |
 |---|---|---|---|---|---|---|---|
-| ss_cold_rclow | 0.334 | 8.01 | 0.83 | 160.3 | 110.4 | 235 | 0.028 |
-| ff_hot_low | 0.646 | 6.97 | 0.78 | -13.3 | 77.7 | 181 | 0.021 |
-| ff_cold_rchigh | 0.838 | 3.43 | 0.75 | 205.8 | 108.9 | 200 | 0.021 |
-| sf_cold_low | 0.500 | 5.35 | 0.73 | 165.6 | 112.4 | 227 | 0.028 |
-| sf_hot_low | 0.667 | 7.15 | 0.75 | 231.0 | 88.9 | 240 | 0.023 |
-| fs_cold_low | 0.307 | 8.24 | 0.90 | 148.8 | 105.7 | 207 | 0.019 |
-| fs_hot_low | 0.474 | 9.89 | 0.88 | -72.2 | 70.0 | 157 | 0.023 |
+| ss_cold_rclow | 0.334 | 8.01 | 0.83 | 111.0 | 114.6 | 232 | 0.087 |
+| ff_hot_low | 0.646 | 6.97 | 0.78 | 104.2 | 89.4 | 204 | 0.081 |
+| ff_cold_rchigh | 0.838 | 3.43 | 0.75 | 315.1 | 115.8 | 201 | 0.073 |
+| sf_cold_low | 0.500 | 5.35 | 0.73 | 135.4 | 116.3 | 226 | 0.087 |
+| sf_hot_low | 0.667 | 7.15 | 0.75 | 291.6 | 92.5 | 239 | 0.101 |
+| fs_cold_low | 0.307 | 8.24 | 0.90 | 237.0 | 111.5 | 207 | 0.077 |
+| fs_hot_low | 0.474 | 9.89 | 0.88 | 54.1 | 86.8 | 204 | 0.085 |
 
 The table below gives the baseband loop in the time-invariant network (bench stab, the worst
 of rs = 25, 50 and 100 ohm for the margins, rs = 50 ohm for the network's gain and bandwidth)
-and the noise estimate (bench noise).
+and the noise estimate (bench noise). The noise figures are those of commit 3d7bb31, with the
+amplifier as it was before commit 16daf2e; bench noise was not run again.
 
 | corner | pm_deg (45) | cm_pm_deg (45) | net_gain_db | net_bw_mhz | nf_db (7) |
 |---|---|---|---|---|---|
-| ss_cold_rclow | 114.1 | 65.1 | 21.3 | 8.26 | 4.23 |
-| ff_hot_low | 125.8 | 87.3 | 19.4 | 7.98 | 5.43 |
-| ff_cold_rchigh | 109.0 | 66.4 | 22.8 | 5.58 | 3.90 |
-| sf_cold_low | 110.8 | 66.6 | 22.4 | 6.64 | 4.00 |
-| sf_hot_low | 115.0 | 65.8 | 21.6 | 6.31 | 5.12 |
-| fs_cold_low | 112.2 | 67.5 | 21.7 | 6.63 | 4.22 |
-| fs_hot_low | 126.7 | 119.4 | 18.8 | 6.51 | 5.74 |
+| ss_cold_rclow | 111.2 | 57.5 | 21.3 | 8.30 | 4.23 |
+| ff_hot_low | 117.8 | 60.6 | 20.4 | 7.97 | 5.43 |
+| ff_cold_rchigh | 105.8 | 58.8 | 23.0 | 5.56 | 3.90 |
+| sf_cold_low | 108.0 | 59.1 | 22.5 | 6.64 | 4.00 |
+| sf_hot_low | 112.4 | 58.5 | 21.8 | 6.33 | 5.12 |
+| fs_cold_low | 109.0 | 59.2 | 21.9 | 6.66 | 4.22 |
+| fs_hot_low | 114.9 | 65.4 | 20.9 | 6.39 | 5.74 |
 
 ## 3. What failed
 
-Every block works at every crossed corner. Two figures miss a row's limit there:
+Every block works at every crossed corner. Two figures missed a row's limit there, and both are
+now met:
 
 - The amplifier's off-state current at fs, 85 C, 1.62 V was 51 uA (bench amp), and the whole
   receiver's off_ua 107 uA against the 100 uA of off_current, from the leakage of the lvt tail
   device. The tail and its mirror diode are now regular-threshold devices
-  (amp-tail-leakage-hot.md): bench amp gives at most 0.03 uA at every crossed corner, and the
-  receiver's offstate bench 5.9 uA at fs and 16.1 uA at ff, 85 C, 1.62 V (restart within
-  0.114 us, runs of commit 3d7bb31 with the longer off state of that commit). The ff crossing
-  is kept as the own row off_current_hot_low, 16.7 uA in the sign-off run of the README.
-- amp_headroom is negative at ff and fs, 85 C, 1.62 V (-13.3 and -72.2 mV against 50 mV). The
-  PMOS input pair's Vsd equals its Vsg, 0.23 V there, which puts the pair at the knee of its
-  output curve: its gm/gds falls from 10 at tt to about 4, and the CMFB pair MC1 keeps only
-  8.5 mV at ff. The amplifier's ro falls to 157 ohm and the network's gain to 18.8 dB, and
-  every receiver row still holds in the network and in the offstate bench. No
-  change that mends it without costing the locked corners was found (amp-tail-leakage-hot.md),
-  so the case stands in signoff/pending, and the ff crossing is kept as the own row
-  amp_headroom_hot_low of signoff/aldpole.toml.
+  (amp-tail-leakage-hot.md). With commit 16daf2e bench amp gives at most 0.10 uA at every
+  crossed corner, and the receiver's offstate bench 18.4 uA at fs and 34.8 uA at ff, 85 C,
+  1.62 V, with restarts within 0.110 us
+  (`signoff sim benches/crossed.toml offstate --corner ff_hot_low,fs_hot_low --samples 0`).
+  The bench's window closes 0.3 us after the bias stops, while the input pair's nodes still
+  fall and draw their junction current from its vdd well (amp-headroom-hot-low.md). The ff
+  crossing is kept as the own row off_current_hot_low.
+- amp_headroom was negative at ff and fs, 85 C, 1.62 V (-13.2 and -72.0 mV against 50 mV).
+  The PMOS input pair's Vsd equals its Vsg, 0.21 V at fs with its body on tail, and eo, which
+  must equal the driver's hot Vgs, put the CMFB pair MC1 below saturation at fs. With the
+  pair's body on vdd, MDR 80/0.5 and MC3/MC4 16/2 (commit 16daf2e, amp-headroom-hot-low.md)
+  bench amp gives 104.2 mV at ff and 54.1 mV at fs, where the input pair sets the figure. The
+  ff crossing stays the own row amp_headroom_hot_low of signoff/aldpole.toml. The blocker
+  bench has not been run at the two crossings with this change.
