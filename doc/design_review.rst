@@ -548,7 +548,63 @@ pins without protection or pad capacitance), D5 (I/Q gain error following the in
 mode), D7 (bias current range), D8 and P4 (LO supply and decoupling), M1 to M5 (the model's
 IIP3, its blocker mechanism, the fitted Q, its tests, the datasheet's figures and contents),
 and V4 and V5 (the tone fit's residual, bench lo's switch terminals). None of them was worked
-with the drawing of the LO path: each stands in signoff/pending (package_and_pins,
-bias_current_range, lo_supply) or is left to the review of the model, and none is covered by
-a run here. D3 was worked afterwards (amp-headroom-hot-low.md), and its two pending rows
-were dropped.
+with the drawing of the LO path. Section 7 gives what has been done on D3, D4, D5, D7, D8, P3
+and P4 since; M1 to M5, V4 and V5 are left to the review of the model and stand in
+signoff/pending.
+
+
+7. The receiver at the crossings, over the bias range and at its pins
+=====================================================================
+
+The rows below take the review's findings on the amplifier, the bias current, the supplies
+and the RF pins. "2f3125a" names by-hand runs (``signoff sim`` with the command given) on
+that commit, which holds the mended amplifier, the bias current as a bench parameter and the
+RF pins' package and pad ring; each row also names the rows of the sign-off that hold it.
+
+.. list-table:: Findings on the crossings, the bias range, the supplies and the pins
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, and result
+   * - D3
+     - amp_headroom -13.3 mV at ff, 85 C, 1.62 V and -72.2 mV at fs there (with MC1 below
+       saturation); the PMOS pair's Vsd equals its Vsg through RF.
+     - serious
+     - The input pair's body and its dummies' well on vdd, MDR 80/0.5 and MC3/MC4 16/2
+       (doc/notes/amp-headroom-hot-low.md; the review's 60/0.5 alone gave 31.1 mV at fs).
+     - Row amp_headroom_hot_low: 104.2 mV (bench amp, 2f3125a); fs, 85 C, 1.62 V: 54.1 mV
+       and blocker drop_db 0.535 dB, ff there 0.243 dB (doc/crossed_corners.md);
+       cm_stability 56.2 deg at ff_cold (was 62.3).
+   * - D4, P3
+     - The RF pins had no protection or pad capacitance; the kit's analog ESD pad and 0.1 pF
+       of pad gave S11 about -8.35 dB at ss_hot, 0.9 GHz.
+     - serious
+     - The datasheet allows 0.3 pF a side (section 4.3). Every whole-receiver bench takes
+       rfp and rfn through 1 nH and 0.1 ohm and loads them with 2.5 of the kit's pad diode
+       pairs and 0.1 pF (benches/pad.spice): 0.30 pF at tt, 0.33 pF at ss_hot. The noise and
+       stab networks and the model's cport take that capacitance.
+     - Rows s11 (-9.40 dB at ss_hot, 0.9 GHz), gain (22.02 dB at tt), blocker_drop (0.484 dB
+       at ss_cold), by-hand runs of the tree of commit ad32abc (the amplifier before its
+       mend), and noise_figure (5.60 dB at ss_hot, 2f3125a); the sign-off run of the README
+       for every corner. Left out: the package's 1 nH in the
+       noise and stab networks and in the model, and the diodes' HBM level
+       (signoff/pending, package_and_pins).
+   * - D5
+     - The I/Q gain error follows the input common mode, which the CMFB does not hold.
+     - moderate
+     - Not worked yet. The gain bench prints both amplifiers' input and output common modes
+       (cm_i_v, cm_q_v, ocm_i_v, ocm_q_v) beside the I and Q gains, in each sample.
+     - Stretch row iq_mismatch (10 samples at tt); signoff/pending, review_iq_common_mode.
+   * - D7
+     - The bias current had no range; at 2 x ibias the PMOS tail left saturation at ss_cold.
+     - moderate
+     - ibias is 16 to 24 uA (datasheet section 4). Every bench takes it as ibias_dc; own rows
+       amp_headroom_ibias_high (24 uA, ss_cold), amp_headroom_ibias_low_hot (16 uA, ff,
+       85 C, 1.62 V) and gain_ibias_low (16 uA, ss_hot).
+     - 71.4 mV, 99.2 mV (bench amp, 2f3125a) and 21.27 dB (bench gain before the amplifier's
+       mend); the largest supply power, at 24 uA, ff_cold and 1.98 V, is in the datasheet.
+

@@ -7,7 +7,7 @@ capacitor C1 and a capacitor C2, driven through a cross-wired attenuator of gain
 complex pole pair close to Butterworth, and the passive mixer translates that pair to the RF port as
 a steep band-pass (capacitive positive feedback, after "Enhanced-Selectivity High-Linearity
 Low-Noise Mixer-First Receiver with Complex Pole Pair due to Capacitive Positive Feedback",
-Sections II to IV). The receiver takes a 2xLO clock of 0.8 to 1.8 GHz and a 20 uA bias
+Sections II to IV). The receiver takes a 2xLO clock of 0.8 to 1.8 GHz and a 16 to 24 uA bias
 current, runs from 1.62 to 1.98 V over -20 to 85 C, and gives differential I and Q baseband
 outputs. It has no enable: stopping the clock and the bias current turns it off.
 
@@ -23,7 +23,7 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
           | 8 final halves|                  +-----+ +----------------+
           +--+---------+--+
       bbip/bbin     bbqp/bbqn
-             v         v            ibias (20 uA)
+             v         v            ibias (16-24 uA)
    +------------------------+       |
    | aldpole_bbamp (x2)     |<--+---v----------+
    | + aldpole_fbnet (x2)   |   | aldpole_bias | ib_i, ib_q, vcm

@@ -84,9 +84,12 @@ another host, about 52 gain runs there.
 ## 2. Benches and figures
 
 Every whole-receiver bench drives aldpole_rx through benches/rx_bench.spice: a 50 ohm port into
-the coupled-inductor balun (200 nH and 400 nH, k = 0.999, 0.5 and 1 ohm windings), the clock
-rail to rail through 50 ohm with 40 ps edges, 20 uA into ibias, and 1 pF on each output with
-10 kohm across each pair. Tones sit on a 1 MHz grid. The tone benches fit the known tones by
+the coupled-inductor balun (200 nH and 400 nH, k = 0.999, 0.5 and 1 ohm windings), then each
+RF pin through 1 nH and 0.1 ohm of package to a die side loaded with the kit's pad diodes and
+0.1 pF of pad and route (benches/pad.spice, 0.30 pF a side at tt, datasheet section 4.3), the
+clock rail to rail through 50 ohm with 40 ps edges, ibias_dc (20 uA unless a row sets 16 or
+24 uA) into ibias, and 1 pF on each output with 10 kohm across each pair. The supply pair is
+ideal (signoff/pending, lo_supply). Tones sit on a 1 MHz grid. The tone benches fit the known tones by
 least squares over a window of 0.345 to 0.35 us after a settle of 0.15 to 0.255 us
 (doc/notes/tone-fit-settling.md); each bench's settle and step were checked at its worst corner
 against a tenth of its row's margin, as its deck states. All six drawn cells enter every bench
@@ -95,10 +98,10 @@ below lists what each bench prints.
 
 | bench | circuit | analysis | prints |
 |---|---|---|---|
-| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 7.5 ps, then measure.tone gain (window 0.345 us) | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold, at the gate of each phase's switch from rfp), cm_i_v, cm_q_v, offset_i_mv, offset_q_mv (each amplifier's input common mode and offset) |
-| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 12.5 ps, 0.25 us settle, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs) |
+| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 7.5 ps, then measure.tone gain (window 0.345 us) | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold, at the gate of each phase's switch from rfp), cm_i_v, cm_q_v, ocm_i_v, ocm_q_v, offset_i_mv, offset_q_mv (each amplifier's input and output common mode and input offset) |
+| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 16 ps, 0.25 us settle, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs) |
 | s11 | aldpole_rx, LO {flo}, -40 dBm at +3 MHz | tran 0.5 us at 20 ps, 0.15 us settle, port voltage and current, then measure.s11 | s11_db |
-| noise | time-invariant network (ideal 1:sqrt2 balun, Rsh, Rsw and the port capacitance from a copy of the drawn mixer, ideal translation) with aldpole_bbamp, aldpole_fbnet and aldpole_bias | .noise from 0.5 to 20 MHz in 0.5 MHz steps, then measure.noise at 3 MHz | nf_db (an estimate from .noise, not a periodic noise analysis), resistor_share |
+| noise | time-invariant network (ideal 1:sqrt2 balun, the package's 0.1 ohm a pin, Rsh, Rsw and the port capacitance from a copy of the drawn mixer and of the pad ring, ideal translation) with aldpole_bbamp, aldpole_fbnet and aldpole_bias | .noise from 0.5 to 20 MHz in 0.5 MHz steps, then measure.noise at 3 MHz | nf_db (an estimate from .noise, not a periodic noise analysis), resistor_share |
 | stab | the same network, source {rs} | .ac, Tian's double injection at the amplifier input and at the CMFB input (between cms and cmi), then measure.loop | pm_deg, cm_pm_deg |
 | startup | aldpole_rx, supply and bias ramp 0 to {vdd} in 100 ns, clock on | tran 0.35 us at 40 ps, then measure.settle | settle_us |
 | offstate | aldpole_rx in operation; clock and bias stopped at 0.15 us, restarted at 0.45 us | tran 0.75 us at 40 ps, then measure.settle from 0.45 us | off_ua (mean over 0.35 to 0.45 us), restart_us |
@@ -107,7 +110,7 @@ below lists what each bench prints.
 | lodiv_cell | aldpole_lodiv alone, each phase into a bench-owned inverter of P 30 um and N 24 um (a driver's first stage) with its output open | tran, clock 1.6 to 5 GHz in 0.2 GHz steps, as lodiv | fmax_ghz, latch_delay_ps |
 | lo | aldpole_lo with the drawn mixer as load, clock 1.8 GHz, ckn skewed by {skew} and ckp at duty {duty}, measured at the eight gate nets lo0p to lo3n | tran | min_gap_ps (least signed spacing from each gate's fall to the next phase's rises at the switch threshold), gap_pct (largest spacing over the period), edge_ps, lo_power_mw, duty_pct, vth_switch_v, pulsed_gates (gates whose pulse crosses the threshold; the others drop out of the figures before it) |
 | lodrv | aldpole_lodrv alone into two 243/81 um inverters on 240 um switches (kit devices), active-low 25% pulses at 0.9 GHz with 100 ps ramps | tran | fall_ps, rise_ps |
-| amp | aldpole_bbamp alone, with a bench copy of the bias block's replica for vcm (four 10/0.3 fingers at 66.7 uA), a 10 uA sink on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
+| amp | aldpole_bbamp alone, with a bench copy of the bias block's replica for vcm (four 10/0.3 fingers at 10/3 of ibias_dc), a sink of half ibias_dc on ib, RF and the network's devices | op, then tran of the off state | headroom_mv, gm_ms, ro_ohm, idd_ma, vcm_v, vocm_v, tail_vds_v, off_ua |
 | mixer | aldpole_mixer, lob0 low (lo0 on) | op, dc, ac | vov_v, ron_ohm, vcm_v, cport_pf |
 | bias | aldpole_bias, 20 uA into ibias from a PMOS mirror, ib_i and ib_q into diode loads, a bench-owned input finger | op | vcm_v, design_v, offset_mv, ibias_ua, ib_i_ua, ib_q_ua |
 | fbnet | aldpole_fbnet alone | ac at 100 kHz | c2_c1_ratio, attenuator gain |
@@ -124,8 +127,8 @@ are their extractions. The block decks measure, at the corner (the amplifier in 
 | v0, the baseband common mode | an amplifier on ib_q with RF closing its loop, as in the receiver |
 | amp_i(vd, vod) | dc sweep of the amplifier's differential output current, inputs at v0 +- vd/2 (25 points over +-0.3 V), outputs held at v0 +- vod/2 (21 points over +-1 V) |
 | amp_gcm, amp_cin, amp_cfb, amp_cout | both outputs raised 10 mV; ac at 10 MHz with the inputs and then the outputs driven |
-| switch_ron(Vgs, Vds) | dc sweep of one switch of the drawn mixer, gate 0 to 1.9 V above its baseband node (77 points), rf side +-0.4 V (17 points); Ron capped at 1 Gohm below threshold. The gate is set through that mixer's vdd, which its final half passes to lo0p with lob0 low |
-| cport, cbb | ac at 0.9 GHz at rfp with lob0 low (lo0 on), and at bbip with every phase off |
+| switch_ron(Vgs, Vds) | dc sweep of one switch of the drawn mixer, gate 0 to 1.9 V above its baseband node (77 points), rf side +-0.4 V (17 points); Ron capped at 1 Gohm below threshold. The gate is set through that mixer's vdd, which its final half passes to lo0p with lob0 low; the other halves' inputs sit at 2.5 V, clear of a band where an on nfet_01v8 at ff_cold fails Newton (doc/notes/model-mixer-off-gate-band.md) |
+| cport, cbb | ac at 0.9 GHz at rfp with lob0 low (lo0 on) and the pad ring of benches/pad.spice on it, and at bbip with every phase off |
 | width, rise, fall, threshold | tran of aldpole_lo into the drawn mixer at 1.8 GHz: each phase's width at the switch threshold (a replica switch with its source at v0) and its 10-90% edges, at the gate of its switch from rfp |
 | C1, C2, Ca, Co, RF, Ra1, Ra2, Ro and the couplings | counted from aldpole_fbnet in $SIGNOFF_NETLIST, with one unit of each MIM and resistor measured at the corner |
 

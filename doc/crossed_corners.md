@@ -22,12 +22,14 @@ corners, and they are run by hand outside the sign-off:
 
 ## 2. Results
 
-Each block's shortest bench ran once at every crossed corner, nominal (no mismatch), with the
-drawn mixer, amplifier and network as their merged extractions and the LO chain and bias as
-schematics. The LO chain, mixer and noise figures are from runs of commit 3d7bb31. The
-amplifier (bench amp) and loop (bench stab) figures are from runs of commit 16daf2e, with the
-PMOS input pair's body on vdd, MDR 80/0.5 and MC3/MC4 16/2 (amp-headroom-hot-low.md):
+Each block's shortest bench ran once at every crossed corner, nominal (no mismatch), with all
+six drawn cells as their merged extractions. The LO chain, mixer and noise figures are from
+runs of commit 2f3125a, which holds the mended amplifier and the RF pins' pad ring in the
+noise network. The amplifier (bench amp) and loop (bench stab) figures are from runs of commit
+16daf2e, the same amplifier, with the PMOS input pair's body on vdd, MDR 80/0.5 and MC3/MC4
+16/2 (amp-headroom-hot-low.md):
 
+    signoff sim benches/crossed.toml lo lodiv lodiv_start mixer noise --corner NAME,... --samples 0
     signoff sim benches/crossed.toml amp --corner NAME,... --samples 0
     signoff sim benches/crossed.toml stab --corner NAME,... --samples 0
 
@@ -35,47 +37,53 @@ The limits are those of the rows named.
 
 The table below gives the LO chain (benches lo, lodiv and lodiv_start).
 
-| corner | overlap_ps (0) | gap_pct (5) | edge_ps (60) | fmax_ghz (2.3) | escape_periods (10) |
+| corner | min_gap_ps (0) | gap_pct (5) | edge_ps (60) | fmax_ghz (2.3) | escape_periods (10) |
 |---|---|---|---|---|---|
-| ss_cold_rclow | 0 | 4.13 | 56.9 | 2.4 | 0.35 |
-| ff_hot_low | 0 | 0.56 | 52.5 | 3.4 | 0.21 |
-| ff_cold_rchigh | 0 | 0.25 | 38.2 | 4.6 | 0.15 |
-| sf_cold_low | 0 | 1.77 | 57.7 | 2.6 | 0.33 |
-| sf_hot_low | 0 | 0.99 | 58.5 | 2.8 | 0.24 |
-| fs_cold_low | 0 | 3.65 | 47.3 | 3.0 | 0.22 |
-| fs_hot_low | 0 | 3.05 | 52.8 | 3.0 | 0.25 |
+| ss_cold_rclow | 29.8 | 3.03 | 50.4 | 2.4 | 0.35 |
+| ff_hot_low | 20.6 | 2.08 | 52.0 | 3.4 | 0.21 |
+| ff_cold_rchigh | 22.5 | 2.19 | 36.8 | 4.6 | 0.16 |
+| sf_cold_low | 21.1 | 2.20 | 50.6 | 2.6 | 0.33 |
+| sf_hot_low | 21.6 | 2.23 | 55.1 | 2.8 | 0.33 |
+| fs_cold_low | 39.5 | 3.82 | 44.0 | 3.0 | 0.23 |
+| fs_hot_low | 39.3 | 3.80 | 52.2 | 3.0 | 0.26 |
 
 The table below gives the mixer (bench mixer) and the amplifier (bench amp).
 
 | corner | vov_v (0.3) | ron_ohm | cport_pf | headroom_mv (50) | gm_ms | ro_ohm | off_ua |
 |---|---|---|---|---|---|---|---|
-| ss_cold_rclow | 0.334 | 8.01 | 0.83 | 111.0 | 114.6 | 232 | 0.087 |
-| ff_hot_low | 0.646 | 6.97 | 0.78 | 104.2 | 89.4 | 204 | 0.081 |
-| ff_cold_rchigh | 0.838 | 3.43 | 0.75 | 315.1 | 115.8 | 201 | 0.073 |
-| sf_cold_low | 0.500 | 5.35 | 0.73 | 135.4 | 116.3 | 226 | 0.087 |
-| sf_hot_low | 0.667 | 7.15 | 0.75 | 291.6 | 92.5 | 239 | 0.101 |
-| fs_cold_low | 0.307 | 8.24 | 0.90 | 237.0 | 111.5 | 207 | 0.077 |
-| fs_hot_low | 0.474 | 9.89 | 0.88 | 54.1 | 86.8 | 204 | 0.085 |
+| ss_cold_rclow | 0.310 | 9.23 | 0.97 | 111.0 | 114.6 | 232 | 0.087 |
+| ff_hot_low | 0.576 | 7.72 | 0.89 | 104.2 | 89.4 | 204 | 0.081 |
+| ff_cold_rchigh | 0.788 | 5.14 | 0.84 | 315.1 | 115.8 | 201 | 0.073 |
+| sf_cold_low | 0.467 | 6.77 | 0.83 | 135.4 | 116.3 | 226 | 0.087 |
+| sf_hot_low | 0.620 | 7.93 | 0.86 | 291.6 | 92.5 | 239 | 0.101 |
+| fs_cold_low | 0.270 | 9.48 | 1.00 | 237.0 | 111.5 | 207 | 0.077 |
+| fs_hot_low | 0.422 | 10.30 | 1.02 | 54.1 | 86.8 | 204 | 0.085 |
 
 The table below gives the baseband loop in the time-invariant network (bench stab, the worst
 of rs = 25, 50 and 100 ohm for the margins, rs = 50 ohm for the network's gain and bandwidth)
-and the noise estimate (bench noise). The noise figures are those of commit 3d7bb31, with the
-amplifier as it was before commit 16daf2e; bench noise was not run again.
+and the noise estimate (bench noise, commit 2f3125a, with the pad ring's capacitance and the
+package's resistance on the RF pins).
 
 | corner | pm_deg (45) | cm_pm_deg (45) | net_gain_db | net_bw_mhz | nf_db (7) |
 |---|---|---|---|---|---|
-| ss_cold_rclow | 111.2 | 57.5 | 21.3 | 8.30 | 4.23 |
-| ff_hot_low | 117.8 | 60.6 | 20.4 | 7.97 | 5.43 |
-| ff_cold_rchigh | 105.8 | 58.8 | 23.0 | 5.56 | 3.90 |
-| sf_cold_low | 108.0 | 59.1 | 22.5 | 6.64 | 4.00 |
-| sf_hot_low | 112.4 | 58.5 | 21.8 | 6.33 | 5.12 |
-| fs_cold_low | 109.0 | 59.2 | 21.9 | 6.66 | 4.22 |
+| ss_cold_rclow | 111.2 | 57.5 | 21.3 | 8.30 | 4.58 |
+| ff_hot_low | 117.8 | 60.6 | 20.4 | 7.97 | 5.56 |
+| ff_cold_rchigh | 105.8 | 58.8 | 23.0 | 5.56 | 4.21 |
+| sf_cold_low | 108.0 | 59.1 | 22.5 | 6.64 | 4.31 |
+| sf_hot_low | 112.4 | 58.5 | 21.8 | 6.33 | 5.40 |
+| fs_cold_low | 109.0 | 59.2 | 21.9 | 6.66 | 4.57 |
 | fs_hot_low | 114.9 | 65.4 | 20.9 | 6.39 | 5.74 |
 
 ## 3. What failed
 
-Every block works at every crossed corner. Two figures missed a row's limit there, and both are
-now met:
+Every block works at every crossed corner. Three figures missed a row's limit there. Two are
+now met, and one is not:
+
+- switch_vov reads 0.270 V at fs, -20 C, 1.62 V against the 0.3 V of the own row, which holds
+  at the four locked corners (0.310 V at ss_cold). The mixer bench's vcm replica sits highest
+  there (0.629 V), so the on switch has the least overdrive; its on-resistance is 9.48 ohm,
+  under the 11 ohm of mixer_ron, and noise_figure reads 4.57 dB there. It stands in
+  signoff/pending (crossed_switch_vov_fs_cold); no change has been tried.
 
 - The amplifier's off-state current at fs, 85 C, 1.62 V was 51 uA (bench amp), and the whole
   receiver's off_ua 107 uA against the 100 uA of off_current, from the leakage of the lvt tail
@@ -93,4 +101,7 @@ now met:
   pair's body on vdd, MDR 80/0.5 and MC3/MC4 16/2 (commit 16daf2e, amp-headroom-hot-low.md)
   bench amp gives 104.2 mV at ff and 54.1 mV at fs, where the input pair sets the figure. The
   ff crossing stays the own row amp_headroom_hot_low of signoff/aldpole.toml. The blocker
-  bench has not been run at the two crossings with this change.
+  bench on the whole receiver of commit 2f3125a (this amplifier, the RF pins through the
+  package and pad ring) gives drop_db 0.243 dB at ff and 0.535 dB at fs, 85 C, 1.62 V,
+  against the 1 dB of blocker_drop
+  (`signoff sim benches/crossed.toml blocker --corner ff_hot_low,fs_hot_low --samples 0`).

@@ -43,7 +43,7 @@ testbenches), not of the receiver.
            | 8 NMOS lvt,   |
            | 8 final halves|
            +--+---------+--+
-   bbip, bbin |         | bbqp, bbqn                 ibias (20 uA)
+   bbip, bbin |         | bbqp, bbqn                 ibias (16-24 uA)
            +--v---------v-------------+                 |
            | 2 x aldpole_bb (I, Q):   |   ib_i, ib_q,  +-v------------+
            | aldpole_bbamp and        |<---- vcm ------| aldpole_bias |
@@ -207,6 +207,11 @@ The figures below are outside their limits.
 
 - amp_headroom_hot_low -13.2 mV (ff_cold, 85 C, 1.62 V)
 <!-- datasheet_table.py end -->
+
+The supply power is largest with 24 uA into ibias at ff_cold (1.98 V, -20 C): 72.6 mW, in the
+gain bench on commit 2f3125a (`signoff sim signoff/aldpole.toml gain --corner ff_cold
+--samples 0 --at ibias_dc=24e-6`, a run outside the sign-off). The specification limits the
+power at tt only.
 
 ## 6. Curves
 
