@@ -2,7 +2,8 @@
 # Makefile  aldpole netlists, benches, tests, sign-off
 # ----------------------------------------------------------------------------
 
-CELLS    := aldpole_lodiv aldpole_lodrv aldpole_mixer aldpole_bbamp aldpole_fbnet aldpole_bias
+CELLS    := aldpole_lodiv aldpole_lodrv aldpole_mixer aldpole_bbamp aldpole_fbnet aldpole_bias \
+            aldpole_decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/aldpole.toml
@@ -50,6 +51,11 @@ build/layout/%.gds: layout/%.tcl
 LUMPED_aldpole_mixer := rfp rfn bbip bbin bbqp bbqn lob0 lob1 lob2 lob3 \
                         lo0p lo0n lo1p lo1n lo2p lo2n lo3p lo3n
 LUMPED_aldpole_bbamp := inp inn outp outn
+# the decoupling field's grid: vddlo and vsslo from their ports on the middle
+# metal5 buses, damp from the middle of its collector plate, to the capacitors'
+# gates (weighted by gate area) and channels (by finger width); one resistor
+# before each of the two merged capacitors
+LUMPED_aldpole_decap := vddlo vsslo damp
 
 build/merged/%.spice: build/layout/%.gds layout/extract.tcl layout/resist.tcl measure/resistance.py
 	@mkdir -p build/merged

@@ -73,6 +73,11 @@ def signature(device, drain, gate, source, body):
 
 # ---- one net --------------------------------------------------------------------
 
+# A dense solve holds the square of the free nodes: the decoupling field's vsslo
+# grid has about 25,000, which is 5 GB a copy. Larger nets are solved sparse.
+DENSE_NODES = 3000
+
+
 def effective(resistors, origins, sinks):
     """Resistance from the ORIGINS (held at 0 V) to SINKS {node: weight}: with a current
     shared among the sinks by weight, the weighted mean of their voltages over that
@@ -81,13 +86,6 @@ def effective(resistors, origins, sinks):
     nodes = sorted({node for a, b, _ in resistors for node in (a, b)}
                    | set(origins) | set(sinks))
     index = {node: k for k, node in enumerate(nodes)}
-    conductance = np.zeros((len(nodes), len(nodes)))
-    for a, b, value in resistors:
-        i, j = index[a], index[b]
-        conductance[i, i] += 1 / value
-        conductance[j, j] += 1 / value
-        conductance[i, j] -= 1 / value
-        conductance[j, i] -= 1 / value
     total = sum(sinks.values())
     if not origins or total <= 0:
         raise MeasureError("a net needs an origin and a sink")
@@ -97,11 +95,39 @@ def effective(resistors, origins, sinks):
     free = [index[node] for node in nodes if node not in origins]
     voltage = np.zeros(len(nodes))
     if free:
+        voltage[free] = _solve(resistors, index, len(nodes), free, current[free])
+    return sum(weight / total * voltage[index[node]] for node, weight in sinks.items())
+
+
+def _solve(resistors, index, size, free, current):
+    """Node voltages of the FREE nodes for the injected CURRENT, the others at 0 V."""
+    rows = np.array([index[a] for a, _, _ in resistors] + [index[b] for _, b, _ in resistors])
+    cols = np.array([index[b] for _, b, _ in resistors] + [index[a] for a, _, _ in resistors])
+    values = np.array([1 / value for _, _, value in resistors] * 2)
+    if len(free) <= DENSE_NODES:
+        conductance = np.zeros((size, size))
+        np.add.at(conductance, (rows, cols), -values)
+        np.add.at(conductance, (rows, rows), values)
         try:
-            voltage[free] = np.linalg.solve(conductance[np.ix_(free, free)], current[free])
+            return np.linalg.solve(conductance[np.ix_(free, free)], current)
         except np.linalg.LinAlgError:
             raise MeasureError("a sink has no resistive path to the origin") from None
-    return sum(weight / total * voltage[index[node]] for node, weight in sinks.items())
+
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+    from scipy.sparse.linalg import spsolve
+    conductance = coo_matrix((np.concatenate([-values, values]),
+                              (np.concatenate([rows, rows]), np.concatenate([cols, rows]))),
+                             shape=(size, size)).tocsr()
+    reduced = conductance[free][:, free].tocsc()
+
+    # spsolve warns and returns nan on a singular matrix: a free part with no origin
+    grounded = np.ones(size, dtype=bool)
+    grounded[free] = False
+    _, label = connected_components(conductance, directed=False)
+    if not all(grounded[label == part].any() for part in set(label[free])):
+        raise MeasureError("a sink has no resistive path to the origin")
+    return spsolve(reduced, current)
 
 
 def gate_arms(resistors, gates):
@@ -217,17 +243,23 @@ def insert(merged_path, values, out):
                 for role in ("drain", "source"):
                     if device[role] == net and (k, role) not in found:
                         tokens[k][position[role]] = f"{net}_drive"
+        # A capacitor's drain and source on one net share one resistor: the value is
+        # that of all its channel terminals together.
+        terminals = defaultdict(list)
         for k, role in found:
+            terminals[(k, "gate" if role == "gate" else "channel")].append(role)
+        for (k, side), roles in terminals.items():
             device = devices[k]
-            side = "gate" if role == "gate" else "channel"
             ohm, fingers, how = values[(key_of(device), side, net)]
             if single:
                 near, far = f"{net}_drive", net
             else:
                 near, far = net, f"{net}_{device['name'].lower()}"
-                tokens[k][position[role]] = far
+                for role in roles:
+                    tokens[k][position[role]] = far
             what = {"gate": "Elmore equivalent, gate arms scaled",
                     "channel": "mean over equal finger currents"}[side]
+            role = " and ".join(roles)
             block.append(f"* {device['name']} {role}: {fingers} fingers, {what}, "
                          f"from the {'drivers' if how == 'driven' else 'driving point'}")
             block.append(f"R{far} {near} {far} {max(ohm, 1e-3):.4g}")

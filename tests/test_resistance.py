@@ -22,25 +22,34 @@ def switch(name, drain, gate, source, body, width=5):
 
 # ---- one net --------------------------------------------------------------------
 
-def test_series_and_parallel():
+@pytest.fixture(params=["dense", "sparse"])
+def solver(request, monkeypatch):
+    """Every known answer of one net through both solvers."""
+    if request.param == "sparse":
+        pytest.importorskip("scipy")
+        monkeypatch.setattr(resistance, "DENSE_NODES", 0)
+    return request.param
+
+
+def test_series_and_parallel(solver):
     resistors = [("a", "b", 2.0), ("b", "c", 3.0), ("b", "c", 6.0)]
     assert resistance.effective(resistors, {"a"}, {"c": 1.0}) == pytest.approx(4.0)
 
 
 @pytest.mark.parametrize("weights, expected", [((1, 1), 1.5), ((3, 1), 1.375), ((1, 3), 2.375)])
-def test_weighted_mean_of_the_sinks(weights, expected):
+def test_weighted_mean_of_the_sinks(solver, weights, expected):
     resistors = [("p", "p.t1", 2.0), ("p", "p.t2", 4.0)]
     sinks = {"p.t1": weights[0], "p.t2": weights[1]}
     assert resistance.effective(resistors, {"p"}, sinks) == pytest.approx(expected)
 
 
-def test_isolated_sink_fails():
+def test_isolated_sink_fails(solver):
     with pytest.raises(MeasureError):
         resistance.effective([("a", "b", 1.0), ("c", "d", 1.0)], {"a"}, {"d": 1.0})
 
 
 @pytest.mark.parametrize("arms, expected", [(2, 10 + 50), (1, 10 + 200)])
-def test_gate_arms_become_the_distributed_line(arms, expected):
+def test_gate_arms_become_the_distributed_line(solver, arms, expected):
     resistors = [("g.t0", "g.n1", 10.0)] + [("g.n1", "g.t5", 300.0)] * arms
     scaled = resistance.gate_arms(resistors, {"g.t5"})
     assert resistance.effective(scaled, {"g.t0"}, {"g.t5": 1.0}) == pytest.approx(expected)
@@ -49,6 +58,23 @@ def test_gate_arms_become_the_distributed_line(arms, expected):
 def test_gate_with_three_arms_is_refused():
     with pytest.raises(MeasureError, match="arms"):
         resistance.gate_arms([("g.n1", "g.t5", 1.0)] * 3, {"g.t5"})
+
+
+def test_ladder_mesh_both_solvers_agree(monkeypatch):
+    """A 40 x 40 mesh of 1 ohm from one corner to the opposite one, read by both."""
+    pytest.importorskip("scipy")
+    size = 40
+    resistors = []
+    for i in range(size):
+        for j in range(size):
+            if i + 1 < size:
+                resistors.append((f"n{i}_{j}", f"n{i + 1}_{j}", 1.0))
+            if j + 1 < size:
+                resistors.append((f"n{i}_{j}", f"n{i}_{j + 1}", 1.0))
+    sinks = {f"n{size - 1}_{size - 1}": 1.0, f"n{size - 1}_0": 2.0}
+    dense = resistance.effective(resistors, {"n0_0"}, sinks)
+    monkeypatch.setattr(resistance, "DENSE_NODES", 0)
+    assert resistance.effective(resistors, {"n0_0"}, sinks) == pytest.approx(dense, rel=1e-9)
 
 
 # ---- the cell ---------------------------------------------------------------------
@@ -98,6 +124,23 @@ def test_insert_keeps_the_gate_name_at_the_far_end(tmp_path):
     assert "Rp_x0 p p_x0 1" in text and "Rq_x0 q q_x0 1" in text
     assert text.index("Rg g_drive") < text.index(".ends")
     assert "C0 g vss 1f" in text
+
+
+def test_capacitor_channel_gets_one_resistor(tmp_path):
+    """A MOS capacitor: drain and source on vss, two fingers at 2 and 4 ohm from the
+    label, equal widths: half the current through each, 1.5 ohm, written once."""
+    network = write(tmp_path / "network.spice", [
+        switch("X0", "vss.t1", "vdd.t1", "vss.t1", "vss"),
+        switch("X1", "vss.t2", "vdd.t2", "vss.t2", "vss"),
+        "R0 vss vss.t1 2", "R1 vss vss.t2 4", "R2 vdd vdd.t1 1", "R3 vdd vdd.t2 1",
+    ])
+    merged = write(tmp_path / "merged.spice", [f"X0 vss vdd vss vss {NFET} w=5 l=0.15 M=2 mult=2"])
+    values = resistance.lumped(network, ["vss"])
+    target = tmp_path / "out.spice"
+    resistance.insert(merged, values, str(target))
+    text = target.read_text()
+    assert f"X0 vss_x0 vdd vss_x0 vss {NFET}" in text
+    assert text.count("Rvss_x0 vss vss_x0 1.5") == 1
 
 
 def test_net_without_network_fails(tmp_path):

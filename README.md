@@ -132,7 +132,7 @@ specification's ranges are in doc/crossed_corners.md.
 ## 3. Getting started
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Verilator 5, the sky130A kit
-under `$PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for the curves), and `signoff`,
+under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (matplotlib for the curves), and `signoff`,
 the project's sign-off command (`signoff help`). Only a last line
 of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason.
@@ -169,17 +169,18 @@ The table below lists every cell with its ports in netlist order.
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
 | aldpole_fbnet | inp inn outp outn yp yn vss | C1, C2, Ca, Co (cap_mim_m3_1 units of 29.2 um), RF, Ra1, Ra2, Ro (res_high_po); drawn |
 | aldpole_bias | vdd vss ibias ib_i ib_q vcm | mirrors from 20 uA, vcm from a replica of four NMOS input fingers at 1.67 uA/um; drawn |
+| aldpole_decap | vddlo vsslo | decoupling field of the LO supply: 2 x 1536 nfet_01v8 fingers of 10/2 um, about 250 pF direct and 250 pF behind 14 res_generic_po in parallel (2.2 ohm); not yet in aldpole_rx; drawn |
 | aldpole_lo | vdd vss ckp ckn lob0 lob1 lob2 lob3 | lodiv and four lodrv |
 | aldpole_bb | vdd vss inp inn yp yn vcm ib | bbamp and fbnet |
 | aldpole_rx | vdd vss rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver |
 
 ## 5. Layout
 
-Six cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
-procedures: aldpole_lodiv, aldpole_lodrv, aldpole_mixer, aldpole_bbamp, aldpole_fbnet and
-aldpole_bias. `make layout` writes build/layout/CELL.gds and a merged-finger, capacitance-only
-extraction build/merged/CELL.spice (layout/extract.tcl), into which the mixer's and the
-amplifier's lumped net resistances are written (layout/resist.tcl, measure/resistance.py).
+Seven cells are drawn by short Magic Tcl scripts in layout/ that call the kit's device
+procedures: aldpole_lodiv, aldpole_lodrv, aldpole_mixer, aldpole_bbamp, aldpole_fbnet,
+aldpole_bias and aldpole_decap. `make layout` writes build/layout/CELL.gds and a merged-finger, capacitance-only
+extraction build/merged/CELL.spice (layout/extract.tcl), into which the mixer's, the
+amplifier's and the decoupling field's lumped net resistances are written (layout/resist.tcl, measure/resistance.py).
 Every transistor row simulates these netlists in place of the schematics. Each drawn cell has
 its own configuration of kind analog (signoff/CELL.toml) with DRC, LVS and one row on that
 cell alone. The plots in doc/plots/ are made from the GDS by doc/plot_layout.py.
@@ -192,8 +193,11 @@ cell alone. The plots in doc/plots/ are made from the GDS by doc/plot_layout.py.
 | aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50: 1.4743 to 1.4757 |
 | aldpole_lodiv | 707 um2 | four retiming gates drawn alike in one orientation, each resistor under its gate's NMOS pair, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz: 2.4 GHz at ss_cold |
 | aldpole_bias | 1933 um2 | NMOS mirror in one row of 5 uA units, I and Q common-centroid; MBP and MBR in one common-centroid row; replica fingers with a dummy at each end | vcm_offset -5 to +5 mV: -2.21 mV at ss_cold |
+| aldpole_decap | 91813 um2 | 24 capacitor rows in pairs with a substrate tap between pairs; metal3 straps, metal4 stripes and metal5 buses, the ports at the field's centre; 0.09 ohm lumped to the direct gates, 0.27 ohm to the damped ones | decap_c >= 450 pF: 500.1 pF at ss_hot |
 
-Every area and figure in the table is from the cell's own configuration in run S4.
+Every area and figure in the table is from the cell's own configuration in run S4, except
+aldpole_decap's, which come from `signoff run signoff/aldpole_decap.toml --only drc,lvs,pex`
+and `signoff sim signoff/aldpole_decap.toml decap` on its own.
 
 ## 6. Repository
 

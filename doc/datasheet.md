@@ -270,12 +270,14 @@ not a periodic noise analysis. The row noise_figure reads this curve at 3 MHz.
 
 ## 7. Layout
 
-Six cells are drawn: the divider, the LO driver (four instances), the mixer with the final
-halves of the LO drivers, the amplifier and the network (two instances each) and the bias. The
-areas below are from each drawn cell's own configuration (signoff/CELL.toml) in the sign-off
-run S4 of the README (commit 59643e4), where each gave SIGNOFF PASS with DRC clean and LVS
-matched. The nets between the cells are not drawn yet. The plots are made from the GDS by
-doc/plot_layout.py.
+Seven cells are drawn: the divider, the LO driver (four instances), the mixer with the final
+halves of the LO drivers, the amplifier and the network (two instances each), the bias and the
+LO supply's decoupling field. The areas below are from each drawn cell's own configuration
+(signoff/CELL.toml) in the sign-off run S4 of the README (commit 59643e4), where each gave
+SIGNOFF PASS with DRC clean and LVS matched. The decoupling field, aldpole_decap, came later:
+its area is from `signoff run signoff/aldpole_decap.toml --only drc,lvs,pex` alone, which gave
+DRC clean and LVS matched, and it has not been through a whole sign-off run yet. The nets
+between the cells are not drawn yet. The plots are made from the GDS by doc/plot_layout.py.
 
 | cell | area | DRC, LVS |
 |---|---|---|
@@ -285,6 +287,7 @@ doc/plot_layout.py.
 | aldpole_bbamp | 20364 um2 | clean, matched |
 | aldpole_fbnet | 272540 um2 | clean, matched |
 | aldpole_bias | 1933 um2 | clean, matched |
+| aldpole_decap | 91813 um2 | clean, matched |
 
 ![aldpole_lodiv](plots/aldpole_lodiv.png)
 
@@ -297,3 +300,5 @@ doc/plot_layout.py.
 ![aldpole_fbnet](plots/aldpole_fbnet.png)
 
 ![aldpole_bias](plots/aldpole_bias.png)
+
+![aldpole_decap](plots/aldpole_decap.png)
