@@ -78,6 +78,19 @@ the decks state:
    gain bench keeps Sparse. It is the unit of the budget, and KLU there (1.18 times faster at
    tt on this machine, measured by hand) would shorten the sign-off but raise the ratio; the
    noise bench keeps Sparse because KLU breaks .noise.
+5. The model bench's mixer deck holds the off halves' inputs at 2.5 V, out of a band of gate
+   voltage where an on nfet_01v8 at ff_cold needs gmin stepping at every dc point: 5 s
+   against 137 s for the deck at ff_cold, and 5.2 against 7.1 CPU-minutes for the bench there
+   (doc/notes/model-mixer-off-gate-band.md). It runs twice at ff_cold in a sign-off.
+6. The blocker steps at 16 ps instead of 12.5 ps: drop_db at ss_cold read 0.4915 dB against
+   0.5043 dB, and 12.5 ps had read 0.017 dB above 10 ps, within a tenth of the row's 0.496 dB
+   margin; side by side on one machine the run took 409 s against 478 s of wall time.
+
+Three changes add to the cost. The RF pins' package and pad ring (1 nH into about 1.2 pF a
+side, section 2) made one gain run at tt take 729 s against 560 s of wall time, side by side
+on one loaded machine (commit ad32abc's tree against afae458's); every whole-receiver bench
+carries them, the gain run of the unit included. The own row gain_ibias_low adds one gain run
+at ss_hot. The LO supply's droop bench and the decoupling field's configuration are new.
 
 The sign-off before these levers, the clean clone of commit f28f252, took 299 CPU-minutes on
 another host, about 52 gain runs there.
