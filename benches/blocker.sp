@@ -45,7 +45,8 @@ set wr_vecnames
 * ss_cold drop_db read 0.4915 dB with a 16 ps step, 0.5043 dB with 12.5 ps and
 * 0.5161 dB with 20 ps, and 12.5 ps read 0.017 dB above 10 ps, all within a tenth
 * of the row's 0.496 dB margin there; 16 ps took 409 s against 478 s for 12.5 ps,
-* side by side on one machine.
+* side by side on one machine. That was before the RF pins' pad ring; ss_hot is now
+* the worst corner, and the step has not been checked there.
 tran 16p 0.6u 0.25u 16p
 linearize v(src) v(outip) v(outin) v(outqp) v(outqn) v(xb.rfp) v(xb.rfn) v(xb.xrx.xbbi.outp) v(xb.xrx.xbbi.outn) v(xb.xrx.xbbq.outp) v(xb.xrx.xbbq.outn)
 let rfp = v(xb.rfp)

@@ -344,6 +344,26 @@ failing case, cause and fix. The table below lists them.
    * - lo-bench-lost-phase.md
      - bench lo stopped on a lost LO phase, so the planted gate_clock_swapped was an error,
        not a catch
+   * - model-mixer-off-gate-band.md
+     - the model's mixer deck needed gmin stepping at every dc point at ff_cold (137 s), and
+       read cport 3.5% low there: an on nfet_01v8 with Vgs of 1.4 to 2.1 V fails Newton
+   * - amp-headroom-hot-low.md
+     - amp_headroom -13.2 mV at ff and -72.0 mV at fs, 85 C, 1.62 V; the review's remedy
+       gave 31.1 mV at fs
+   * - lo-supply-field-current.md
+     - a 264 pF field let the LO supply droop 60.6 mV at a clock restart: the LO chain draws
+       19.7 mA at ff_cold, not 11.8 mA
+   * - layout-aldpole_decap-tap-distance.md
+     - the decoupling field's first rows broke the latch-up rule on the distance to a
+       substrate tap
+   * - layout-aldpole_decap-grid-resistance.md
+     - the field's first grid put 1.28 ohm before the direct gates and 2.06 ohm on the damped
+       branch's collector
+   * - lumped-resistance-dense-solve.md
+     - the lumped-resistance solve of the field's vsslo grid (about 25,000 nodes) took 14 GB
+       as a dense matrix, and a capacitor's shared drain and source gave two resistors one name
+   * - droop-bench-power-up-ring.md
+     - a 1 ns supply ramp through the package rang the die supply to 3.1 V in bench droop
 
 5. Review of the model and the curves
 =====================================
@@ -521,7 +541,9 @@ clock port answer. Unless a row names another run, figures are from run S4 of th
        against Sparse at ss_cold and ss_hot (benches/README.md, section 1).
      - Run S4: 256.6 CPU-minutes of user time against 6.58 for one gain run at tt
        on the same machine, 39.0 gain runs; runs S5 and S6 of the same circuits: 32.6 and
-       40.2. Two of three are over the 36: pending (sign_off_cost).
+       40.2. Run S7, with the work of section 7 and two more levers (the model's mixer deck
+       out of the nfet's bad band, the blocker at 16 ps): 279.4 against 6.12, 45.7 gain
+       runs. Over the 36: pending (sign_off_cost).
    * - P1
      - A fixed resistance budget for the LO path contradicts lo_edge, and a slower rise than
        fall has no room because the rise sets lo_edge.
@@ -559,7 +581,8 @@ signoff/pending.
 The rows below take the review's findings on the amplifier, the bias current, the supplies
 and the RF pins. "2f3125a" names by-hand runs (``signoff sim`` with the command given) on
 that commit, which holds the mended amplifier, the bias current as a bench parameter and the
-RF pins' package and pad ring; each row also names the rows of the sign-off that hold it.
+RF pins' package and pad ring. "S7" is the sign-off run of the README (section 2), the
+``.ci/run`` of a clean clone of commit c636501, which holds all of it and the decoupling field.
 
 .. list-table:: Findings on the crossings, the bias range, the supplies and the pins
    :header-rows: 1
@@ -576,9 +599,9 @@ RF pins' package and pad ring; each row also names the rows of the sign-off that
      - serious
      - The input pair's body and its dummies' well on vdd, MDR 80/0.5 and MC3/MC4 16/2
        (doc/notes/amp-headroom-hot-low.md; the review's 60/0.5 alone gave 31.1 mV at fs).
-     - Row amp_headroom_hot_low: 104.2 mV (bench amp, 2f3125a); fs, 85 C, 1.62 V: 54.1 mV
-       and blocker drop_db 0.535 dB, ff there 0.243 dB (doc/crossed_corners.md);
-       cm_stability 56.2 deg at ff_cold (was 62.3).
+     - Row amp_headroom_hot_low: 104.2 mV in run S7; fs, 85 C, 1.62 V: 54.1 mV and blocker
+       drop_db 0.535 dB, ff there 0.243 dB (doc/crossed_corners.md, runs of 16daf2e and
+       2f3125a); cm_stability 56.2 deg at ff_cold in S7 (62.3 in S4).
    * - D4, P3
      - The RF pins had no protection or pad capacitance; the kit's analog ESD pad and 0.1 pF
        of pad gave S11 about -8.35 dB at ss_hot, 0.9 GHz.
@@ -589,8 +612,9 @@ RF pins' package and pad ring; each row also names the rows of the sign-off that
        stab networks and the model's cport take that capacitance.
      - Rows s11 (-9.40 dB at ss_hot, 0.9 GHz), gain (22.02 dB at tt), blocker_drop (0.484 dB
        at ss_cold), by-hand runs of the tree of commit ad32abc (the amplifier before its
-       mend), and noise_figure (5.60 dB at ss_hot, 2f3125a); the sign-off run of the README
-       for every corner. Left out: the package's 1 nH in the
+       mend), and noise_figure (5.60 dB at ss_hot, 2f3125a). Run S7, every corner: s11
+       -9.64 dB (ss_hot, 0.9 GHz), gain 21.86 dB (ff_cold), blocker_drop 0.525 dB (ss_hot),
+       noise_figure 5.60 dB (ss_hot). Left out: the package's 1 nH in the
        noise and stab networks and in the model, and the diodes' HBM level
        (signoff/pending, package_and_pins).
    * - D5
@@ -605,6 +629,20 @@ RF pins' package and pad ring; each row also names the rows of the sign-off that
      - ibias is 16 to 24 uA (datasheet section 4). Every bench takes it as ibias_dc; own rows
        amp_headroom_ibias_high (24 uA, ss_cold), amp_headroom_ibias_low_hot (16 uA, ff,
        85 C, 1.62 V) and gain_ibias_low (16 uA, ss_hot).
-     - 71.4 mV, 99.2 mV (bench amp, 2f3125a) and 21.27 dB (bench gain before the amplifier's
-       mend); the largest supply power, at 24 uA, ff_cold and 1.98 V, is in the datasheet.
+     - Run S7: 71.4 mV, 99.2 mV and 21.36 dB. The largest supply power, 72.6 mW at 24 uA,
+       ff_cold and 1.98 V (bench gain on 2f3125a), is in the datasheet.
+   * - D8, P4
+     - The LO chain shared the ideal vdd and vss of the amplifiers with no decoupling and no
+       package; 264 pF under 2 nH rings near 219 MHz.
+     - serious
+     - A drawn field, aldpole_decap: 2 x 1536 nfet_01v8 fingers of 10/2 um (about 500 pF),
+       half behind 2.2 ohm of res_generic_po for damping, its grid's resistance lumped into
+       the extraction; 264 pF was too little for the 19.7 mA that the LO chain now draws
+       (doc/notes/lo-supply-field-current.md). Bench droop runs the LO chain and the final
+       halves from vddlo and vsslo through 1 nH and 0.1 ohm a pin, with a 20 ns clock stop.
+     - Row lo_supply_droop: 45.0 mV at ff_cold in run S7 (17.5 mV steady, in the runs of
+       bench droop that sized the field); row decap_c of signoff/aldpole_decap.toml, 500.1 pF
+       at ss_hot in S7. aldpole_rx does not take vddlo and
+       vsslo yet, the deep n-well is not yet on the analog vdd, and no whole-receiver bench
+       has the field or a package on its supplies (signoff/pending, lo_supply).
 

@@ -35,61 +35,67 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
 
 The table below gives, for every row of the specification and the project's own rows, the
 worst figure over the corners tt, ss_cold, ss_hot and ff_cold, and its margin to the limit.
-Every figure comes from one run, S4: the whole `make check` in the `.ci/run` of a clean clone
-of commit 59643e4 (2026-12-21, 62 minutes on 8 cores). "Extracted" means that all six
-drawn cells (divider, driver, mixer, amplifier, network, bias) are simulated as their
-merged-finger extractions, with the lumped resistance of the mixer's LO and switch nets and of
-the amplifier's inputs and outputs written in (benches/README.md, section 6). The nets between
-the cells are not drawn and carry no resistance or capacitance (signoff/pending,
-top_level_routes). "Model" is the real-number model (model/, Verilator) with the block
-parameters that bench model measures on the extracted cells at that corner. Rows that are not
-met stand in signoff/pending with their reasons.
+Every figure comes from one run, S7: the whole `make check` in the `.ci/run` of a clean clone
+of commit c636501 (2026-12-21, 57 minutes on 8 cores). "Extracted" means that every drawn cell
+(divider, driver, mixer, amplifier, network, bias, and the decoupling field in bench droop) is
+simulated as its merged-finger extraction, with the lumped resistance of the mixer's LO and
+switch nets, of the amplifier's inputs and outputs and of the field's grid written in
+(benches/README.md, section 6). The nets between the cells are not drawn and carry no
+resistance or capacitance (signoff/pending, top_level_routes). The RF pins reach the bench's
+balun through 1 nH and 0.1 ohm of package and carry the kit's pad diodes and 0.1 pF of pad
+(datasheet, section 4.3); the supplies are ideal. "Model" is the real-number model (model/,
+Verilator) with the block parameters that bench model measures on the extracted cells at that
+corner. Rows that are not met stand in signoff/pending with their reasons.
 
 | row | limit | figure | corner | run | from | margin | status |
 |---|---|---|---|---|---|---|---|
-| gain | >= 14 dB | 21.58 dB | ff_cold | S4 | extracted | 7.58 dB | met |
-| rejection_80mhz | >= 30 dB | 34.96 dB | ff_cold | S4 | extracted | 4.96 dB | met |
-| blocker_drop | <= 1.0 dB | 0.504 dB | ss_cold | S4 | extracted | 0.496 dB | met |
-| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.55 dB | ss_hot, 0.9 GHz | S4 | extracted | 1.55 dB | met |
-| noise_figure | <= 7 dB | 5.51 dB | ss_hot | S4 | extracted amplifier, network and bias, switch path from a copy of the drawn mixer, in the time-invariant network; estimate from .noise | 1.49 dB | met |
-| bandwidth | 4 to 10 MHz | 4.93 to 8.18 MHz | ss_hot, ff_cold | S4 | model | 0.93 MHz (ss_hot) | met |
-| power | <= 60 mW | 55.97 mW | tt | S4 | extracted | 4.03 mW | met; 67.4 mW at ff_cold, 1.98 V, which no row limits |
-| function_tt | <= 3 deg | 0.065 deg | tt | S4 | extracted | 2.93 deg | met; the signed phase of Q against I (datasheet, section 3) |
-| function | <= 3 deg | 0.131 deg | ss_cold | S4 | extracted | 2.87 deg | met |
-| stability (rs 25, 50, 100 ohm) | >= 45 deg | 106.8 deg | ss_cold, rs 100 | S4 | extracted amplifier and network, switch path from a copy of the drawn mixer, in the time-invariant network | 61.8 deg | met |
-| cm_stability | >= 45 deg | 62.31 deg | ff_cold | S4 | extracted | 17.31 deg | met |
-| startup | <= 2 us | 0.096 us | ss_cold | S4 | extracted | 1.90 us | met |
-| model_agreement | <= 1 dB | 0.234 dB | ff_cold | S4 | model against a transistor gain run, extracted | 0.766 dB | met |
-| iip3_oob (stretch) | >= +20 dBm | +25.1 dBm | ss_cold | S4 | model | 5.1 dB | met |
-| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.123 dB | tt, sample 2 | S4 | extracted | 0.177 dB | met |
-| divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | S4 | extracted | 0.1 GHz | met |
-| lo_overlap (own, least signed gap) | >= 0 ps | 11.46 ps | ff_cold | S4 | extracted | 11.46 ps | met |
-| lo_overlap_mismatch (own, 10 samples at ff_cold) | >= 0 ps | 9.26 ps | ff_cold, sample 2 | S4 | extracted | 9.26 ps | met |
-| lo_overlap_clock_skew (own, ckn 5 ps early and late) | >= 0 ps | 6.93 ps | ff_cold, ckn 5 ps late | S4 | extracted | 6.93 ps | met |
-| lo_overlap_clock_duty (own, ckp at 49 and 51%) | >= 0 ps | 6.94 ps | ff_cold, 51% | S4 | extracted | 6.94 ps | met |
-| lo_gap_target (own, design target) | >= 10 ps | 11.46 ps | ff_cold | S4 | extracted | 1.46 ps | met |
-| lo_pulses (own) | 8 gates | 8 gates | every corner | S4 | extracted | | met |
-| lo_gap (own) | <= 5 % | 4.41 % | ss_hot | S4 | extracted | 0.59 % | met |
-| lo_gap_mismatch (own, 10 samples at ss_cold) | <= 5 % | 4.84 % | ss_cold, sample 10 | S4 | extracted | 0.16 % | met |
-| lo_edge (own) | <= 60 ps | 55.73 ps | ss_hot | S4 | extracted, 6.33 ohm lumped on each gate net | 4.27 ps | met |
-| lodiv_escape (own) | <= 10 periods | 0.35 periods | ss_cold | S4 | extracted | 9.65 | met |
-| lodiv_escape_mismatch (own, 10 samples at tt) | <= 10 periods | 0.21 periods | tt, sample 3 | S4 | extracted | 9.79 | met |
-| switch_vov (own) | >= 0.3 V | 0.310 V | ss_cold | S4 | extracted | 0.010 V | met |
-| amp_headroom (own) | >= 50 mV | 160.0 mV | ss_cold | S4 | extracted | 110 mV | met |
-| amp_headroom_hot_low (own, ff, 85 C, 1.62 V) | >= 50 mV | -13.2 mV | ff, 85 C, 1.62 V | S4 | extracted | -63.2 mV | missed, pending |
-| off_current (own) | <= 100 uA | 7.28 uA | ss_hot | S4 | extracted | 92.7 uA | met |
-| off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | 31.6 uA | ff, 85 C, 1.62 V | S4 | extracted | 68.4 uA | met |
-| restart (own) | <= 2 us | 0.122 us | ss_cold | S4 | extracted | 1.88 us | met |
+| gain | >= 14 dB | 21.86 dB | ff_cold | S7 | extracted | 7.86 dB | met |
+| rejection_80mhz | >= 30 dB | 35.20 dB | ff_cold | S7 | extracted | 5.20 dB | met |
+| blocker_drop | <= 1.0 dB | 0.525 dB | ss_hot | S7 | extracted | 0.475 dB | met |
+| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.64 dB | ss_hot, 0.9 GHz | S7 | extracted | 1.64 dB | met |
+| noise_figure | <= 7 dB | 5.60 dB | ss_hot | S7 | extracted amplifier, network and bias, switch path and pad ring from copies of the drawn mixer and of the pad, in the time-invariant network; estimate from .noise | 1.40 dB | met |
+| bandwidth | 4 to 10 MHz | 4.94 to 8.20 MHz | ss_hot, ff_cold | S7 | model | 0.94 MHz (ss_hot) | met |
+| power | <= 60 mW | 55.83 mW | tt | S7 | extracted | 4.17 mW | met; 72.6 mW with 24 uA into ibias at ff_cold, 1.98 V, which no row limits (datasheet, section 5) |
+| function_tt | <= 3 deg | 0.109 deg | tt | S7 | extracted | 2.89 deg | met; the signed phase of Q against I (datasheet, section 3) |
+| function | <= 3 deg | 0.273 deg | ss_cold | S7 | extracted | 2.73 deg | met |
+| stability (rs 25, 50, 100 ohm) | >= 45 deg | 106.4 deg | ss_cold, rs 100 | S7 | extracted amplifier and network, switch path from a copy of the drawn mixer, in the time-invariant network | 61.4 deg | met |
+| cm_stability | >= 45 deg | 56.21 deg | ff_cold | S7 | extracted | 11.21 deg | met |
+| startup | <= 2 us | 0.093 us | ss_cold | S7 | extracted | 1.91 us | met |
+| model_agreement | <= 1 dB | 0.332 dB | tt | S7 | model against a transistor gain run, extracted | 0.668 dB | met |
+| iip3_oob (stretch) | >= +20 dBm | +23.7 dBm | ss_cold | S7 | model | 3.7 dB | met |
+| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.120 dB | tt, sample 5 | S7 | extracted | 0.180 dB | met |
+| divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | S7 | extracted | 0.1 GHz | met |
+| lo_overlap (own, least signed gap) | >= 0 ps | 11.46 ps | ff_cold | S7 | extracted | 11.46 ps | met |
+| lo_overlap_mismatch (own, 10 samples at ff_cold) | >= 0 ps | 9.26 ps | ff_cold, sample 2 | S7 | extracted | 9.26 ps | met |
+| lo_overlap_clock_skew (own, ckn 5 ps early and late) | >= 0 ps | 6.93 ps | ff_cold, ckn 5 ps late | S7 | extracted | 6.93 ps | met |
+| lo_overlap_clock_duty (own, ckp at 49 and 51%) | >= 0 ps | 6.94 ps | ff_cold, 51% | S7 | extracted | 6.94 ps | met |
+| lo_gap_target (own, design target) | >= 10 ps | 11.46 ps | ff_cold | S7 | extracted | 1.46 ps | met |
+| lo_pulses (own) | 8 gates | 8 gates | every corner | S7 | extracted | | met |
+| lo_gap (own) | <= 5 % | 4.41 % | ss_hot | S7 | extracted | 0.59 % | met |
+| lo_gap_mismatch (own, 10 samples at ss_cold) | <= 5 % | 4.84 % | ss_cold, sample 10 | S7 | extracted | 0.16 % | met |
+| lo_edge (own) | <= 60 ps | 55.73 ps | ss_hot | S7 | extracted, 6.33 ohm lumped on each gate net | 4.27 ps | met |
+| lodiv_escape (own) | <= 10 periods | 0.35 periods | ss_cold | S7 | extracted | 9.65 | met |
+| lodiv_escape_mismatch (own, 10 samples at tt) | <= 10 periods | 0.21 periods | tt, sample 3 | S7 | extracted | 9.79 | met |
+| switch_vov (own) | >= 0.3 V | 0.310 V | ss_cold | S7 | extracted | 0.010 V | met; 0.270 V at fs, -20 C, 1.62 V (doc/crossed_corners.md, pending) |
+| amp_headroom (own) | >= 50 mV | 111.0 mV | ss_cold | S7 | extracted | 61.0 mV | met |
+| amp_headroom_hot_low (own, ff, 85 C, 1.62 V) | >= 50 mV | 104.2 mV | ff, 85 C, 1.62 V | S7 | extracted | 54.2 mV | met |
+| amp_headroom_ibias_high (own, 24 uA) | >= 50 mV | 71.4 mV | ss_cold | S7 | extracted | 21.4 mV | met |
+| amp_headroom_ibias_low_hot (own, 16 uA, ff, 85 C, 1.62 V) | >= 50 mV | 99.2 mV | ff, 85 C, 1.62 V | S7 | extracted | 49.2 mV | met |
+| gain_ibias_low (own, 16 uA) | >= 14 dB | 21.36 dB | ss_hot | S7 | extracted | 7.36 dB | met |
+| off_current (own) | <= 100 uA | 13.9 uA | ss_hot | S7 | extracted | 86.1 uA | met |
+| off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | 34.9 uA | ff, 85 C, 1.62 V | S7 | extracted | 65.1 uA | met |
+| restart (own) | <= 2 us | 0.117 us | ss_cold | S7 | extracted | 1.88 us | met |
+| lo_supply_droop (own, LO chain alone on vddlo and vsslo) | <= 50 mV | 45.0 mV | ff_cold | S7 | extracted LO chain, final halves and decoupling field, 1 nH and 0.1 ohm a pin | 5.0 mV | met; aldpole_rx does not take vddlo and vsslo yet (pending, lo_supply) |
 
 The model bench prints, beside its rows, the pole pair that it fits to the model's response and
-the 3 MHz gain of both. The table below gives them from run S4.
+the 3 MHz gain of both. The table below gives them from run S7.
 
 | corner | bw_mhz | f0_mhz | q | gain3_db, model | gain at 3 MHz, transistors | agree_db | iip3_dbm | blocker drop at 0 dBm, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.33 | 7.28 | 0.572 | 21.96 dB | 22.19 dB | 0.231 | 34.2 | -0.04 dB |
-| ss_cold | 5.20 | 5.83 | 0.566 | 22.68 dB | 22.85 dB | 0.165 | 25.1 | 0.11 dB (1 dB at +8.5 dBm) |
-| ss_hot | 4.93 | 5.71 | 0.547 | 21.82 dB | 21.98 dB | 0.161 | 29.1 | 0.05 dB |
-| ff_cold | 8.18 | 8.64 | 0.635 | 21.35 dB | 21.59 dB | 0.234 | 37.7 | -0.07 dB |
+| tt | 6.33 | 7.26 | 0.578 | 22.00 dB | 22.34 dB | 0.332 | 32.4 | -0.04 dB |
+| ss_cold | 5.21 | 5.86 | 0.566 | 22.68 dB | 22.87 dB | 0.192 | 23.7 | 0.12 dB (1 dB at +8.0 dBm) |
+| ss_hot | 4.94 | 5.75 | 0.545 | 21.88 dB | 22.16 dB | 0.289 | 28.8 | 0.06 dB |
+| ff_cold | 8.20 | 8.13 | 0.656 | 21.46 dB | 21.71 dB | 0.248 | 35.7 | -0.07 dB |
 
 At tt, ss_hot and ff_cold the model's drop stays under 1 dB up to +10 dBm, the top of its
 sweep, and the bench says so in its log instead of printing b1db_dbm. The model's blocker drop
@@ -108,25 +114,27 @@ The drawn cells' own configurations, run in the same `make check`, give the figu
 | signoff/aldpole_lodiv.toml | clean | matched | 707 um2 | lodiv_fmax >= 2.3 GHz | 2.4 GHz, ss_cold |
 | signoff/aldpole_lodrv.toml | clean | matched | 432 um2 | lodrv_fall <= 115 ps | 97.2 ps, ss_hot |
 | signoff/aldpole_mixer.toml | clean | matched | 6546 um2 | mixer_ron <= 11 ohm, with its lumped contacts and wiring | 10.34 ohm, ss_hot |
-| signoff/aldpole_bbamp.toml | clean | matched | 20364 um2 | amp_headroom >= 50 mV | 160.0 mV, ss_cold |
+| signoff/aldpole_bbamp.toml | clean | matched | 20364 um2 | amp_headroom >= 50 mV | 111.0 mV, ss_cold |
 | signoff/aldpole_fbnet.toml | clean | matched | 272540 um2 | c2_c1_ratio 1.44 to 1.50 | 1.4743 to 1.4757 |
 | signoff/aldpole_bias.toml | clean | matched | 1933 um2 | vcm_offset -5 to +5 mV | -2.21 mV, ss_cold |
+| signoff/aldpole_decap.toml | clean | matched | 91813 um2 | decap_c >= 450 pF | 500.1 pF, ss_hot |
 
 The same run planted five faults in signoff/aldpole.toml. It caught four: with the Q outputs crossed at the receiver's
 level, function_tt read 179.9 deg at tt; with Ra1 shorted in the schematic and the drawn
-network, stability read -2.18 deg at ss_cold with rs = 100 ohm; with C1 built from twice its
-units in the schematic and the drawn network, the model's bandwidth read 2.29 to 3.47 MHz (ss_hot to ff_cold); with pb1's
+network, stability read -2.88 deg at ss_cold with rs = 100 ohm; with C1 built from twice its
+units in the schematic and the drawn network, the model's bandwidth read 2.30 to 3.46 MHz (ss_hot to ff_cold); with pb1's
 NAND clocked by ckp instead of ckn, lo_overlap read -181.7 ps at ff_cold. The fault
 slave_on_ckp (the slave latch clocked by ckp) is not caught by function_tt: the retimed gating
-keeps the phases in quadrature (0.29 deg) while I's gain falls to 16.4 dB against Q's 22.8 dB.
+keeps the phases near quadrature (1.57 deg) while I's gain falls to 16.8 dB against Q's 23.1 dB.
 It stays as a listed miss in signoff/pending (doc/notes/fault-slave-latch-retimed.md). The
 fbnet configuration's fault (one C2 unit left unconnected in the drawn network) fails lvs.
 Each run leaves the figure of every corner in build/signoff/NAME/spec/values.csv, whose
 netlist column reads "configured": the netlists that the configuration names, here the
 extractions of every drawn cell. benches/README.md describes each bench and what it prints,
-and gives the sign-off's CPU time against the gain run. It was 39.0 gain runs in S4, 32.6 and 40.2
-in two later clean-clone runs of the same circuits (S5, S6), against at most 36. The budget is
-not met, and it stands in signoff/pending (sign_off_cost). The crossed corners of the
+and gives the sign-off's CPU time against the gain run. It was 45.7 gain runs in S7 (279.4
+against 6.12 CPU-minutes), against at most 36; S4 to S6, before the decoupling field, the bias
+range rows and the RF pins' package, gave 39.0, 32.6 and 40.2. The budget is not met, and it
+stands in signoff/pending (sign_off_cost). The crossed corners of the
 specification's ranges are in doc/crossed_corners.md.
 
 ## 3. Getting started
@@ -189,15 +197,13 @@ cell alone. The plots in doc/plots/ are made from the GDS by doc/plot_layout.py.
 |---|---|---|---|
 | aldpole_mixer | 6546 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal rf and bb route lengths; each final half against its switch, every finger's gate fed at both ends through strapped metal1 bars, 6.33 ohm lumped on every gate net | mixer_ron <= 11 ohm: 10.34 ohm at ss_hot with its lumped contacts and wiring |
 | aldpole_lodrv | 432 um2 | two stages side by side, each P over its N; the first stage's gates fed from one metal1 riser, the second stage's at both ends from one trunk | lodrv_fall <= 115 ps: 97.2 ps at ss_hot |
-| aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV: 160.0 mV at ss_cold |
+| aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV: 111.0 mV at ss_cold |
 | aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50: 1.4743 to 1.4757 |
 | aldpole_lodiv | 707 um2 | four retiming gates drawn alike in one orientation, each resistor under its gate's NMOS pair, both latches drawn by one procedure; the four latch outputs on metal2 tracks of equal length; ckp and ckn on metal3 over both device rows, swapping places between the rows so that their gate risers have equal lengths | lodiv_fmax >= 2.3 GHz: 2.4 GHz at ss_cold |
 | aldpole_bias | 1933 um2 | NMOS mirror in one row of 5 uA units, I and Q common-centroid; MBP and MBR in one common-centroid row; replica fingers with a dummy at each end | vcm_offset -5 to +5 mV: -2.21 mV at ss_cold |
 | aldpole_decap | 91813 um2 | 24 capacitor rows in pairs with a substrate tap between pairs; metal3 straps, metal4 stripes and metal5 buses, the ports at the field's centre; 0.09 ohm lumped to the direct gates, 0.27 ohm to the damped ones | decap_c >= 450 pF: 500.1 pF at ss_hot |
 
-Every area and figure in the table is from the cell's own configuration in run S4, except
-aldpole_decap's, which come from `signoff run signoff/aldpole_decap.toml --only drc,lvs,pex`
-and `signoff sim signoff/aldpole_decap.toml decap` on its own.
+Every area and figure in the table is from the cell's own configuration in run S7.
 
 ## 6. Repository
 

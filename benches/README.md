@@ -6,57 +6,55 @@ The sign-off's CPU time and each bench's run time are recorded below, with the r
 ## 1. CPU time
 
 The budget is counted in gain runs: the whole sign-off's user time divided by the user time of
-one run of bench gain at tt, both measured on the same machine, at most 36. The figures below
-come from two runs on the same 8-core machine: S4, the `.ci/run` of a clean clone of commit
-59643e4 (the README's run), and S5, the same of commit 512604d, which changes only documents,
-plots, the datasheet's table script and the project's own pending rows, and gave the same verdicts and figures (s11 within
-0.0003 dB, model_agreement within 0.0004 dB).
+one run of bench gain at tt, both measured on the same machine, at most 36. The latest figures
+come from run S7, the `.ci/run` of a clean clone of commit c636501 (the README's run), which
+holds the mended amplifier, the bias range rows, the RF pins' package and pad ring, and the
+LO supply's decoupling field with its droop bench. The columns S4 and S5 are two clean-clone
+runs before those changes (commits 59643e4 and 512604d), on the same 8-core machine.
 
-| figure | command | S4 | S5 |
-|---|---|---|---|
-| whole sign-off, user time | `time bash .ci/run` in the clean clone (install, netlists, layout and extraction, the model's build, the tests, then `signoff run` on the seven configurations in signoff/) | 256.6 CPU-minutes (62 minutes of wall time) | 223.8 CPU-minutes (52.5 minutes of wall time) |
-| one gain run at tt, user time | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine | 6.58 CPU-minutes | 6.86 CPU-minutes |
-| ratio | | 39.0 gain runs | 32.6 gain runs |
+| figure | command | S7 | S4 | S5 |
+|---|---|---|---|---|
+| whole sign-off, user time | `time bash .ci/run` in the clean clone (install, netlists, layout and extraction, the model's build, the tests, then `signoff run` on the configurations in signoff/) | 279.4 CPU-minutes (57.1 minutes of wall time) | 256.6 CPU-minutes (62 minutes) | 223.8 CPU-minutes (52.5 minutes) |
+| one gain run at tt, user time | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine; in S7 with `--at ibias_dc=2e-05`, because the row gain_ibias_low would otherwise add a second run | 6.12 CPU-minutes (the ngspice run alone: 5.87) | 6.58 CPU-minutes | 6.86 CPU-minutes |
+| ratio | | 45.7 gain runs | 39.0 gain runs | 32.6 gain runs |
 
-A third clean-clone run, S6, of commit 914194f (a variable renamed in measure/tone.py, tests
-passing, same verdicts and rows) took 208.0 CPU-minutes (49.9 minutes of wall time) against
-5.18 for the gain run measured the same way after it: 40.2 gain runs. The ratio is within the
-budget in S5 and over it in S4 and S6. The two sign-offs ran the same benches
-on the same circuits, and their user times differ by 15%. The gain runs at tt inside them took
-422 s (S4) and 404 s (S5), while the gain runs measured alone took 395 s and 411 s. So this
-host's speed moved during the runs by more than the budget's margin. The budget is not met, and it
-stays in signoff/pending (sign_off_cost). Four levers were taken and are listed
-below; the largest that remain are the c1_double fault, whose four reruns
-of the model bench repeat its transistor gain run, which the bandwidth row does not read
-(13.4 minutes of its runs in S4), and the model's mixer deck at ff_cold, which took 220 s against
-under 10 s at the other corners. Run S3, which stopped after the main configuration (its new fault failed), took
-215.8 CPU-minutes against a gain run of 6.35 CPU-minutes measured the same way after it.
+A third run before the changes, S6 (commit 914194f), gave 40.2 gain runs (208.0 against 5.18
+CPU-minutes). S4 and S6 differ by 15% on the same circuits, because this host's speed moved
+between the runs. S7 is over the budget by more than that spread, so the budget is not met
+and stays in signoff/pending (sign_off_cost). Against S4, S7 has one more gain run (the row
+gain_ibias_low), the droop bench (4 runs of about 22 s), the decoupling field's configuration (DRC, LVS and
+extraction of 3072 fingers, about 2 minutes of wall time) and its extraction in every
+`signoff` invocation that lists it, and an offstate bench that takes twice as long: 396 s a
+run against 189 s in S4. A side-by-side run of bench offstate at tt on commit c636501 with
+and without the RF pins' package and pad ring (the same clone, rx_bench.spice edited in a copy)
+took 559 s against 241 s of wall time (1066 against 471 CPU-seconds for that call, each
+with its second run at ff, 85 C, 1.62 V), so the package and pad ring more than double it; their other benches
+moved little (gain 442 s a run against 437 s, s11 173 s against 208 s, blocker 502 s at 16 ps
+against 537 s at 12.5 ps). The levers taken are listed below; none of them makes up the
+difference, and the offstate bench's settle with the pad ring has not been worked.
 
 The table below gives, for each bench, the runs that one sign-off makes and the wall time of
-one run, from the time stamps of the files in its run folders in S4, while up to eight runs
+one run, from the time stamps of the files in its run folders in S7, while up to eight runs
 shared the 8 cores.
 
-| bench | analyses | runs in one sign-off | wall time of one run, S4 |
+| bench | analyses | runs in one sign-off | wall time of one run, S7 |
 |---|---|---|---|
-| gain | tran 0.6 us at 7.5 ps, whole receiver (Sparse) | 4 corners, 10 samples at tt; 2 more under faults (outq_swapped, slave_on_ckp) | 402 to 465 s, mean 437 s |
-| blocker | two tran 0.6 us at 12.5 ps, whole receiver (KLU) | 4 | 537 s |
-| s11 | tran 0.5 us at 20 ps, whole receiver (KLU) | 8 (two LO frequencies) | 208 s |
-| startup | tran 0.35 us at 40 ps, whole receiver (KLU) | 4 | 140 s |
-| offstate | tran 0.75 us at 40 ps, whole receiver (KLU) | 5 (one at ff, 85 C, 1.62 V) | 189 s |
-| model | block decks, model runs, tran 0.545 us at 20 ps of the whole receiver (KLU) | 4; 4 more under the c1_double fault | 287 to 539 s (ff_cold, where the mixer deck took 220 s); 210 to 685 s under the fault |
-| lodiv | tran, clock sweep 1.6 to 5 GHz | 4 | 42 s |
+| gain | tran 0.6 us at 7.5 ps, whole receiver (Sparse) | 4 corners, 10 samples at tt, 1 at 16 uA (ss_hot); 2 more under faults (outq_swapped, slave_on_ckp) | mean 442 s |
+| blocker | two tran 0.6 us at 16 ps, whole receiver (KLU) | 4 | mean 502 s |
+| s11 | tran 0.5 us at 20 ps, whole receiver (KLU) | 8 (two LO frequencies) | mean 173 s |
+| startup | tran 0.35 us at 40 ps, whole receiver (KLU) | 4 | mean 142 s |
+| offstate | tran 0.75 us at 40 ps, whole receiver (KLU) | 5 (one at ff, 85 C, 1.62 V) | mean 396 s |
+| model | block decks, model runs, tran 0.545 us at 20 ps of the whole receiver (KLU) | 4; 4 more under the c1_double fault | mean 280 s; about 190 s each under the fault, one after another |
+| droop | tran of the LO chain, final halves and decoupling field, 75 ns | 4 | 22 s |
+| lodiv | tran, clock sweep 1.6 to 5 GHz | 4 | 23 s |
 | lodiv_start | tran 24 LO periods | 4, 10 samples at tt | 10 s |
-| lo | tran 12.5 ns | 4, 8 at the clock port's limits, 10 samples each at ff_cold and ss_cold, 4 more under a fault | 7 s |
+| lo | tran 12.5 ns | 4, 8 at the clock port's limits, 10 samples each at ff_cold and ss_cold, 4 more under a fault | 4 s |
 | noise, stab, amp, mixer | op, ac, noise | 4 to 16 each, stab 12 more under a fault | under 2 s |
 
-The spec group of signoff/aldpole.toml took 1812 s of wall time in S4 and its five faults 1258 s
-(the c1_double fault's four model runs most of it). The six cells' own configurations (DRC,
-LVS, extraction and one row each) took about 11 minutes of wall time together, 4.3 of them the
-DRC of aldpole_fbnet; the build before them (netlists, layout, extraction with the lumped
-resistance, the model's build) and the tests about 4 minutes. The same benches ran 20 to 40%
-longer in S4 than in S3 (the clean clone of commit f49c65c, earlier the same day, before KLU):
-the gain runs at tt took 292 s there against 422 s in S4, so the host's own speed moved that
-much between the two runs.
+The spec group of signoff/aldpole.toml took 1955 s of wall time in S7 and its five faults 775 s
+(S4: 1812 s and 1258 s). The seven cells' own configurations took about 10 minutes of wall
+time together, the DRC of aldpole_fbnet 160 s and the decoupling field's DRC, LVS and
+extraction about 2 minutes.
 
 The levers, each checked at its bench's worst corner against a tenth of its row's margin, as
 the decks state:
@@ -84,13 +82,14 @@ the decks state:
    (doc/notes/model-mixer-off-gate-band.md). It runs twice at ff_cold in a sign-off.
 6. The blocker steps at 16 ps instead of 12.5 ps: drop_db at ss_cold read 0.4915 dB against
    0.5043 dB, and 12.5 ps had read 0.017 dB above 10 ps, within a tenth of the row's 0.496 dB
-   margin; side by side on one machine the run took 409 s against 478 s of wall time.
+   margin; side by side on one machine the run took 409 s against 478 s of wall time. That
+   check was made before the RF pins' pad ring, when ss_cold was the worst corner; in S7 the
+   worst is ss_hot (0.525 dB), where the step has not been checked.
 
-Three changes add to the cost. The RF pins' package and pad ring (1 nH into about 1.2 pF a
-side, section 2) made one gain run at tt take 729 s against 560 s of wall time, side by side
-on one loaded machine (commit ad32abc's tree against afae458's); every whole-receiver bench
-carries them, the gain run of the unit included. The own row gain_ibias_low adds one gain run
-at ss_hot. The LO supply's droop bench and the decoupling field's configuration are new.
+A gain run at tt with the RF pins' package and pad ring took 729 s against 560 s without,
+side by side on a machine loaded with other runs (commit ad32abc's tree against afae458's);
+in S7 the gain runs took 442 s on average against 437 s in S4, so that pair did not show a
+lasting cost.
 
 The sign-off before these levers, the clean clone of commit f28f252, took 299 CPU-minutes on
 another host, about 52 gain runs there.

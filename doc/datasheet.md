@@ -149,63 +149,66 @@ leaves in its folder. After a sign-off (`make check`) they are rewritten from it
     make datasheet
 
 <!-- datasheet_table.py begin -->
-The figures below come from the sign-off run S4 of the README, the whole make check in the .ci/run of a clean clone of commit 59643e4 on 2026-12-21. Min and max are over the corners and samples that a row runs at, with the corner (and sample) in parentheses. Typ is the figure at tt, or the mean of its samples there.
+The figures below come from the sign-off run S7 of the README, the whole make check in the .ci/run of a clean clone of commit c636501 on 2026-12-21. Min and max are over the corners and samples that a row runs at, with the corner (and sample) in parentheses. Typ is the figure at tt, or the mean of its samples there.
 
 | row | condition | min | typ | max | unit | limit | from | run |
 |---|---|---|---|---|---|---|---|---|
-| gain |  | 21.6 (ff_cold) | 22.2 | 22.8 (ss_cold) | dB | >= 14 | configured | build/signoff/aldpole |
-| rejection_80mhz |  | 35.0 (ff_cold) | 39.1 | 42.8 (ss_hot) | dB | >= 30 | configured | build/signoff/aldpole |
-| blocker_drop |  | 0.257 (tt) | 0.257 | 0.504 (ss_cold) | dB | <= 1 | configured | build/signoff/aldpole |
-| s11 | LO 0.4 GHz | -13.5 (tt) | -13.5 | -12.0 (ss_hot) | dB | <= -8 | configured | build/signoff/aldpole |
-| s11 | LO 0.9 GHz | -11.2 (tt) | -11.2 | -9.55 (ss_hot) | dB | <= -8 | configured | build/signoff/aldpole |
-| noise_figure |  | 4.19 (ff_cold) | 4.72 | 5.51 (ss_hot) | dB | <= 7 | configured | build/signoff/aldpole |
-| bandwidth |  | 4.93 (ss_hot) | 6.33 | 8.18 (ff_cold) | MHz | 4 to 10 | model | build/signoff/aldpole |
-| power | tt | 56.0 (tt) | 56.0 | 56.0 (tt) | mW | <= 60 | configured | build/signoff/aldpole |
-| function_tt | tt | 0.065 (tt) | 0.065 | 0.065 (tt) | deg | <= 3 | configured | build/signoff/aldpole |
-| function |  | 0.021 (ff_cold) | 0.065 | 0.131 (ss_cold) | deg | <= 3 | configured | build/signoff/aldpole |
-| stability | rs 25 ohm | 112.8 (ss_cold) | 119.2 | 120.0 (ff_cold) | deg | >= 45 | configured | build/signoff/aldpole |
-| stability | rs 50 ohm | 109.1 (ss_cold) | 114.2 | 115.1 (ff_cold) | deg | >= 45 | configured | build/signoff/aldpole |
-| stability | rs 100 ohm | 106.8 (ss_cold) | 111.3 | 112.3 (ff_cold) | deg | >= 45 | configured | build/signoff/aldpole |
-| cm_stability |  | 62.3 (ff_cold) | 65.3 | 67.8 (ss_hot) | deg | >= 45 | configured | build/signoff/aldpole |
-| startup |  | 0.069 (ff_cold) | 0.079 | 0.096 (ss_cold) | us | <= 2 | configured | build/signoff/aldpole |
-| model_agreement |  | 0.161 (ss_hot) | 0.231 | 0.234 (ff_cold) | dB | <= 1 | model against configured | build/signoff/aldpole |
-| iip3_oob (stretch) |  | 25.1 (ss_cold) | 34.2 | 37.7 (ff_cold) | dBm | >= 20 | model | build/signoff/aldpole |
-| iq_mismatch (stretch) | 10 samples, tt | 0.0023 (tt s4) | 0.044 | 0.123 (tt s2) | dB | <= 0.3 | configured | build/signoff/aldpole |
+| gain |  | 21.9 (ff_cold) | 22.1 | 22.3 (ss_cold) | dB | >= 14 | extracted | build/signoff/aldpole |
+| rejection_80mhz |  | 35.2 (ff_cold) | 39.1 | 42.9 (ss_hot) | dB | >= 30 | extracted | build/signoff/aldpole |
+| blocker_drop |  | 0.235 (ff_cold) | 0.447 | 0.525 (ss_hot) | dB | <= 1 | extracted | build/signoff/aldpole |
+| s11 | LO 0.4 GHz | -13.5 (tt) | -13.5 | -12.1 (ss_hot) | dB | <= -8 | extracted | build/signoff/aldpole |
+| s11 | LO 0.9 GHz | -11.2 (tt) | -11.2 | -9.64 (ss_hot) | dB | <= -8 | extracted | build/signoff/aldpole |
+| noise_figure |  | 4.29 (ff_cold) | 4.83 | 5.60 (ss_hot) | dB | <= 7 | extracted | build/signoff/aldpole |
+| bandwidth |  | 4.94 (ss_hot) | 6.33 | 8.20 (ff_cold) | MHz | 4 to 10 | model | build/signoff/aldpole |
+| power | tt | 55.8 (tt) | 55.8 | 55.8 (tt) | mW | <= 60 | extracted | build/signoff/aldpole |
+| function_tt | tt | 0.109 (tt) | 0.109 | 0.109 (tt) | deg | <= 3 | extracted | build/signoff/aldpole |
+| function |  | 0.055 (ss_hot) | 0.109 | 0.273 (ss_cold) | deg | <= 3 | extracted | build/signoff/aldpole |
+| stability | rs 25 ohm | 112.1 (ss_cold) | 117.6 | 117.9 (ff_cold) | deg | >= 45 | extracted | build/signoff/aldpole |
+| stability | rs 50 ohm | 108.6 (ss_cold) | 113.0 | 113.4 (ff_cold) | deg | >= 45 | extracted | build/signoff/aldpole |
+| stability | rs 100 ohm | 106.4 (ss_cold) | 110.4 | 110.9 (ff_cold) | deg | >= 45 | extracted | build/signoff/aldpole |
+| cm_stability |  | 56.2 (ff_cold) | 58.2 | 60.2 (ss_cold) | deg | >= 45 | extracted | build/signoff/aldpole |
+| startup |  | 0.063 (ff_cold) | 0.072 | 0.093 (ss_cold) | us | <= 2 | extracted | build/signoff/aldpole |
+| model_agreement |  | 0.192 (ss_cold) | 0.332 | 0.332 (tt) | dB | <= 1 | model against extracted | build/signoff/aldpole |
+| iip3_oob (stretch) |  | 23.7 (ss_cold) | 32.4 | 35.7 (ff_cold) | dBm | >= 20 | model | build/signoff/aldpole |
+| iq_mismatch (stretch) | 10 samples, tt | 0.01 (tt s6) | 0.06 | 0.12 (tt s5) | dB | <= 0.3 | extracted | build/signoff/aldpole |
 
 The project's own rows, of signoff/aldpole.toml and of the drawn cells' configurations, are given below in the same way.
 
 | row | condition | min | typ | max | unit | limit | from | run |
 |---|---|---|---|---|---|---|---|---|
-| divider_fmax |  | 2.40 (ss_cold) | 3.40 | 4.60 (ff_cold) | GHz | >= 2.3 | configured | build/signoff/aldpole |
-| lo_overlap |  | 11.5 (ff_cold) | 23.0 | 45.6 (ss_hot) | ps | >= 0 | configured | build/signoff/aldpole |
-| lo_overlap_mismatch | 10 samples, ff_cold | 9.26 (ff_cold s2) |  | 12.3 (ff_cold s7) | ps | >= 0 | configured | build/signoff/aldpole |
-| lo_overlap_clock_skew | skew -5e-12 | 7.46 (ff_cold) | 19.3 | 42.1 (ss_hot) | ps | >= 0 | configured | build/signoff/aldpole |
-| lo_overlap_clock_skew | skew 5e-12 | 6.93 (ff_cold) | 18.4 | 41.0 (ss_cold) | ps | >= 0 | configured | build/signoff/aldpole |
-| lo_overlap_clock_duty | duty 0.49 | 11.5 (ff_cold) | 22.9 | 45.4 (ss_hot) | ps | >= 0 | configured | build/signoff/aldpole |
-| lo_overlap_clock_duty | duty 0.51 | 6.93 (ff_cold) | 18.5 | 40.5 (ss_cold) | ps | >= 0 | configured | build/signoff/aldpole |
-| lo_gap_target (stretch) | ff_cold | 11.5 (ff_cold) |  | 11.5 (ff_cold) | ps | >= 10 | configured | build/signoff/aldpole |
-| lo_pulses |  | 8.00 (tt) | 8.00 | 8.00 (tt) | gates | >= 8 | configured | build/signoff/aldpole |
-| lo_gap |  | 1.19 (ff_cold) | 2.29 | 4.41 (ss_hot) | % | <= 5 | configured | build/signoff/aldpole |
-| lo_gap_mismatch | 10 samples, ss_cold | 4.10 (ss_cold s2) |  | 4.84 (ss_cold s10) | % | <= 5 | configured | build/signoff/aldpole |
-| lodiv_escape |  | 0.158 (ff_cold) | 0.199 | 0.353 (ss_cold) | periods | <= 10 | configured | build/signoff/aldpole |
-| lodiv_escape_mismatch | 10 samples, tt | 0.178 (tt s10) | 0.198 | 0.211 (tt s3) | periods | <= 10 | configured | build/signoff/aldpole |
-| lo_edge |  | 36.5 (ff_cold) | 45.0 | 55.7 (ss_hot) | ps | <= 60 | configured | build/signoff/aldpole |
-| switch_vov |  | 0.31 (ss_cold) | 0.618 | 0.788 (ff_cold) | V | >= 0.3 | configured | build/signoff/aldpole |
-| amp_headroom |  | 160.0 (ss_cold) | 212.9 | 212.9 (tt) | mV | >= 50 | configured | build/signoff/aldpole |
-| amp_headroom_hot_low | 85 C, 1.62 V, ff_cold | -13.2 (ff_cold) |  | -13.2 (ff_cold) | mV | >= 50 | configured | build/signoff/aldpole |
-| off_current |  | 2.90 (ff_cold) | 3.84 | 7.28 (ss_hot) | uA | <= 100 | configured | build/signoff/aldpole |
-| off_current_hot_low | 85 C, 1.62 V, ff_cold | 31.6 (ff_cold) |  | 31.6 (ff_cold) | uA | <= 100 | configured | build/signoff/aldpole |
-| restart |  | 0.105 (ff_cold) | 0.113 | 0.122 (ss_cold) | us | <= 2 | configured | build/signoff/aldpole |
-| lodiv_fmax |  | 2.40 (ss_cold) | 3.40 | 4.60 (ff_cold) | GHz | >= 2.3 | layout | build/signoff/aldpole_lodiv |
-| lodrv_fall |  | 55.1 (ff_cold) | 74.1 | 97.2 (ss_hot) | ps | <= 115 | layout | build/signoff/aldpole_lodrv |
-| mixer_ron |  | 5.14 (ff_cold) | 6.73 | 10.3 (ss_hot) | ohm | <= 11 | layout | build/signoff/aldpole_mixer |
-| amp_headroom |  | 160.0 (ss_cold) | 212.9 | 212.9 (tt) | mV | >= 50 | layout | build/signoff/aldpole_bbamp |
-| c2_c1_ratio |  | 1.47 (ss_cold) | 1.47 | 1.48 (ff_cold) |  | 1.44 to 1.5 | layout | build/signoff/aldpole_fbnet |
-| vcm_offset |  | -2.21 (ss_cold) | -0.664 | -0.051 (ff_cold) | mV | -5 to 5 | layout | build/signoff/aldpole_bias |
+| divider_fmax |  | 2.40 (ss_cold) | 3.40 | 4.60 (ff_cold) | GHz | >= 2.3 | extracted | build/signoff/aldpole |
+| lo_overlap |  | 11.5 (ff_cold) | 23.0 | 45.6 (ss_hot) | ps | >= 0 | extracted | build/signoff/aldpole |
+| lo_overlap_mismatch | 10 samples, ff_cold | 9.26 (ff_cold s2) |  | 12.3 (ff_cold s7) | ps | >= 0 | extracted | build/signoff/aldpole |
+| lo_overlap_clock_skew | skew -5e-12 | 7.46 (ff_cold) | 19.3 | 42.1 (ss_hot) | ps | >= 0 | extracted | build/signoff/aldpole |
+| lo_overlap_clock_skew | skew 5e-12 | 6.93 (ff_cold) | 18.4 | 41.0 (ss_cold) | ps | >= 0 | extracted | build/signoff/aldpole |
+| lo_overlap_clock_duty | duty 0.49 | 11.5 (ff_cold) | 22.9 | 45.4 (ss_hot) | ps | >= 0 | extracted | build/signoff/aldpole |
+| lo_overlap_clock_duty | duty 0.51 | 6.93 (ff_cold) | 18.5 | 40.5 (ss_cold) | ps | >= 0 | extracted | build/signoff/aldpole |
+| lo_gap_target (stretch) | ff_cold | 11.5 (ff_cold) |  | 11.5 (ff_cold) | ps | >= 10 | extracted | build/signoff/aldpole |
+| lo_pulses |  | 8.00 (tt) | 8.00 | 8.00 (tt) | gates | >= 8 | extracted | build/signoff/aldpole |
+| lo_gap |  | 1.19 (ff_cold) | 2.29 | 4.41 (ss_hot) | % | <= 5 | extracted | build/signoff/aldpole |
+| lo_gap_mismatch | 10 samples, ss_cold | 4.10 (ss_cold s2) |  | 4.84 (ss_cold s10) | % | <= 5 | extracted | build/signoff/aldpole |
+| lodiv_escape |  | 0.158 (ff_cold) | 0.199 | 0.353 (ss_cold) | periods | <= 10 | extracted | build/signoff/aldpole |
+| lodiv_escape_mismatch | 10 samples, tt | 0.178 (tt s10) | 0.198 | 0.211 (tt s3) | periods | <= 10 | extracted | build/signoff/aldpole |
+| lo_edge |  | 36.5 (ff_cold) | 45.0 | 55.7 (ss_hot) | ps | <= 60 | extracted | build/signoff/aldpole |
+| switch_vov |  | 0.31 (ss_cold) | 0.618 | 0.788 (ff_cold) | V | >= 0.3 | extracted | build/signoff/aldpole |
+| amp_headroom |  | 111.0 (ss_cold) | 316.6 | 316.6 (tt) | mV | >= 50 | extracted | build/signoff/aldpole |
+| amp_headroom_hot_low | 85 C, 1.62 V, ff_cold | 104.2 (ff_cold) |  | 104.2 (ff_cold) | mV | >= 50 | extracted | build/signoff/aldpole |
+| amp_headroom_ibias_high | ibias_dc 2.4e-05, ss_cold | 71.4 (ss_cold) |  | 71.4 (ss_cold) | mV | >= 50 | extracted | build/signoff/aldpole |
+| amp_headroom_ibias_low_hot | ibias_dc 1.6e-05, 85 C, 1.62 V, ff_cold | 99.2 (ff_cold) |  | 99.2 (ff_cold) | mV | >= 50 | extracted | build/signoff/aldpole |
+| gain_ibias_low | ibias_dc 1.6e-05, ss_hot | 21.4 (ss_hot) |  | 21.4 (ss_hot) | dB | >= 14 | extracted | build/signoff/aldpole |
+| off_current |  | 5.02 (ff_cold) | 6.42 | 13.9 (ss_hot) | uA | <= 100 | extracted | build/signoff/aldpole |
+| off_current_hot_low | 85 C, 1.62 V, ff_cold | 34.9 (ff_cold) |  | 34.9 (ff_cold) | uA | <= 100 | extracted | build/signoff/aldpole |
+| restart |  | 0.101 (ff_cold) | 0.108 | 0.117 (ss_cold) | us | <= 2 | extracted | build/signoff/aldpole |
+| lo_supply_droop |  | 31.9 (ss_cold) | 38.9 | 45.0 (ff_cold) | mV | <= 50 | extracted | build/signoff/aldpole |
+| lodiv_fmax |  | 2.40 (ss_cold) | 3.40 | 4.60 (ff_cold) | GHz | >= 2.3 | extracted | build/signoff/aldpole_lodiv |
+| lodrv_fall |  | 55.1 (ff_cold) | 74.1 | 97.2 (ss_hot) | ps | <= 115 | extracted | build/signoff/aldpole_lodrv |
+| mixer_ron |  | 5.14 (ff_cold) | 6.73 | 10.3 (ss_hot) | ohm | <= 11 | extracted | build/signoff/aldpole_mixer |
+| amp_headroom |  | 111.0 (ss_cold) | 316.6 | 316.6 (tt) | mV | >= 50 | extracted | build/signoff/aldpole_bbamp |
+| c2_c1_ratio |  | 1.47 (ss_cold) | 1.47 | 1.48 (ff_cold) |  | 1.44 to 1.5 | extracted | build/signoff/aldpole_fbnet |
+| vcm_offset |  | -2.21 (ss_cold) | -0.664 | -0.051 (ff_cold) | mV | -5 to 5 | extracted | build/signoff/aldpole_bias |
+| decap_c |  | 500.1 (ss_hot) | 505.3 | 509.6 (ff_cold) | pF | >= 450 | extracted | build/signoff/aldpole_decap |
 
-The figures below are outside their limits.
-
-- amp_headroom_hot_low -13.2 mV (ff_cold, 85 C, 1.62 V)
+Every figure measured is within its limit.
 <!-- datasheet_table.py end -->
 
 The supply power is largest with 24 uA into ibias at ff_cold (1.98 V, -20 C): 72.6 mW, in the
