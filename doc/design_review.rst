@@ -364,6 +364,9 @@ failing case, cause and fix. The table below lists them.
        as a dense matrix, and a capacitor's shared drain and source gave two resistors one name
    * - droop-bench-power-up-ring.md
      - a 1 ns supply ramp through the package rang the die supply to 3.1 V in bench droop
+   * - iq-rf-common-mode-level.md
+     - the I/Q gain error was said to follow the input common mode; a DC level on the RF
+       common mode changed neither in the ten samples at tt
 
 5. Review of the model and the curves
 =====================================
@@ -620,9 +623,14 @@ RF pins' package and pad ring. "S7" is the sign-off run of the README (section 2
    * - D5
      - The I/Q gain error follows the input common mode, which the CMFB does not hold.
      - moderate
-     - Not worked yet. The gain bench prints both amplifiers' input and output common modes
-       (cm_i_v, cm_q_v, ocm_i_v, ocm_q_v) beside the I and Q gains, in each sample.
-     - Stretch row iq_mismatch (10 samples at tt); signoff/pending, review_iq_common_mode.
+     - The gain bench prints both amplifiers' input and output common modes (cm_i_v, cm_q_v,
+       ocm_i_v, ocm_q_v) beside the I and Q gains, in each sample. In S7 the input common
+       modes differ by at most 1.03 mV, and a DC level on the RF common mode (1 kohm a pin to
+       vcm, one run of the ten samples on a copy) changed neither them nor the error, so it
+       is not taken (doc/notes/iq-rf-common-mode-level.md). Sensing at the amplifier inputs
+       was not tried.
+     - Stretch row iq_mismatch: 0.120 dB at most over the 10 samples at tt in S7 (0.125 dB
+       with the DC level); signoff/pending, review_iq_common_mode.
    * - D7
      - The bias current had no range; at 2 x ibias the PMOS tail left saturation at ss_cold.
      - moderate
