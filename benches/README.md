@@ -21,7 +21,8 @@ runs before those changes (commits 59643e4 and 512604d), on the same 8-core mach
 A third run before the changes, S6 (commit 914194f), gave 40.2 gain runs (208.0 against 5.18
 CPU-minutes). S4 and S6 differ by 15% on the same circuits, because this host's speed moved
 between the runs. S7 is over the budget by more than that spread, so the budget is not met
-and stays in signoff/pending (sign_off_cost). Against S4, S7 has one more gain run (the row
+and stays in signoff/pending (sign_off_cost). Its 279.4 CPU-minutes are also over the 200 that
+let CI finish within 120 minutes on a 2-core host, where it would need about 140 minutes. Against S4, S7 has one more gain run (the row
 gain_ibias_low), the droop bench (4 runs of about 22 s), the decoupling field's configuration (DRC, LVS and
 extraction of 3072 fingers, about 2 minutes of wall time) and its extraction in every
 `signoff` invocation that lists it, and an offstate bench that takes twice as long: 396 s a
