@@ -214,7 +214,11 @@ def ngspice(deck_name, text, directory):
     with open(log, encoding="ascii", errors="replace") as handle:
         text = handle.read()
     if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        bad = [line for line in text.splitlines() if "error" in line.lower()]
+        # a failed run in a .control section ends in ngspice's "incomplete or empty
+        # netlist" message, so the lines that say why come first
+        marks = ("too small", "aborted", "singular", "failed", "error")
+        bad = [line.strip() for line in text.splitlines()
+               if any(mark in line.lower() for mark in marks)]
         raise BenchError(f"{deck_name}: ngspice exit {result.returncode}; "
                          + "; ".join(bad[:3]) + f" (see {log})")
 

@@ -98,7 +98,7 @@ another host, about 52 gain runs there.
 
 Every whole-receiver bench drives aldpole_rx through benches/rx_bench.spice: a 50 ohm port into
 the coupled-inductor balun (200 nH and 400 nH, k = 0.999, 0.5 and 1 ohm windings), then each
-RF pin through 1 nH and 0.1 ohm of package to a die side loaded with the kit's pad diodes and
+RF pin through 1 nH and 0.1 ohm of package to a die side loaded with the kit's ESD diodes (esd_v5 models) and
 0.1 pF of pad and route (benches/pad.spice, 0.30 pF a side at tt, datasheet section 4.3), the
 clock rail to rail through 50 ohm with 40 ps edges, ibias_dc (20 uA unless a row sets 16 or
 24 uA) into ibias, and 1 pF on each output with 10 kohm across each pair. The supply pair is

@@ -115,9 +115,10 @@ a row names 16 or 24 uA.
 
 rfp and rfn leave the die through pads. The pad ring may put at most 0.3 pF on each, to
 ground, for its protection (1 kV HBM), pad and route. Every whole-receiver bench takes each
-RF pin through 1 nH and 0.1 ohm of package and loads its die side with the kit's pad diodes
-(sky130_fd_pr__diode_pw2nd_11v0 to vss and sky130_fd_pr__diode_pd2nw_11v0 to vdd, each 125 um2
-with a 255 um perimeter) and 0.1 pF of pad and route (benches/pad.spice). At the pin's common mode
+RF pin through 1 nH and 0.1 ohm of package and loads its die side with the kit's ESD diodes
+(sky130_fd_pr__diode_pw2nd_05v5_esd_v5 to vss and sky130_fd_pr__diode_pd2nw_05v5_esd_v5 to
+vdd, each a 125 um2 junction with a 255 um perimeter behind 1.11 ohm) and 0.1 pF of pad and
+route (benches/pad.spice). At the pin's common mode
 that load is 0.30 pF at tt, 0.33 pF at ss_hot and 0.27 pF at ff_cold. The HBM level of these
 diodes is not simulated. The time-invariant benches add the load's capacitance to the port
 capacitance and the package's resistance to the windings, but not its inductance, and the
