@@ -63,10 +63,13 @@ def amplitude(time, values, frequency, window, path="data"):
 
 # ---- least-squares fit of known tones ----------------------------------------------
 
-def fit(time, values, frequencies, window, path="data"):
+def fit(time, values, frequencies, window, path="data", residual=None):
     """Complex amplitudes A exp(j phi) of A cos(2 pi f t + phi) at each of FREQUENCIES,
     fitted with DC by least squares over the last WINDOW. The window need not hold
-    whole periods, only separate the tones by one cycle of their spacing."""
+    whole periods, only separate the tones by one cycle of their spacing. A dict
+    given as RESIDUAL receives the rms of what the fit leaves ("rms") and the rms of
+    that remainder's least-squares cubic in time ("slow"): a settling residue that
+    the tones did not absorb shows there, and LO ripple far above 1/WINDOW does not."""
     samples, delta = window_samples(time, window, path)
     for frequency in frequencies:
         if not 0 < frequency < 0.5 / delta:
@@ -81,7 +84,16 @@ def fit(time, values, frequencies, window, path="data"):
     for frequency in frequencies:
         angle = 2 * math.pi * frequency * instants
         columns += [np.cos(angle), np.sin(angle)]
-    solution = np.linalg.lstsq(np.column_stack(columns), values[-samples:], rcond=None)[0]
+    matrix = np.column_stack(columns)
+    solution = np.linalg.lstsq(matrix, values[-samples:], rcond=None)[0]
+    if residual is not None:
+        remainder = values[-samples:] - matrix @ solution
+        # the cubic in a time scaled to -1..1 over the window
+        scaled = np.linspace(-1.0, 1.0, samples)
+        basis = np.column_stack([scaled ** power for power in range(4)])
+        slow = basis @ np.linalg.lstsq(basis, remainder, rcond=None)[0]
+        residual["rms"] = float(np.sqrt(np.mean(remainder ** 2)))
+        residual["slow"] = float(np.sqrt(np.mean(slow ** 2)))
     return {frequency: complex(solution[1 + 2 * k], -solution[2 + 2 * k])
             for k, frequency in enumerate(frequencies)}
 
@@ -106,11 +118,12 @@ def quadrature_error(in_phase, quadrature):
 
 # ---- receiver outputs -----------------------------------------------------------
 
-def tones_of(time, values, frequencies, options, path):
-    """Complex amplitudes at FREQUENCIES by the chosen method."""
+def tones_of(time, values, frequencies, options, path, residual=None):
+    """Complex amplitudes at FREQUENCIES by the chosen method; the fit also fills
+    RESIDUAL (see fit), the DFT leaves it empty."""
     if options.method == "dft":
         return {f: amplitude(time, values, f, options.window, path) for f in frequencies}
-    return fit(time, values, frequencies, options.window, path)
+    return fit(time, values, frequencies, options.window, path, residual)
 
 
 def tones(options, filename):
@@ -127,7 +140,9 @@ def tones(options, filename):
         offsets += [2 * BLOCKER_OFFSET, 3 * BLOCKER_OFFSET]
     for name, (plus, minus) in CHANNELS.items():
         values = table.column(plus) - table.column(minus)
-        output = tones_of(time, values, offsets, options, table.path)
+        residual = {}
+        output = tones_of(time, values, offsets, options, table.path, residual)
+        found[name + "residual"] = residual
         found[name + "3"] = output[SIGNAL_OFFSET]
         found[name + "80"] = output[BLOCKER_OFFSET]
     return found, table
@@ -158,6 +173,17 @@ def gain(options):
     emit("iq_gain_err_db", gain_error)
     for side in "IQ":
         emit(f"gain_{side.lower()}_db", db(out3[side] / (source3 / 2)))
+    emit_residual(found, out3)
+
+
+def emit_residual(found, out3):
+    """The fit's remainder on I and Q, the larger, in percent of the rms of that
+    side's 3 MHz tone: all of it (LO ripple included) and its slow part."""
+    if not found["Iresidual"]:
+        return
+    for key, name in (("rms", "fit_resid_pct"), ("slow", "fit_slow_resid_pct")):
+        emit(name, max(100 * found[side + "residual"][key] / (out3[side] / math.sqrt(2))
+                       for side in "IQ"))
 
 
 def blocker(options):
@@ -172,6 +198,7 @@ def blocker(options):
             / magnitude(blocked["src3"], f"src at the 3 MHz offset ({blocked_path})")
         drops.append(db(before / after))
     emit("drop_db", max(drops))
+    emit_residual(blocked, {side: magnitude(blocked[side + "3"], side) for side in "IQ"})
 
     # where the blocker lands: the switches' RF side and the amplifier outputs
     rf = swing(blocked_table, "rfp", "rfn", options.flo + BLOCKER_OFFSET, options)

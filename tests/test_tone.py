@@ -84,6 +84,38 @@ def test_fit_leaves_out_a_tone_it_is_not_given_only_approximately():
     assert abs(abs(alone) - 1) > 1e-6
 
 
+def test_fit_residual_of_exact_tones_is_zero():
+    time = 0.1e-6 + STEP * np.arange(4001)
+    values = (0.3 * np.cos(2 * math.pi * 3e6 * time - 1.2)
+              + 0.05 * np.sin(2 * math.pi * 80e6 * time) + 0.7)
+    residual = {}
+    tone.fit(time, values, [3e6, 80e6], 0.35e-6, residual=residual)
+    assert residual["rms"] < 1e-12
+    assert residual["slow"] < 1e-12
+
+
+def test_fit_residual_holds_ripple_and_its_slow_part_does_not():
+    time = STEP * np.arange(4001)
+    values = np.cos(2 * math.pi * 3e6 * time) + 0.2 * np.cos(2 * math.pi * 500e6 * time)
+    residual = {}
+    found = tone.fit(time, values, [3e6], 0.35e-6, residual=residual)
+    assert abs(found[3e6]) == pytest.approx(1, rel=1e-3)
+    assert residual["rms"] == pytest.approx(0.2 / math.sqrt(2), rel=0.01)
+    assert residual["slow"] < 0.01 * residual["rms"]
+
+
+def test_fit_residual_slow_part_of_a_drift():
+    # a zero-mean ramp across a window of 30 cycles: the tone takes about 1/(2 pi 30)
+    # of it, the rest is the slow remainder, slope * window / sqrt(12)
+    time = STEP * np.arange(4001)
+    slope = 0.05 / 1e-6
+    values = np.cos(2 * math.pi * 30e6 * time) + slope * (time - time[-1] / 2)
+    residual = {}
+    tone.fit(time, values, [30e6], 1e-6, residual=residual)
+    assert residual["slow"] == pytest.approx(slope * 1e-6 / math.sqrt(12), rel=0.02)
+    assert residual["rms"] == pytest.approx(residual["slow"], rel=1e-3)
+
+
 @pytest.mark.parametrize("frequencies, window", [([3e6, 3.5e6], 0.35e-6),
                                                  ([1e6, 80e6], 0.35e-6),
                                                  ([3e6, 3e6], 1e-6),
@@ -110,6 +142,19 @@ def test_gain_rejection_and_gain_error(tmp_path, capsys, gains, method):
     assert found["iq_phase_err_deg"] == pytest.approx(0, abs=0.01)
     assert found["gain_i_db"] == pytest.approx(20 * math.log10(2 * gains[0]), abs=0.01)
     assert found["gain_q_db"] == pytest.approx(20 * math.log10(2 * gains[1]), abs=0.01)
+
+
+def test_gain_prints_the_fit_residual_only_for_the_fit(tmp_path, capsys):
+    receiver(tmp_path / "gain.txt", (5, 4, 0.1, 0.2))
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path),
+                             "--method", "fit", "--window", "0.35e-6")
+    assert code == 0
+    # the LO feedthrough is common to both outputs, so only the record's rounding is left
+    assert found["fit_resid_pct"] < 1e-3
+    assert found["fit_slow_resid_pct"] < 1e-3
+    code, found, _ = measure(capsys, "gain", "--dir", str(tmp_path))
+    assert code == 0
+    assert "fit_resid_pct" not in found
 
 
 @pytest.mark.parametrize("method", [[], ["--method", "fit", "--window", "0.35e-6"]],
