@@ -367,6 +367,9 @@ failing case, cause and fix. The table below lists them.
    * - iq-rf-common-mode-level.md
      - the I/Q gain error was said to follow the input common mode; a DC level on the RF
        common mode changed neither in the ten samples at tt
+   * - pad-diode-internal-node.md
+     - the plain 11v0 pad diodes' 981 pohm internal resistance tripled the offstate bench's
+       Newton iterations, stopped two runs on another host and read blocker_drop 0.16 dB high
 
 5. Review of the model and the curves
 =====================================

@@ -83,9 +83,10 @@ the decks state:
    (doc/notes/model-mixer-off-gate-band.md). It runs twice at ff_cold in a sign-off.
 6. The blocker steps at 16 ps instead of 12.5 ps: drop_db at ss_cold read 0.4915 dB against
    0.5043 dB, and 12.5 ps had read 0.017 dB above 10 ps, within a tenth of the row's 0.496 dB
-   margin; side by side on one machine the run took 409 s against 478 s of wall time. That
-   check was made before the RF pins' pad ring, when ss_cold was the worst corner; in S7 the
-   worst is ss_hot (0.525 dB), where the step has not been checked.
+   margin; side by side on one machine the run took 409 s against 478 s of wall time. At
+   ss_hot, the worst corner in S7, the same deck with the ESD pad diodes (commit 214ec65's
+   tree, by hand) read 0.3678 dB at 16 ps and 0.3325 dB at 8 ps, 0.035 dB apart against a
+   tenth of the row's 0.632 dB margin.
 
 A gain run at tt with the RF pins' package and pad ring took 729 s against 560 s without,
 side by side on a machine loaded with other runs (commit ad32abc's tree against afae458's);
@@ -111,8 +112,8 @@ below lists what each bench prints.
 
 | bench | circuit | analysis | prints |
 |---|---|---|---|
-| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 7.5 ps, then measure.tone gain (window 0.345 us) | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold, at the gate of each phase's switch from rfp), cm_i_v, cm_q_v, ocm_i_v, ocm_q_v, offset_i_mv, offset_q_mv (each amplifier's input and output common mode and input offset) |
-| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 16 ps, 0.25 us settle, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs) |
+| gain | aldpole_rx, LO 0.9 GHz, -40 dBm at +3 and +80 MHz | tran 0.6 us at 7.5 ps, then measure.tone gain (window 0.345 us) | gain_db, rej80_db, iq_phase_err_deg, iq_gain_err_db, power_mw; gain_i_db, gain_q_db, lo0_ps to lo3_ps (pulse widths at the switch threshold, at the gate of each phase's switch from rfp), cm_i_v, cm_q_v, ocm_i_v, ocm_q_v, offset_i_mv, offset_q_mv (each amplifier's input and output common mode and input offset), fit_resid_pct and fit_slow_resid_pct (what the tone fit leaves on I or Q, the larger, and that remainder's cubic part, in percent of the 3 MHz tone's rms) |
+| blocker | aldpole_rx, -40 dBm at +3 MHz alone, then with 0 dBm at +80 MHz | two tran 0.6 us at 16 ps, 0.25 us settle, then measure.tone blocker | drop_db, rf_swing_mv and amp_swing_mv (the blocker's peak a side at the RF nodes and at the amplifier outputs), fit_resid_pct and fit_slow_resid_pct of the blocked run |
 | s11 | aldpole_rx, LO {flo}, -40 dBm at +3 MHz | tran 0.5 us at 20 ps, 0.15 us settle, port voltage and current, then measure.s11 | s11_db |
 | noise | time-invariant network (ideal 1:sqrt2 balun, the package's 0.1 ohm a pin, Rsh, Rsw and the port capacitance from a copy of the drawn mixer and of the pad ring, ideal translation) with aldpole_bbamp, aldpole_fbnet and aldpole_bias | .noise from 0.5 to 20 MHz in 0.5 MHz steps, then measure.noise at 3 MHz | nf_db (an estimate from .noise, not a periodic noise analysis), resistor_share |
 | stab | the same network, source {rs} | .ac, Tian's double injection at the amplifier input and at the CMFB input (between cms and cmi), then measure.loop | pm_deg, cm_pm_deg |

@@ -28,7 +28,11 @@ read:
 | gear integration, plain diodes | 887,795 | 90,398 | 18,812 | 546 s | 6.7677 |
 
 So the package inductance and the integration method were not the cause, and the 0.30 uA
-that the plain diodes added to off_ua was the near-short node's error, not leakage.
+that the plain diodes added to off_ua was the near-short node's error, not leakage. The
+blocker bench at ss_hot (`signoff sim signoff/aldpole.toml blocker --corner ss_hot
+--samples 0`, then the same deck by hand) read drop_db 0.368 dB with the ESD diodes and
+0.362 dB with the plain diodes at rs_int = 0, against 0.525 dB in S7, so most of S7's figure
+there was that error too.
 
 Fix: the pad ring uses the kit's ESD diode models, sky130_fd_pr__diode_pw2nd_05v5_esd_v5 and
 sky130_fd_pr__diode_pd2nw_05v5_esd_v5. They wrap the same 11v0 junctions with area x 1.54, a
