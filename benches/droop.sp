@@ -18,6 +18,9 @@ rvsslo   vsspk  vsslo 0.1
 
 xdecap vddlo vsslo aldpole_decap
 
+* ---- analog pair of the mixer's deep n-well and substrate, ideal ----------------
+vanalog  vdd    0     {vdd}
+
 * ---- clock at 1.8 GHz, stopped from 35.4 to 55.4 ns ------------------------------
 * The enable moves while the reference clock is low, so neither clock gets a
 * runt pulse. Stopped, ckp is low and ckn high, as in benches/offstate.sp.
@@ -31,12 +34,14 @@ rckn     ckn_source ckn 50
 xlo vddlo vsslo ckp ckn lob0 lob1 lob2 lob3 aldpole_lo
 
 * ---- the final halves in the mixer, every switch terminal at vcm ----------------
+* The halves run from vddlo and vsslo; the deep n-well, with the P bodies, sits
+* on the analog vdd and the substrate ring on ground, where the chip puts them.
 ireplica 0 replica 15u
 xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 ecm cm 0 replica 0 1
 
-xmixer rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vddlo vsslo aldpole_mixer
+xmixer rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vddlo vsslo vdd 0 aldpole_mixer
 rrfp  cm rfp  5
 rrfn  cm rfn  5
 rbbip cm bbip 5

@@ -40,7 +40,7 @@ xthreshold cm gate_on cm cm sky130_fd_pr__nfet_01v8_lvt L=0.15 W=240 nf=48 ad=34
 + nrd=0.001208 nrs=0.001208 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ---- the mixer as load, every switch terminal at vcm -------------------------
-xmixer rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss aldpole_mixer
+xmixer rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss vdd vss aldpole_mixer
 rrfp  cm rfp  5
 rrfn  cm rfn  5
 rbbip cm bbip 5

@@ -16,7 +16,7 @@ xreplica replica replica 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.3 W=10 nf=1 ad=2.9 
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 ecm cm 0 replica 0 1
 
-xmixer rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss aldpole_mixer
+xmixer rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss vdd vss aldpole_mixer
 rrfp  cm rfp  5
 rrfn  cm rfn  5
 rbbip cm bbip 5

@@ -25,7 +25,7 @@ ebbin  bbin   0      vcm    0      1
 ebbqp  bbqp   0      vcm    0      1
 ebbqn  bbqn   0      vcm    0      1
 
-xdut   rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd 0 aldpole_mixer
+xdut   rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd 0 vdd 0 aldpole_mixer
 
 * threshold replica: one 5 um finger of the switch at the on switch's bias,
 * body on its source as in the cell's isolated p-wells; its gate is at vdd, as

@@ -22,7 +22,7 @@ rckn    ckn_source ckn 50
 
 * ---- LO chain with its mixer load, every switch terminal at v0 ---------------------
 xlo     vdd 0 ckp ckn lob0 lob1 lob2 lob3 aldpole_lo
-xload   lrf lrf lob0 lob1 lob2 lob3 lrf lrf lrf lrf vdd 0 aldpole_mixer
+xload   lrf lrf lob0 lob1 lob2 lob3 lrf lrf lrf lrf vdd 0 vdd 0 aldpole_mixer
 elrf    lrf1   0      vol = 'v(zero)'
 rlrf    lrf1   lrf    1
 

@@ -15,11 +15,12 @@ vzero   zero   0      {v0}
 
 * ---- one mixer switch: gate of lo0p swept, everything else at v0 -----------------
 * The switch's body is its baseband node, so Vgs and Vds taken from that node
-* describe it whole. The gate is set through that mixer's vdd, which its final
-* half passes to lo0p: lob0 sits a supply below it, or at 0 V, so the half's PMOS
-* is hard on, and lob1..lob3 at or above it hold the other gates at 0 V. Inputs
-* at the rail instead would leave the halves near threshold at the low end of
-* the sweep, where the operating point needs gmin stepping at every point.
+* describe it whole. The gate is set through that mixer's vddlo, which its final
+* half passes to lo0p, with its vdd alongside so that the P bodies sit at their
+* sources: lob0 sits a supply below it, or at 0 V, so the half's PMOS is hard
+* on, and lob1..lob3 at or above it hold the other gates at 0 V. Inputs at the
+* rail instead would leave the halves near threshold at the low end of the
+* sweep, where the operating point needs gmin stepping at every point.
 * lob1..lob3 and the capacitance mixers' off inputs sit at 2.5 V (vhold), above
 * every gsw of the sweep: at ff_cold an on nfet_01v8 of the halves with Vds near
 * 0 and Vgs between about 1.4 and 2.1 V fails Newton at every point and needs
@@ -35,7 +36,7 @@ eloboff loboff 0      vol = 'max(v(gsw), v(hold))'
 erf     rfd    0      vol = 'v(zero) + v(vdssrc)'
 vmrf    rfd    srf    0
 ezero   mrest0 0      vol = 'v(zero)'
-xswitch srf mrest0 lobon loboff loboff loboff mrest0 mrest0 mrest0 mrest0 gsw 0 aldpole_mixer
+xswitch srf mrest0 lobon loboff loboff loboff mrest0 mrest0 mrest0 mrest0 gsw 0 gsw 0 aldpole_mixer
 
 * ---- mixer capacitance: the port with lo0 on, the baseband with all off ---------
 * cport includes the pad ring of the RF pin, as the transistor benches load it
@@ -45,9 +46,9 @@ vmcp    cpd1   crf    0
 ecbb    cbbd   0      vol = 'v(zero) + v(cpd)'
 vmcb    cbbd   cbb    0
 ecm0    cz     0      vol = 'v(zero)'
-xcport  crf cz 0 hold hold hold cz cz cz cz vdd 0 aldpole_mixer
+xcport  crf cz 0 hold hold hold cz cz cz cz vdd 0 vdd 0 aldpole_mixer
 xcpad   crf vdd 0 rf_pad
-xcbb    cz cz hold hold hold hold cbb cz cz cz vdd 0 aldpole_mixer
+xcbb    cz cz hold hold hold hold cbb cz cz cz vdd 0 vdd 0 aldpole_mixer
 
 .control
 set num_threads=1

@@ -18,14 +18,15 @@ rckp   ckps   ckp     50
 rckn   ckns   ckn     50
 
 * package and pad ring of the RF pins; clock, bias and outputs are on-chip nets
-* of the SoC, and the supply pair is still ideal (signoff/pending, lo_supply)
+* of the SoC, and the supply pins are still ideal: vddlo on vdd and vsslo on
+* ground, as before the LO pair (signoff/pending, lo_supply)
 xprfp  brfp   rfp     package_pin
 xprfn  brfn   rfn     package_pin
 xpadp  rfp    vdd 0   rf_pad
 xpadn  rfn    vdd 0   rf_pad
 
 * receiver
-xrx    vdd 0 rfp rfn ckp ckn ibias outip outin outqp outqn aldpole_rx
+xrx    vdd 0 vdd 0 rfp rfn ckp ckn ibias outip outin outqp outqn aldpole_rx
 
 * output loads
 cip    outip  0       1p

@@ -34,7 +34,7 @@ bswd   swd  0  v = v(vcm) + 1m
 bsws   sws  0  v = v(vcm) - 1m
 bswz   swz  0  v = v(vcm)
 vswp   swd  swp  dc 0 ac 0
-xsw    swp swz 0 vdd vdd vdd sws swz swz swz vdd 0 aldpole_mixer
+xsw    swp swz 0 vdd vdd vdd sws swz swz swz vdd 0 vdd 0 aldpole_mixer
 
 * ---- pad ring of an RF pin --------------------------------------------------------
 * A copy at vcm: its capacitance at the LO frequency adds to cport. The package's

@@ -26,9 +26,9 @@ set kit {
 # Rows A to D from the top, I devices left of the spine and Q devices right,
 # mirrored, every device unrotated. A row holds the same rf net on both sides.
 # Outward from the spine each side holds the switch, its bb collector, the gate
-# trunk, the final half's P, the vdd column, its N, the vss column and two lob
-# columns. Everything sits in one deep n-well: the switches in the four bb
-# p-wells, the N devices in a p-well stripe of their own on vss.
+# trunk, the final half's P, the vddlo column, its N, the vsslo column and two
+# lob columns. Everything sits in one deep n-well on vdd: the switches in the
+# four bb p-wells, the N devices in a p-well stripe of their own on vsslo.
 set spine     7.0
 set row       8.5
 set rows      [list [expr {1.5 * $row}] [expr {0.5 * $row}] \
@@ -53,13 +53,13 @@ set trunk_in    [expr {$collect_out + 0.5}]
 set trunk_out   [expr {$trunk_in + 1.5}]
 set p_x         [expr {$trunk_out + 0.5 + [strip_x $p_nf] + 0.655}]
 set p_well      [expr {$p_x + [strip_x $p_nf] + 0.835}]
-set vdd_in      [expr {$p_x + [strip_x $p_nf] - 0.25}]
-set vdd_out     [expr {$vdd_in + 2.6}]
+set vddlo_in    [expr {$p_x + [strip_x $p_nf] - 0.25}]
+set vddlo_out   [expr {$vddlo_in + 2.6}]
 set n_x         [expr {$p_well + [strip_x $n_nf] + 0.835}]
 set stripe_out  [expr {$n_x + [strip_x $n_nf] + 0.835}]
-set vss_in      [expr {$n_x + [strip_x $n_nf] - 0.25}]
-set vss_out     [expr {$vss_in + 2.6}]
-set lob_near    [expr {$vss_out + 0.6}]
+set vsslo_in    [expr {$n_x + [strip_x $n_nf] - 0.25}]
+set vsslo_out   [expr {$vsslo_in + 2.6}]
+set lob_near    [expr {$vsslo_out + 0.6}]
 set lob_far     [expr {$lob_near + 2.1}]
 set lob_w       1.5
 
@@ -73,10 +73,13 @@ set strap_hi   3.9
 set input_lo   2.455
 set input_hi   3.4
 
-# wells, rings and rails, measured out from the last column
+# wells, rings and rails, measured out from the last column. The LO rails
+# sit inside the deep n-well's ring, the well and substrate rails over it.
 set top_in    [expr {[lindex $rows 0] + $switch_w / 2.0 + 1.05}]
+set lo_in     [expr {$top_in + 0.7}]
+set lo_out    [expr {$lo_in + 2.4}]
 set dnwell_x  [expr {$lob_far + $lob_w + 0.9}]
-set dnwell_y  [expr {$top_in + 1.7}]
+set dnwell_y  [expr {$lo_out + 1.4}]
 set nwell_x   [expr {$dnwell_x + 0.45}]
 set nwell_y   [expr {$dnwell_y + 0.45}]
 set sub_x     [expr {$nwell_x + 0.535}]
@@ -280,10 +283,11 @@ proc draw_switch {name x y outward} {
 
 # ---- one final half: P and N side by side, output bars into the trunk --------------------
 # The output bar runs from the N's last drain across the P into the trunk; the
-# P's source bars end in the vdd column and the N's in the vss column, each tied
-# to its device's outer guard ring on the way.
+# P's source bars end in the vddlo column and the N's in the vsslo column, the
+# N's tied to its outer guard ring on the way. The P's guard ring is its body
+# and stays on the well, off the source bars.
 proc draw_half {index x_p x_n y outward lob_x} {
-    global inverter_w p_nf n_nf inverter_bars pitch trunk_in vdd_in vdd_out vss_in vss_out
+    global inverter_w p_nf n_nf inverter_bars pitch trunk_in vddlo_in vddlo_out vsslo_in vsslo_out
     global input_lo input_hi lob_w
 
     device pfet_01v8 pfet MP$index [expr {$outward * $x_p}] $y $inverter_w $p_nf 0
@@ -320,15 +324,14 @@ proc draw_half {index x_p x_n y outward lob_x} {
             strip_vias [expr {$outward * $x_p}] $p_nf $lo $hi 1
             strip_vias [expr {$outward * $x_n}] $n_nf $lo $hi 1
         } else {
-            bar23 [expr {$outward * ($x_p - $p_strip - 0.2)}] $lo [expr {$outward * ($vdd_out - 1.2)}] $hi
+            bar23 [expr {$outward * ($x_p - $p_strip - 0.2)}] $lo [expr {$outward * ($vddlo_out - 1.2)}] $hi
             strip_vias [expr {$outward * $x_p}] $p_nf $lo $hi 0
-            ring_tie [expr {$outward * ($x_p + $p_strip + 0.57)}] $lo $hi
-            drop34 [expr {$outward * $vdd_in}] [expr {$outward * ($vdd_out - 1.2)}] $lo $hi
+            drop34 [expr {$outward * $vddlo_in}] [expr {$outward * ($vddlo_out - 1.2)}] $lo $hi
 
-            bar23 [expr {$outward * ($x_n - $n_strip - 0.2)}] $lo [expr {$outward * ($vss_out - 0.1)}] $hi
+            bar23 [expr {$outward * ($x_n - $n_strip - 0.2)}] $lo [expr {$outward * ($vsslo_out - 0.1)}] $hi
             strip_vias [expr {$outward * $x_n}] $n_nf $lo $hi 0
             ring_tie [expr {$outward * ($x_n + $n_strip + 0.57)}] $lo $hi
-            drop34 [expr {$outward * $vss_in}] [expr {$outward * ($vss_out - 0.2)}] $lo $hi
+            drop34 [expr {$outward * $vsslo_in}] [expr {$outward * ($vsslo_out - 0.2)}] $lo $hi
         }
     }
 }
@@ -392,22 +395,25 @@ foreach {upper lower side} [list $row_a $row_b 1 $row_c $row_d -1] {
     mirrored metal5 $collect_in [expr {$exit_y - 2.55 * $side}] $collect_out [expr {$side * $edge_y}]
 }
 
-# ---- vdd, vss and lob columns, rails ------------------------------------------------
+# ---- vddlo, vsslo and lob columns, rails --------------------------------------------
 set row_top [expr {$row_a + 2.1}]
 set row_bottom [expr {$row_d - 2.1}]
-mirrored metal4 $vdd_in [expr {$row_bottom - 0.1}] $vdd_out $rail_out
-mirrored metal4 $vss_in [expr {-$rail_out}] $vss_out [expr {$row_top + 0.1}]
+mirrored metal4 $vddlo_in [expr {$row_bottom - 0.1}] $vddlo_out $lo_out
+mirrored metal4 $vsslo_in [expr {-$lo_out}] $vsslo_out [expr {$row_top + 0.1}]
 mirrored metal4 $lob_near [expr {-$edge_y}] [expr {$lob_near + $lob_w}] [expr {$row_a + $input_hi}]
 mirrored metal4 $lob_far [expr {-$edge_y}] [expr {$lob_far + $lob_w}] [expr {$row_b + $input_hi}]
 
-# vdd rail on metal3 and metal4 above the rows; vss rail below on metal3, with
-# metal4 only between the lob columns, which run through it to their pins
-rect metal3 [expr {-$vdd_out}] $rail_in $vdd_out $rail_out
-rect metal4 [expr {-$vdd_out}] $rail_in $vdd_out $rail_out
-cuts via3 [expr {-$vdd_out + 0.1}] [expr {$rail_in + 0.1}] [expr {$vdd_out - 0.1}] [expr {$rail_out - 0.1}] 0.32 0.5
-rect metal3 [expr {-$vss_out}] [expr {-$rail_out}] $vss_out [expr {-$rail_in}]
-rect metal4 [expr {-$vss_out}] [expr {-$rail_out}] $vss_out [expr {-$rail_in}]
-cuts via3 [expr {-$vss_out + 0.1}] [expr {-$rail_out + 0.1}] [expr {$vss_out - 0.1}] [expr {-$rail_in - 0.1}] 0.32 0.5
+# vddlo rail on metal3 and metal4 above the rows, vsslo rail below; outside
+# them the vdd rail over the well ring and the vss rail over the substrate ring
+proc rail {x y1 y2} {
+    rect metal3 [expr {-$x}] $y1 $x $y2
+    rect metal4 [expr {-$x}] $y1 $x $y2
+    cuts via3 [expr {-$x + 0.1}] [expr {$y1 + 0.1}] [expr {$x - 0.1}] [expr {$y2 - 0.1}] 0.32 0.5
+}
+rail $vddlo_out $lo_in $lo_out
+rail $vsslo_out [expr {-$lo_out}] [expr {-$lo_in}]
+rail $vddlo_out $rail_in $rail_out
+rail $vsslo_out [expr {-$rail_out}] [expr {-$rail_in}]
 
 # ---- deep n-well, n-well, p-wells -----------------------------------------------------
 rect dnwell [expr {-$dnwell_x}] [expr {-$dnwell_y}] $dnwell_x $dnwell_y
@@ -446,6 +452,17 @@ foreach x {-60 -40 -20 0 20 40 60} {
     ring_stack $x [expr {-$sub_y}]
 }
 
+# body straps: metal1 down each side over the P's outer guard rings, from the
+# bottom of the well ring to its top, so the P bodies reach vdd through metal
+set body_x [expr {$p_x + [strip_x $p_nf] + 0.57}]
+foreach sign {1 -1} {
+    set x [expr {$sign * $body_x}]
+    rect metal1 [expr {$x - 0.15}] [expr {-$well_tap_y - 0.15}] [expr {$x + 0.15}] [expr {$well_tap_y + 0.15}]
+    foreach y [list $well_tap_y [expr {-$well_tap_y}]] {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
 # ---- ports ----------------------------------------------------------------------------
 pin rfp 1 metal5 -1.9 [expr {$row_b + 1.7}] 1.9 [expr {$row_b + 2.7}]
 pin rfn 2 metal5 -1.9 [expr {$bridge_y - 0.8}] 1.9 [expr {$bridge_y + 0.8}]
@@ -460,8 +477,10 @@ pin bbin 8  metal5 [expr {-$collect_out}] [expr {-$edge_y}] [expr {-$collect_in}
 pin bbqp 9  metal5 $collect_in [expr {$edge_y - 0.5}] $collect_out $edge_y
 pin bbqn 10 metal5 $collect_in [expr {-$edge_y}] $collect_out [expr {-$edge_y + 0.5}]
 
-pin vdd 11 metal4 -1.0 $rail_in 1.0 $rail_out
-pin vss 12 metal4 -1.0 [expr {-$rail_out}] 1.0 [expr {-$rail_in}]
+pin vddlo 11 metal4 -1.0 $lo_in 1.0 $lo_out
+pin vsslo 12 metal4 -1.0 [expr {-$lo_out}] 1.0 [expr {-$lo_in}]
+pin vdd   13 metal4 -1.0 $rail_in 1.0 $rail_out
+pin vss   14 metal4 -1.0 [expr {-$rail_out}] 1.0 [expr {-$rail_in}]
 
 # ---- flatten the devices ---------------------------------------------------------------
 # Extracted as instances of one cell, only the first copy gets its diffusion
