@@ -85,7 +85,7 @@ corner. Rows that are not met stand in signoff/pending with their reasons.
 | off_current (own) | <= 100 uA | 13.9 uA | ss_hot | S7 | extracted | 86.1 uA | met |
 | off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | 34.9 uA | ff, 85 C, 1.62 V | S7 | extracted | 65.1 uA | met |
 | restart (own) | <= 2 us | 0.117 us | ss_cold | S7 | extracted | 1.88 us | met |
-| lo_supply_droop (own, LO chain alone on vddlo and vsslo) | <= 50 mV | 45.0 mV | ff_cold | S7 | extracted LO chain, final halves and decoupling field, 1 nH and 0.1 ohm a pin | 5.0 mV | met; aldpole_rx does not take vddlo and vsslo yet (pending, lo_supply) |
+| lo_supply_droop (own, LO chain alone on vddlo and vsslo) | <= 50 mV | 45.0 mV | ff_cold | S7 | extracted LO chain, final halves and decoupling field, 1 nH and 0.1 ohm a pin | 5.0 mV | met; 46.1 mV at ff_cold by hand once the mixer's deep n-well moved onto vdd; the receiver benches still tie vddlo and vsslo to the ideal vdd and ground (pending, lo_supply) |
 
 The model bench prints, beside its rows, the pole pair that it fits to the model's response and
 the 3 MHz gain of both. The table below gives them from run S7.
@@ -173,14 +173,14 @@ The table below lists every cell with its ports in netlist order.
 |---|---|---|
 | aldpole_lodiv | vdd vss ckp ckn pb0 pb1 pb2 pb3 | two static latches (master on ckp, slave on ckn) and four NAND gates retimed by the clock, with outputs active low: pb0 = nand(qb, ckp), pb1 = nand(i, ckn), pb2 = nand(q, ckp), pb3 = nand(ib, ckn); each pull-down runs through 395 ohm of res_high_po, which sets the non-overlap of adjacent phases; drawn |
 | aldpole_lodrv | vdd vss in out | two inverters (30/24 and 110/58 um); in is pbK, active low, from the divider's gating NAND, and out is lobK, active low, into its phase's two final halves; drawn |
-| aldpole_mixer | rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vdd vss | eight nfet_01v8_lvt switches, 240/0.15 um each, in four isolated p-wells tied to the baseband nodes (deep n-well on vdd), and against each switch the final half of its phase's driver (243/81 um inverter from lobK to the gate net loKp or loKn); drawn |
+| aldpole_mixer | rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vddlo vsslo vdd vss | eight nfet_01v8_lvt switches, 240/0.15 um each, in four isolated p-wells tied to the baseband nodes, and against each switch the final half of its phase's driver (243/81 um inverter from lobK to the gate net loKp or loKn) on vddlo and vsslo; the deep n-well, and with it the final halves' P bodies, is on vdd and the substrate ring on vss, so vddlo must stay within a diode drop of vdd; drawn |
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
 | aldpole_fbnet | inp inn outp outn yp yn vss | C1, C2, Ca, Co (cap_mim_m3_1 units of 29.2 um), RF, Ra1, Ra2, Ro (res_high_po); drawn |
 | aldpole_bias | vdd vss ibias ib_i ib_q vcm | mirrors from 20 uA, vcm from a replica of four NMOS input fingers at 1.67 uA/um; drawn |
 | aldpole_decap | vddlo vsslo | decoupling field of the LO supply: 2 x 1536 nfet_01v8 fingers of 10/2 um, about 250 pF direct and 250 pF behind 14 res_generic_po in parallel (2.2 ohm); not yet in aldpole_rx; drawn |
 | aldpole_lo | vdd vss ckp ckn lob0 lob1 lob2 lob3 | lodiv and four lodrv |
 | aldpole_bb | vdd vss inp inn yp yn vcm ib | bbamp and fbnet |
-| aldpole_rx | vdd vss rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver |
+| aldpole_rx | vdd vss vddlo vsslo rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver; the LO chain and the mixer's final halves on vddlo and vsslo, everything else and the mixer's deep n-well on vdd and vss |
 
 ## 5. Layout
 
@@ -195,7 +195,7 @@ cell alone. The plots in doc/plots/ are made from the GDS by doc/plot_layout.py.
 
 | cell | area | matching | row of its own configuration |
 |---|---|---|---|
-| aldpole_mixer | 6546 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal rf and bb route lengths; each final half against its switch, every finger's gate fed at both ends through strapped metal1 bars, 6.33 ohm lumped on every gate net | mixer_ron <= 11 ohm: 10.34 ohm at ss_hot with its lumped contacts and wiring |
+| aldpole_mixer | 7482 um2 | eight switches in one orientation, I and Q mirrored about the rf spine, equal rf and bb route lengths; each final half against its switch, every finger's gate fed at both ends through strapped metal1 bars, 6.33 ohm lumped on every gate net; vddlo and vsslo rails inside the deep n-well's ring, vdd and vss rails over the rings, the P guard rings strapped to the well ring | mixer_ron <= 11 ohm: 10.36 ohm at ss_hot with its lumped contacts and wiring |
 | aldpole_lodrv | 432 um2 | two stages side by side, each P over its N; the first stage's gates fed from one metal1 riser, the second stage's at both ends from one trunk | lodrv_fall <= 115 ps: 97.2 ps at ss_hot |
 | aldpole_bbamp | 20364 um2 | input pairs in ABBA rows of 10 um fingers with dummies; sense resistors as equal units with dummies | amp_headroom >= 50 mV: 111.0 mV at ss_cold |
 | aldpole_fbnet | 272540 um2 | 170 equal MIM units in one common-centroid array with a ring of 58 dummies; resistor strips with dummies | c2_c1_ratio 1.44 to 1.50: 1.4743 to 1.4757 |

@@ -61,6 +61,8 @@ The ports of aldpole_rx (spice/aldpole_rx.spice) are listed below in netlist ord
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
+| vddlo | supply | supply of the LO chain and the mixer's final halves, 1.62 to 1.98 V, from the same supply as vdd; it must not rise above vdd by a diode drop, since the final halves' P bodies sit in the mixer's deep n-well on vdd |
+| vsslo | supply | ground of the LO chain and the mixer's final halves |
 | rfp, rfn | input | differential RF input, driven from the floating secondary of a 1:sqrt2 balun; the baseband sets its common mode through the switches. These two are package pins (section 4.3) |
 | ckp, ckn | input | differential clock at twice the LO frequency, rail to rail (section 4.1) |
 | ibias | input | bias current of 16 to 24 uA, sourced into the pin |
@@ -123,7 +125,8 @@ that load is 0.30 pF at tt, 0.33 pF at ss_hot and 0.27 pF at ff_cold. The HBM le
 diodes is not simulated. The time-invariant benches add the load's capacitance to the port
 capacitance and the package's resistance to the windings, but not its inductance, and the
 model takes the load's capacitance but no package. ckp, ckn, ibias and the outputs are nets
-of the SoC and take no package; vdd and vss are still ideal in every bench.
+of the SoC and take no package. The supply pins are still ideal in every whole-receiver
+bench, with vddlo on vdd and vsslo on vss.
 
 Figures are given at four corners, which pair the process with its worst supply and
 temperature. The passives move with the process, as the table below states.
@@ -300,14 +303,17 @@ LO supply's decoupling field. The areas below are from each drawn cell's own con
 (signoff/CELL.toml) in the sign-off run S4 of the README (commit 59643e4), where each gave
 SIGNOFF PASS with DRC clean and LVS matched. The decoupling field, aldpole_decap, came later:
 its area is from `signoff run signoff/aldpole_decap.toml --only drc,lvs,pex` alone, which gave
-DRC clean and LVS matched, and it has not been through a whole sign-off run yet. The nets
+DRC clean and LVS matched, and it has not been through a whole sign-off run yet. The mixer
+was then redrawn with the final halves on vddlo and vsslo and the deep n-well on vdd, which
+added a rail pair above and below the rows; its area is from `signoff run
+signoff/aldpole_mixer.toml` on that drawing, which gave SIGNOFF PASS. The nets
 between the cells are not drawn yet. The plots are made from the GDS by doc/plot_layout.py.
 
 | cell | area | DRC, LVS |
 |---|---|---|
 | aldpole_lodiv | 707 um2 | clean, matched |
 | aldpole_lodrv | 432 um2 | clean, matched |
-| aldpole_mixer | 6546 um2 | clean, matched |
+| aldpole_mixer | 7482 um2 | clean, matched |
 | aldpole_bbamp | 20364 um2 | clean, matched |
 | aldpole_fbnet | 272540 um2 | clean, matched |
 | aldpole_bias | 1933 um2 | clean, matched |
