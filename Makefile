@@ -14,6 +14,9 @@ CORNER   ?= tt
 
 .PHONY: all netlists layout model bench test signoff check records datasheet clean
 
+# a recipe that fails part-way leaves no target behind for the next make to trust
+.DELETE_ON_ERROR:
+
 all: netlists layout model
 
 # ---- netlists ---------------------------------------------------------------

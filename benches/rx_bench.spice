@@ -17,16 +17,20 @@ kbal   lpri   lsec    0.999
 rckp   ckps   ckp     50
 rckn   ckns   ckn     50
 
-* package and pad ring of the RF pins; clock, bias and outputs are on-chip nets
-* of the SoC, and the supply pins are still ideal: vddlo on vdd and vsslo on
-* ground, as before the LO pair (signoff/pending, lo_supply)
-xprfp  brfp   rfp     package_pin
-xprfn  brfn   rfn     package_pin
-xpadp  rfp    vdd 0   rf_pad
-xpadn  rfn    vdd 0   rf_pad
+* package of every pin; clock, bias and outputs are on-chip nets of the SoC
+xprfp   brfp   rfp     package_pin
+xprfn   brfn   rfn     package_pin
+xpvdd   vdd    vdda    package_pin
+xpvss   0      vssa    package_pin
+xpvddlo vdd    vddlo   package_pin
+xpvsslo 0      vsslo   package_pin
+
+* pad ring of the RF pins
+xpadp   rfp    vdda vssa  rf_pad
+xpadn   rfn    vdda vssa  rf_pad
 
 * receiver
-xrx    vdd 0 vdd 0 rfp rfn ckp ckn ibias outip outin outqp outqn aldpole_rx
+xrx     vdda vssa vddlo vsslo rfp rfn ckp ckn ibias outip outin outqp outqn aldpole_rx
 
 * output loads
 cip    outip  0       1p

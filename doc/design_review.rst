@@ -653,10 +653,10 @@ RF pins' package and pad ring. "S7" is the sign-off run of the README (section 2
        halves from vddlo and vsslo through 1 nH and 0.1 ohm a pin, with a 20 ns clock stop.
      - Row lo_supply_droop: 45.0 mV at ff_cold in run S7 (17.5 mV steady, in the runs of
        bench droop that sized the field); row decap_c of signoff/aldpole_decap.toml, 500.1 pF
-       at ss_hot in S7. aldpole_rx now takes vddlo and vsslo and the mixer's deep n-well
-       sits on the analog vdd, but benches/rx_bench.spice ties vddlo to vdd and vsslo to
-       ground, and no whole-receiver bench has the field or a package on its supplies
-       (signoff/pending, lo_supply). With the well on the analog vdd, bench droop read
+       at ss_hot in S7. aldpole_rx takes vddlo and vsslo and the mixer's deep n-well
+       sits on the analog vdd. Every whole-receiver bench takes all six pins through 1 nH and
+       0.1 ohm, aldpole_rx holds the field across vddlo and vsslo, and bench offstate prints the LO
+       supply's sag there (own row lo_supply_droop_receiver). With the well on the analog vdd, bench droop read
        46.1 mV at ff_cold by hand against 45.0 mV on the same tree before: the final halves'
        drain junctions and the LO nets' coupling to the well now return to vdd, so vddlo
        supplies their charge, 19.47 mA against 19.20 mA.

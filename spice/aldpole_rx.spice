@@ -12,6 +12,9 @@ xlo   vddlo vsslo ckp ckn lob0 lob1 lob2 lob3        aldpole_lo
 * forward-bias into the well; the SoC feeds both from the same 1.8 V.
 xmix  rfp rfn lob0 lob1 lob2 lob3 bbip bbin bbqp bbqn vddlo vsslo vdd vss aldpole_mixer
 
+* decoupling field of the LO pair, beside the drivers
+xdecap vddlo vsslo                                  aldpole_decap
+
 * bias and common-mode reference
 xbias vdd vss ibias ib_i ib_q vcm                   aldpole_bias
 

@@ -37,13 +37,13 @@ The table below gives, for every row of the specification and the project's own 
 worst figure over the corners tt, ss_cold, ss_hot and ff_cold, and its margin to the limit.
 Every figure comes from one run, S7: the whole `make check` in the `.ci/run` of a clean clone
 of commit c636501 (2026-12-21, 57 minutes on 8 cores). "Extracted" means that every drawn cell
-(divider, driver, mixer, amplifier, network, bias, and the decoupling field in bench droop) is
+(divider, driver, mixer, amplifier, network, bias and the LO supply's decoupling field) is
 simulated as its merged-finger extraction, with the lumped resistance of the mixer's LO and
 switch nets, of the amplifier's inputs and outputs and of the field's grid written in
 (benches/README.md, section 6). The nets between the cells are not drawn and carry no
-resistance or capacitance (signoff/pending, top_level_routes). The RF pins reach the bench's
-balun through 1 nH and 0.1 ohm of package and carry the kit's pad diodes and 0.1 pF of pad
-(datasheet, section 4.3); the supplies are ideal. "Model" is the real-number model (model/,
+resistance or capacitance (signoff/pending, top_level_routes). Every pin reaches the bench
+through 1 nH and 0.1 ohm of package, the RF pins carry the kit's ESD diodes and 0.1 pF of pad,
+and the field sits across vddlo and vsslo (datasheet, section 4.3). "Model" is the real-number model (model/,
 Verilator) with the block parameters that bench model measures on the extracted cells at that
 corner. Rows that are not met stand in signoff/pending with their reasons.
 
@@ -177,10 +177,10 @@ The table below lists every cell with its ports in netlist order.
 | aldpole_bbamp | vdd vss inp inn outp outn vcm ib cms cmi | complementary lvt inputs, NMOS sources at vss, one PMOS tail set by a resistive-sense CMFB; cms (sense) and cmi (error amplifier input) are joined one level up; drawn |
 | aldpole_fbnet | inp inn outp outn yp yn vss | C1, C2, Ca, Co (cap_mim_m3_1 units of 29.2 um), RF, Ra1, Ra2, Ro (res_high_po); drawn |
 | aldpole_bias | vdd vss ibias ib_i ib_q vcm | mirrors from 20 uA, vcm from a replica of four NMOS input fingers at 1.67 uA/um; drawn |
-| aldpole_decap | vddlo vsslo | decoupling field of the LO supply: 2 x 1536 nfet_01v8 fingers of 10/2 um, about 250 pF direct and 250 pF behind 14 res_generic_po in parallel (2.2 ohm); not yet in aldpole_rx; drawn |
+| aldpole_decap | vddlo vsslo | decoupling field of the LO supply: 2 x 1536 nfet_01v8 fingers of 10/2 um, about 250 pF direct and 250 pF behind 14 res_generic_po in parallel (2.2 ohm); in aldpole_rx across vddlo and vsslo, not yet placed in a drawn top level; drawn |
 | aldpole_lo | vdd vss ckp ckn lob0 lob1 lob2 lob3 | lodiv and four lodrv |
 | aldpole_bb | vdd vss inp inn yp yn vcm ib | bbamp and fbnet |
-| aldpole_rx | vdd vss vddlo vsslo rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver; the LO chain and the mixer's final halves on vddlo and vsslo, everything else and the mixer's deep n-well on vdd and vss |
+| aldpole_rx | vdd vss vddlo vsslo rfp rfn ckp ckn ibias outip outin outqp outqn | the whole receiver; the LO chain, the mixer's final halves and the decoupling field on vddlo and vsslo, everything else and the mixer's deep n-well on vdd and vss |
 
 ## 5. Layout
 
