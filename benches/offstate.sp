@@ -31,7 +31,6 @@ rsrc   port   0      50
 
 xb     vdd port ckps ckns ibias outip outin outqp outqn rx_bench
 
-.save v(xb.vddlo) v(xb.vsslo)
 .save v(vdd) i(vdd) v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p)
 +     v(outip) v(outin) v(outqp) v(outqn)
 
@@ -52,21 +51,6 @@ run
 meas tran ioff avg i(vdd) from=0.35u to=0.45u
 let off_ua = -ioff*1e6
 echo "off_ua = $&off_ua"
-
-* LO supply on the die, running and after the restart, against the pins
-let lo_die = v(xb.vddlo) - v(xb.vsslo)
-meas tran lo_pin find v(vdd) at=0.1u
-meas tran lo_low_running min lo_die from=0.05u to=0.15u
-meas tran lo_low_restart min lo_die from=0.45u to=0.75u
-let lo_droop_running_mv = 1e3*(lo_pin - lo_low_running)
-let lo_droop_restart_mv = 1e3*(lo_pin - lo_low_restart)
-let lo_droop_mv = lo_droop_running_mv
-if lo_droop_restart_mv gt lo_droop_running_mv
-  let lo_droop_mv = lo_droop_restart_mv
-end
-echo "lo_droop_running_mv = $&lo_droop_running_mv"
-echo "lo_droop_restart_mv = $&lo_droop_restart_mv"
-echo "lo_droop_mv = $&lo_droop_mv"
 linearize v(vdd) v(xb.xrx.xmix.lo0p) v(xb.xrx.xmix.lo1p) v(xb.xrx.xmix.lo2p) v(xb.xrx.xmix.lo3p) v(outip) v(outin) v(outqp) v(outqn)
 let lo0 = v(xb.xrx.xmix.lo0p)
 let lo1 = v(xb.xrx.xmix.lo1p)

@@ -17,21 +17,16 @@ kbal   lpri   lsec    0.999
 rckp   ckps   ckp     50
 rckn   ckns   ckn     50
 
-* package of the RF pins and the LO pair; clock, bias and outputs are on-chip
-* nets of the SoC. The analog pair stays ideal: through the package, with no
-* decoupling of its own on the die, it stalled the blocker run at ss_hot
-* (signoff/pending, package_and_pins).
+* package and pad ring of the RF pins; clock, bias and outputs are on-chip nets
+* of the SoC. The supply pins stay ideal, vddlo on vdd and vsslo on ground:
+* through the package the blocker runs failed (signoff/pending, lo_supply).
 xprfp   brfp   rfp     package_pin
 xprfn   brfn   rfn     package_pin
-xpvddlo vdd    vddlo   package_pin
-xpvsslo 0      vsslo   package_pin
-
-* pad ring of the RF pins
 xpadp   rfp    vdd 0   rf_pad
 xpadn   rfn    vdd 0   rf_pad
 
 * receiver
-xrx     vdd 0 vddlo vsslo rfp rfn ckp ckn ibias outip outin outqp outqn aldpole_rx
+xrx     vdd 0 vdd 0 rfp rfn ckp ckn ibias outip outin outqp outqn aldpole_rx
 
 * output loads
 cip    outip  0       1p

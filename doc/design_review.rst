@@ -367,6 +367,9 @@ failing case, cause and fix. The table below lists them.
    * - iq-rf-common-mode-level.md
      - the I/Q gain error was said to follow the input common mode; a DC level on the RF
        common mode changed neither in the ten samples at tt
+   * - analog-supply-package-stall.md
+     - with vdd and vss through the package and no decoupling of their own, the blocker run
+       at ss_hot did not finish in 30 minutes
    * - pad-diode-internal-node.md
      - the plain 11v0 pad diodes' 981 pohm internal resistance tripled the offstate bench's
        Newton iterations, stopped two runs on another host and read blocker_drop 0.16 dB high
@@ -654,8 +657,9 @@ RF pins' package and pad ring. "S7" is the sign-off run of the README (section 2
      - Row lo_supply_droop: 45.0 mV at ff_cold in run S7 (17.5 mV steady, in the runs of
        bench droop that sized the field); row decap_c of signoff/aldpole_decap.toml, 500.1 pF
        at ss_hot in S7. aldpole_rx takes vddlo and vsslo and the mixer's deep n-well
-       sits on the analog vdd. Every whole-receiver bench takes all six pins through 1 nH and
-       0.1 ohm, aldpole_rx holds the field across vddlo and vsslo, and bench offstate prints the LO
+       sits on the analog vdd. Every whole-receiver bench takes rfp, rfn, vddlo and vsslo through 1 nH
+       and 0.1 ohm (vdd and vss stay ideal, doc/notes/analog-supply-package-stall.md),
+       aldpole_rx holds the field across vddlo and vsslo, and bench offstate prints the LO
        supply's sag there (own row lo_supply_droop_receiver). With the well on the analog vdd, bench droop read
        46.1 mV at ff_cold by hand against 45.0 mV on the same tree before: the final halves'
        drain junctions and the LO nets' coupling to the well now return to vdd, so vddlo

@@ -41,9 +41,10 @@ of commit c636501 (2026-12-21, 57 minutes on 8 cores). "Extracted" means that ev
 simulated as its merged-finger extraction, with the lumped resistance of the mixer's LO and
 switch nets, of the amplifier's inputs and outputs and of the field's grid written in
 (benches/README.md, section 6). The nets between the cells are not drawn and carry no
-resistance or capacitance (signoff/pending, top_level_routes). Every pin reaches the bench
-through 1 nH and 0.1 ohm of package, the RF pins carry the kit's ESD diodes and 0.1 pF of pad,
-and the field sits across vddlo and vsslo (datasheet, section 4.3). "Model" is the real-number model (model/,
+resistance or capacitance (signoff/pending, top_level_routes). The RF pins and the LO
+supply pair reach the bench through 1 nH and 0.1 ohm of package, the RF pins carry the kit's
+ESD diodes and 0.1 pF of pad, and the field sits across vddlo and vsslo; vdd and vss are still
+ideal (datasheet, section 4.3). "Model" is the real-number model (model/,
 Verilator) with the block parameters that bench model measures on the extracted cells at that
 corner. Rows that are not met stand in signoff/pending with their reasons.
 

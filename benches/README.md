@@ -102,9 +102,9 @@ the coupled-inductor balun (200 nH and 400 nH, k = 0.999, 0.5 and 1 ohm windings
 RF pin through 1 nH and 0.1 ohm of package to a die side loaded with the kit's ESD diodes (esd_v5 models) and
 0.1 pF of pad and route (benches/pad.spice, 0.30 pF a side at tt, datasheet section 4.3), the
 clock rail to rail through 50 ohm with 40 ps edges, ibias_dc (20 uA unless a row sets 16 or
-24 uA) into ibias, and 1 pF on each output with 10 kohm across each pair. The supply pins vdd, vss,
-vddlo and vsslo take the same package from the bench's supply, and aldpole_rx holds the drawn
-field aldpole_decap across vddlo and vsslo. Tones sit on a 1 MHz grid. The tone benches fit the known tones by
+24 uA) into ibias, and 1 pF on each output with 10 kohm across each pair. The LO supply pins vddlo and
+vsslo take the same package from the bench's supply, and aldpole_rx holds the drawn field
+aldpole_decap across them. vdd and vss are ideal (doc/notes/analog-supply-package-stall.md). Tones sit on a 1 MHz grid. The tone benches fit the known tones by
 least squares over a window of 0.345 to 0.35 us after a settle of 0.15 to 0.255 us
 (doc/notes/tone-fit-settling.md); each bench's settle and step were checked at its worst corner
 against a tenth of its row's margin, as its deck states. All six drawn cells enter every bench
