@@ -367,9 +367,9 @@ failing case, cause and fix. The table below lists them.
    * - iq-rf-common-mode-level.md
      - the I/Q gain error was said to follow the input common mode; a DC level on the RF
        common mode changed neither in the ten samples at tt
-   * - analog-supply-package-stall.md
-     - with vdd and vss through the package and no decoupling of their own, the blocker run
-       at ss_hot did not finish in 30 minutes
+   * - supply-package-blocker.md
+     - with the supply pins through the package the blocker runs failed: no value at ss_hot
+       in 30 minutes (all four pins), 7.95 dB at ss_cold (the LO pair alone)
    * - pad-diode-internal-node.md
      - the plain 11v0 pad diodes' 981 pohm internal resistance tripled the offstate bench's
        Newton iterations, stopped two runs on another host and read blocker_drop 0.16 dB high
@@ -552,6 +552,7 @@ clock port answer. Unless a row names another run, figures are from run S4 of th
        on the same machine, 39.0 gain runs; runs S5 and S6 of the same circuits: 32.6 and
        40.2. Run S7, with the work of section 7 and two more levers (the model's mixer deck
        out of the nfet's bad band, the blocker at 16 ps): 279.4 against 6.12, 45.7 gain
+       runs. Run S9, with the pad diodes on the kit's ESD models: 243.7 against 5.60, 43.5 gain
        runs. Over the 36: pending (sign_off_cost).
    * - P1
      - A fixed resistance budget for the LO path contradicts lo_edge, and a slower rise than
@@ -579,8 +580,8 @@ pins without protection or pad capacitance), D5 (I/Q gain error following the in
 mode), D7 (bias current range), D8 and P4 (LO supply and decoupling), M1 to M5 (the model's
 IIP3, its blocker mechanism, the fitted Q, its tests, the datasheet's figures and contents),
 and V4 and V5 (the tone fit's residual, bench lo's switch terminals). None of them was worked
-with the drawing of the LO path. Section 7 gives what has been done on D3, D4, D5, D7, D8, P3
-and P4 since; M1 to M5, V4 and V5 are left to the review of the model and stand in
+with the drawing of the LO path. Section 7 gives what has been done on D3, D4, D5, D7, D8, P3,
+P4 and V4 since; M1 to M5 and V5 are left to the review of the model and stand in
 signoff/pending.
 
 
@@ -657,11 +658,22 @@ RF pins' package and pad ring. "S7" is the sign-off run of the README (section 2
      - Row lo_supply_droop: 45.0 mV at ff_cold in run S7 (17.5 mV steady, in the runs of
        bench droop that sized the field); row decap_c of signoff/aldpole_decap.toml, 500.1 pF
        at ss_hot in S7. aldpole_rx takes vddlo and vsslo and the mixer's deep n-well
-       sits on the analog vdd. Every whole-receiver bench takes rfp, rfn, vddlo and vsslo through 1 nH
-       and 0.1 ohm (vdd and vss stay ideal, doc/notes/analog-supply-package-stall.md),
-       aldpole_rx holds the field across vddlo and vsslo, and bench offstate prints the LO
-       supply's sag there (own row lo_supply_droop_receiver). With the well on the analog vdd, bench droop read
+       sits on the analog vdd. aldpole_rx holds the field across vddlo and vsslo. With the supply pins
+       through the package the blocker runs failed (7.95 dB at ss_cold in run S11 with the
+       LO pair alone, no value at ss_hot in S10 with all four), so the benches keep the
+       supplies ideal (doc/notes/supply-package-blocker.md, signoff/pending lo_supply). With the well on the analog vdd, bench droop read
        46.1 mV at ff_cold by hand against 45.0 mV on the same tree before: the final halves'
        drain junctions and the LO nets' coupling to the well now return to vdd, so vddlo
        supplies their charge, 19.47 mA against 19.20 mA.
+   * - V4
+     - The tone fit's 0.345 us window holds 1.035 cycles of 3 MHz, so a settling residue
+       would be absorbed silently.
+     - moderate
+     - measure.tone prints what the fit leaves on I or Q (fit_resid_pct) and that
+       remainder's cubic part in time (fit_slow_resid_pct), each in percent of the 3 MHz
+       tone's rms, in benches gain and blocker; known answers in tests/test_tone.py. No row
+       judges them.
+     - Bench blocker at ss_hot by hand on commit 214ec65's tree: 0.88% and 0.48% in the
+       blocked run at 8 ps. In run S11 (stopped, supplies through the package) the blocked
+       run at ss_cold left 27.6% and 24.3%, which showed that its switches had let go.
 

@@ -35,42 +35,47 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
 
 The table below gives, for every row of the specification and the project's own rows, the
 worst figure over the corners tt, ss_cold, ss_hot and ff_cold, and its margin to the limit.
-Every figure comes from one run, S7: the whole `make check` in the `.ci/run` of a clean clone
-of commit c636501 (2026-12-21, 57 minutes on 8 cores). "Extracted" means that every drawn cell
+Each figure comes from the run that its row names. S9 is the whole `make check` in the
+`.ci/run` of a clean clone of commit 95f80ab (2026-12-21, 63.5 minutes on 8 cores, SIGNOFF
+OPEN), which has the RF pins' pad diodes on the kit's ESD models; the rows whose figure that
+run's summary does not give keep those of S7, the same for commit c636501. The tree since
+then adds the LO supply pair to the mixer (its deep n-well on vdd) and the field to
+aldpole_rx, with the supplies still ideal in the benches; its clean-clone run S12 is named
+below where it was read. "Extracted" means that every drawn cell
 (divider, driver, mixer, amplifier, network, bias and the LO supply's decoupling field) is
 simulated as its merged-finger extraction, with the lumped resistance of the mixer's LO and
 switch nets, of the amplifier's inputs and outputs and of the field's grid written in
 (benches/README.md, section 6). The nets between the cells are not drawn and carry no
-resistance or capacitance (signoff/pending, top_level_routes). The RF pins and the LO
-supply pair reach the bench through 1 nH and 0.1 ohm of package, the RF pins carry the kit's
-ESD diodes and 0.1 pF of pad, and the field sits across vddlo and vsslo; vdd and vss are still
-ideal (datasheet, section 4.3). "Model" is the real-number model (model/,
+resistance or capacitance (signoff/pending, top_level_routes). The RF pins reach the bench's
+balun through 1 nH and 0.1 ohm of package and carry the kit's ESD diodes and 0.1 pF of pad
+(datasheet, section 4.3). The supplies are ideal, with vddlo on vdd and vsslo on ground
+(doc/notes/supply-package-blocker.md). "Model" is the real-number model (model/,
 Verilator) with the block parameters that bench model measures on the extracted cells at that
 corner. Rows that are not met stand in signoff/pending with their reasons.
 
 | row | limit | figure | corner | run | from | margin | status |
 |---|---|---|---|---|---|---|---|
-| gain | >= 14 dB | 21.86 dB | ff_cold | S7 | extracted | 7.86 dB | met |
-| rejection_80mhz | >= 30 dB | 35.20 dB | ff_cold | S7 | extracted | 5.20 dB | met |
-| blocker_drop | <= 1.0 dB | 0.525 dB | ss_hot | S7 | extracted | 0.475 dB | met |
-| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.64 dB | ss_hot, 0.9 GHz | S7 | extracted | 1.64 dB | met |
-| noise_figure | <= 7 dB | 5.60 dB | ss_hot | S7 | extracted amplifier, network and bias, switch path and pad ring from copies of the drawn mixer and of the pad, in the time-invariant network; estimate from .noise | 1.40 dB | met |
-| bandwidth | 4 to 10 MHz | 4.94 to 8.20 MHz | ss_hot, ff_cold | S7 | model | 0.94 MHz (ss_hot) | met |
-| power | <= 60 mW | 55.83 mW | tt | S7 | extracted | 4.17 mW | met; 72.6 mW with 24 uA into ibias at ff_cold, 1.98 V, which no row limits (datasheet, section 5) |
-| function_tt | <= 3 deg | 0.109 deg | tt | S7 | extracted | 2.89 deg | met; the signed phase of Q against I (datasheet, section 3) |
-| function | <= 3 deg | 0.273 deg | ss_cold | S7 | extracted | 2.73 deg | met |
-| stability (rs 25, 50, 100 ohm) | >= 45 deg | 106.4 deg | ss_cold, rs 100 | S7 | extracted amplifier and network, switch path from a copy of the drawn mixer, in the time-invariant network | 61.4 deg | met |
-| cm_stability | >= 45 deg | 56.21 deg | ff_cold | S7 | extracted | 11.21 deg | met |
-| startup | <= 2 us | 0.093 us | ss_cold | S7 | extracted | 1.91 us | met |
+| gain | >= 14 dB | 21.80 dB | ff_cold | S9 | extracted | 7.80 dB | met |
+| rejection_80mhz | >= 30 dB | 35.17 dB | ff_cold | S9 | extracted | 5.17 dB | met |
+| blocker_drop | <= 1.0 dB | 0.446 dB | ss_cold | S9 | extracted | 0.554 dB | met; 0.525 dB at ss_hot in S7 was mostly the plain pad diodes' numerical error (doc/notes/pad-diode-internal-node.md) |
+| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.63 dB | ss_hot, 0.9 GHz | S9 | extracted | 1.63 dB | met |
+| noise_figure | <= 7 dB | 5.60 dB | ss_hot | S9 | extracted amplifier, network and bias, switch path and pad ring from copies of the drawn mixer and of the pad, in the time-invariant network; estimate from .noise | 1.40 dB | met |
+| bandwidth | 4 to 10 MHz | 4.94 to 8.20 MHz | ss_hot, ff_cold | S9 | model | 0.94 MHz (ss_hot) | met |
+| power | <= 60 mW | 56.26 mW | tt | S9 | extracted | 3.74 mW | met; 72.6 mW with 24 uA into ibias at ff_cold, 1.98 V, which no row limits (datasheet, section 5) |
+| function_tt | <= 3 deg | 0.053 deg | tt | S9 | extracted | 2.95 deg | met; the signed phase of Q against I (datasheet, section 3) |
+| function | <= 3 deg | 0.137 deg | ss_cold | S9 | extracted | 2.86 deg | met |
+| stability (rs 25, 50, 100 ohm) | >= 45 deg | 106.4 deg | ss_cold, rs 100 | S9 | extracted amplifier and network, switch path from a copy of the drawn mixer, in the time-invariant network | 61.4 deg | met |
+| cm_stability | >= 45 deg | 56.21 deg | ff_cold | S9 | extracted | 11.21 deg | met |
+| startup | <= 2 us | 0.093 us | ss_cold | S9 | extracted | 1.91 us | met |
 | model_agreement | <= 1 dB | 0.332 dB | tt | S7 | model against a transistor gain run, extracted | 0.668 dB | met |
-| iip3_oob (stretch) | >= +20 dBm | +23.7 dBm | ss_cold | S7 | model | 3.7 dB | met |
-| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.120 dB | tt, sample 5 | S7 | extracted | 0.180 dB | met |
+| iip3_oob (stretch) | >= +20 dBm | +23.7 dBm | ss_cold | S9 | model | 3.7 dB | met |
+| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.084 dB | tt, sample 2 | S9 | extracted | 0.216 dB | met |
 | divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | S7 | extracted | 0.1 GHz | met |
 | lo_overlap (own, least signed gap) | >= 0 ps | 11.46 ps | ff_cold | S7 | extracted | 11.46 ps | met |
 | lo_overlap_mismatch (own, 10 samples at ff_cold) | >= 0 ps | 9.26 ps | ff_cold, sample 2 | S7 | extracted | 9.26 ps | met |
 | lo_overlap_clock_skew (own, ckn 5 ps early and late) | >= 0 ps | 6.93 ps | ff_cold, ckn 5 ps late | S7 | extracted | 6.93 ps | met |
 | lo_overlap_clock_duty (own, ckp at 49 and 51%) | >= 0 ps | 6.94 ps | ff_cold, 51% | S7 | extracted | 6.94 ps | met |
-| lo_gap_target (own, design target) | >= 10 ps | 11.46 ps | ff_cold | S7 | extracted | 1.46 ps | met |
+| lo_gap_target (own, design target) | >= 10 ps | 11.46 ps | ff_cold | S9 | extracted | 1.46 ps | met |
 | lo_pulses (own) | 8 gates | 8 gates | every corner | S7 | extracted | | met |
 | lo_gap (own) | <= 5 % | 4.41 % | ss_hot | S7 | extracted | 0.59 % | met |
 | lo_gap_mismatch (own, 10 samples at ss_cold) | <= 5 % | 4.84 % | ss_cold, sample 10 | S7 | extracted | 0.16 % | met |
@@ -114,13 +119,13 @@ The drawn cells' own configurations, run in the same `make check`, give the figu
 |---|---|---|---|---|---|
 | signoff/aldpole_lodiv.toml | clean | matched | 707 um2 | lodiv_fmax >= 2.3 GHz | 2.4 GHz, ss_cold |
 | signoff/aldpole_lodrv.toml | clean | matched | 432 um2 | lodrv_fall <= 115 ps | 97.2 ps, ss_hot |
-| signoff/aldpole_mixer.toml | clean | matched | 6546 um2 | mixer_ron <= 11 ohm, with its lumped contacts and wiring | 10.34 ohm, ss_hot |
+| signoff/aldpole_mixer.toml | clean | matched | 7482 um2 | mixer_ron <= 11 ohm, with its lumped contacts and wiring | 10.36 ohm, ss_hot; this line is from `signoff run signoff/aldpole_mixer.toml` by hand on commit 90189b8, which added the LO supply pair (S9: 6546 um2, 10.34 ohm) |
 | signoff/aldpole_bbamp.toml | clean | matched | 20364 um2 | amp_headroom >= 50 mV | 111.0 mV, ss_cold |
 | signoff/aldpole_fbnet.toml | clean | matched | 272540 um2 | c2_c1_ratio 1.44 to 1.50 | 1.4743 to 1.4757 |
 | signoff/aldpole_bias.toml | clean | matched | 1933 um2 | vcm_offset -5 to +5 mV | -2.21 mV, ss_cold |
 | signoff/aldpole_decap.toml | clean | matched | 91813 um2 | decap_c >= 450 pF | 500.1 pF, ss_hot |
 
-The same run planted five faults in signoff/aldpole.toml. It caught four: with the Q outputs crossed at the receiver's
+Run S7 planted five faults in signoff/aldpole.toml (S9 caught the same four and missed the same one). It caught four: with the Q outputs crossed at the receiver's
 level, function_tt read 179.9 deg at tt; with Ra1 shorted in the schematic and the drawn
 network, stability read -2.88 deg at ss_cold with rs = 100 ohm; with C1 built from twice its
 units in the schematic and the drawn network, the model's bandwidth read 2.30 to 3.46 MHz (ss_hot to ff_cold); with pb1's
@@ -132,9 +137,9 @@ fbnet configuration's fault (one C2 unit left unconnected in the drawn network) 
 Each run leaves the figure of every corner in build/signoff/NAME/spec/values.csv, whose
 netlist column reads "configured": the netlists that the configuration names, here the
 extractions of every drawn cell. benches/README.md describes each bench and what it prints,
-and gives the sign-off's CPU time against the gain run. It was 45.7 gain runs in S7 (279.4
-against 6.12 CPU-minutes), against at most 36; S4 to S6, before the decoupling field, the bias
-range rows and the RF pins' package, gave 39.0, 32.6 and 40.2. The budget is not met, and it
+and gives the sign-off's CPU time against the gain run. It was 43.5 gain runs in S9 (243.7
+against 5.60 CPU-minutes) and 45.7 in S7, against at most 36; S4 to S6, before the decoupling
+field, the bias range rows and the RF pins' package, gave 39.0, 32.6 and 40.2. The budget is not met, and it
 stands in signoff/pending (sign_off_cost). The crossed corners of the
 specification's ranges are in doc/crossed_corners.md.
 

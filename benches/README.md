@@ -12,11 +12,21 @@ holds the mended amplifier, the bias range rows, the RF pins' package and pad ri
 LO supply's decoupling field with its droop bench. The columns S4 and S5 are two clean-clone
 runs before those changes (commits 59643e4 and 512604d), on the same 8-core machine.
 
-| figure | command | S7 | S4 | S5 |
-|---|---|---|---|---|
-| whole sign-off, user time | `time bash .ci/run` in the clean clone (install, netlists, layout and extraction, the model's build, the tests, then `signoff run` on the configurations in signoff/) | 279.4 CPU-minutes (57.1 minutes of wall time) | 256.6 CPU-minutes (62 minutes) | 223.8 CPU-minutes (52.5 minutes) |
-| one gain run at tt, user time | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine; in S7 with `--at ibias_dc=2e-05`, because the row gain_ibias_low would otherwise add a second run | 6.12 CPU-minutes (the ngspice run alone: 5.87) | 6.58 CPU-minutes | 6.86 CPU-minutes |
-| ratio | | 45.7 gain runs | 39.0 gain runs | 32.6 gain runs |
+| figure | command | S9 | S7 | S4 | S5 |
+|---|---|---|---|---|---|
+| whole sign-off, user time | `time bash .ci/run` in the clean clone (install, netlists, layout and extraction, the model's build, the tests, then `signoff run` on the configurations in signoff/) | 243.7 CPU-minutes (63.5 minutes of wall time, with by-hand runs on the same machine) | 279.4 CPU-minutes (57.1 minutes of wall time) | 256.6 CPU-minutes (62 minutes) | 223.8 CPU-minutes (52.5 minutes) |
+| one gain run at tt, user time | `time signoff sim signoff/aldpole.toml gain --corner tt --samples 0` in the same clone, right after, on an idle machine; from S7 on with `--at ibias_dc=2e-05`, because the row gain_ibias_low would otherwise add a second run | 5.60 CPU-minutes | 6.12 CPU-minutes (the ngspice run alone: 5.87) | 6.58 CPU-minutes | 6.86 CPU-minutes |
+| ratio | | 43.5 gain runs | 45.7 gain runs | 39.0 gain runs | 32.6 gain runs |
+
+Run S9 is the clean clone of commit 95f80ab, with the RF pins' pad diodes on the kit's ESD
+models (doc/notes/pad-diode-internal-node.md). That change took the offstate bench from 396 s
+to 230 s a run. The later commits, up to d6343a4, add the LO supply pair to the mixer and the
+field to aldpole_rx and keep the supplies ideal; their clean-clone run is not in this table.
+One sign-off holds 17 gain runs (4 corners, 10 samples at tt for iq_mismatch, gain_ibias_low and
+two faults), so everything else has about 19 gain runs of the 36; in S9 it used about 26. The
+largest parts left are the c1_double fault's four reruns of the whole model bench (25 minutes
+of wall time in S9), the blocker (4 runs of about 570 s), offstate (5 of 230 s), s11 (8 of
+142 s) and the model bench (4 of 250 s).
 
 A third run before the changes, S6 (commit 914194f), gave 40.2 gain runs (208.0 against 5.18
 CPU-minutes). S4 and S6 differ by 15% on the same circuits, because this host's speed moved
@@ -102,9 +112,9 @@ the coupled-inductor balun (200 nH and 400 nH, k = 0.999, 0.5 and 1 ohm windings
 RF pin through 1 nH and 0.1 ohm of package to a die side loaded with the kit's ESD diodes (esd_v5 models) and
 0.1 pF of pad and route (benches/pad.spice, 0.30 pF a side at tt, datasheet section 4.3), the
 clock rail to rail through 50 ohm with 40 ps edges, ibias_dc (20 uA unless a row sets 16 or
-24 uA) into ibias, and 1 pF on each output with 10 kohm across each pair. The LO supply pins vddlo and
-vsslo take the same package from the bench's supply, and aldpole_rx holds the drawn field
-aldpole_decap across them. vdd and vss are ideal (doc/notes/analog-supply-package-stall.md). Tones sit on a 1 MHz grid. The tone benches fit the known tones by
+24 uA) into ibias, and 1 pF on each output with 10 kohm across each pair. The supply pins are ideal,
+with vddlo on vdd and vsslo on ground, and aldpole_rx holds the drawn field aldpole_decap across
+vddlo and vsslo (doc/notes/supply-package-blocker.md). Tones sit on a 1 MHz grid. The tone benches fit the known tones by
 least squares over a window of 0.345 to 0.35 us after a settle of 0.15 to 0.255 us
 (doc/notes/tone-fit-settling.md); each bench's settle and step were checked at its worst corner
 against a tenth of its row's margin, as its deck states. All six drawn cells enter every bench

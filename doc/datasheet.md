@@ -125,13 +125,10 @@ that load is 0.30 pF at tt, 0.33 pF at ss_hot and 0.27 pF at ff_cold. The HBM le
 diodes is not simulated. The time-invariant benches add the load's capacitance to the port
 capacitance and the package's resistance to the windings, but not its inductance, and the
 model takes the load's capacitance but no package. ckp, ckn, ibias and the outputs are nets
-of the SoC and take no package. vddlo and vsslo take the same 1 nH and 0.1 ohm
-each in every whole-receiver bench, and the receiver holds the decoupling field aldpole_decap
-across them. vdd and vss are still ideal in those benches, because the analog pair has no
-decoupling on the die and through the package it stalled the blocker run at ss_hot
-(doc/notes/analog-supply-package-stall.md). The field and the package are the receiver's LO supply
-network, and the receiver's offstate bench prints the LO supply's sag while running and
-after a restart (own row lo_supply_droop_receiver).
+of the SoC and take no package. The receiver holds the decoupling field
+aldpole_decap across vddlo and vsslo. The supply pins are still ideal in every whole-receiver
+bench, with vddlo on vdd and vsslo on vss, because with them through the package the blocker
+runs failed (doc/notes/supply-package-blocker.md). 
 
 Figures are given at four corners, which pair the process with its worst supply and
 temperature. The passives move with the process, as the table below states.
