@@ -17,13 +17,24 @@ blocked transient of S10's ss_hot deck ran in 146 s with the analog pair ideal a
 in 6 minutes with it through the package. The full package gave 0.567 dB at ss_cold by hand on
 a3d52eb's tree.
 
-Cause: not traced. The analog pair has no decoupling on the die, so its package loop is
-lightly damped, and with only the LO pair through the package the final halves' sources
-(vddlo, vsslo) move against their wells (vdd) and the substrate (vss). Which of these lets
-the blocker through was not separated.
+Cause, found with the LO pair alone through the package (the tree of a3d52eb with vdd and vss
+ideal, the blocker deck writing the LO supply after its blocked run,
+`signoff sim signoff/aldpole.toml blocker --corner ss_cold --samples 0`, drop_db 7.95 dB as in
+S11): from 0.25 to 0.6 us vddlo - vsslo held 1.615 to 1.620 V, but vsslo itself swung from
+-0.53 to +0.57 V against ground, and the gate of lo0's switches from -0.53 to 1.37 V. The
+field holds the LO pair's difference, and nothing on the die holds its common mode. The
+benches join vsslo to vss nowhere, so the pair floats on its two package inductors against
+the small capacitance to the analog side, and the blocker keeps that loop ringing. The
+switches then see 1.37 V of gate drive in place of 1.62 V and let the RF nodes go. In silicon
+the LO chain's NMOS bodies are the same p-substrate as vss, so the substrate's resistance ties
+the two grounds together. The extractions give each cell's body to its own vss pin, and no
+bench models the substrate between them. With all four pins through the package, vss moved
+too, which is why ss_cold then read 0.567 dB. The analog pair's own package loop, with no
+decoupling, is what stalled ss_hot.
 
 What was kept: the receiver takes vddlo and vsslo and holds the field across them, and the
 mixer's deep n-well sits on vdd. The benches tie vddlo to vdd and vsslo to ground again
 (commit d6343a4), and the offstate bench's print of the LO supply's sag went with the package,
 since an ideal supply reads none. signoff/pending (lo_supply, package_and_pins) holds the
-supply package as not built.
+supply package as not built. A substrate resistance between vsslo and vss, taken from the
+drawn cells' taps, and a field on the analog pair come before the supply package.
