@@ -35,13 +35,12 @@ outputs. It has no enable: stopping the clock and the bias current turns it off.
 
 The table below gives, for every row of the specification and the project's own rows, the
 worst figure over the corners tt, ss_cold, ss_hot and ff_cold, and its margin to the limit.
-Each figure comes from the run that its row names. S9 is the whole `make check` in the
-`.ci/run` of a clean clone of commit 95f80ab (2026-12-21, 63.5 minutes on 8 cores, SIGNOFF
-OPEN), which has the RF pins' pad diodes on the kit's ESD models; the rows whose figure that
-run's summary does not give keep those of S7, the same for commit c636501. The tree since
-then adds the LO supply pair to the mixer (its deep n-well on vdd) and the field to
-aldpole_rx, with the supplies still ideal in the benches; its clean-clone run S12 is named
-below where it was read. "Extracted" means that every drawn cell
+Each figure comes from the run that its row names. S12 is the whole `make check` in the
+`.ci/run` of a clean clone of commit d6343a4 (2026-12-21, SIGNOFF OPEN: spec 34 of 34, faults
+4 of 5), the final circuits with the LO supply pair in the mixer, the field in aldpole_rx and
+the RF pins' pad diodes on the kit's ESD models; its rows are those that this table gives as
+S12. S9 is the same for commit 95f80ab (before the supply pair), and S7 for commit c636501;
+rows without a later figure keep S7's. "Extracted" means that every drawn cell
 (divider, driver, mixer, amplifier, network, bias and the LO supply's decoupling field) is
 simulated as its merged-finger extraction, with the lumped resistance of the mixer's LO and
 switch nets, of the amplifier's inputs and outputs and of the field's grid written in
@@ -55,31 +54,31 @@ corner. Rows that are not met stand in signoff/pending with their reasons.
 
 | row | limit | figure | corner | run | from | margin | status |
 |---|---|---|---|---|---|---|---|
-| gain | >= 14 dB | 21.80 dB | ff_cold | S9 | extracted | 7.80 dB | met |
-| rejection_80mhz | >= 30 dB | 35.17 dB | ff_cold | S9 | extracted | 5.17 dB | met |
-| blocker_drop | <= 1.0 dB | 0.446 dB | ss_cold | S9 | extracted | 0.554 dB | met; 0.525 dB at ss_hot in S7 was mostly the plain pad diodes' numerical error (doc/notes/pad-diode-internal-node.md) |
-| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.63 dB | ss_hot, 0.9 GHz | S9 | extracted | 1.63 dB | met |
-| noise_figure | <= 7 dB | 5.60 dB | ss_hot | S9 | extracted amplifier, network and bias, switch path and pad ring from copies of the drawn mixer and of the pad, in the time-invariant network; estimate from .noise | 1.40 dB | met |
-| bandwidth | 4 to 10 MHz | 4.94 to 8.20 MHz | ss_hot, ff_cold | S9 | model | 0.94 MHz (ss_hot) | met |
-| power | <= 60 mW | 56.26 mW | tt | S9 | extracted | 3.74 mW | met; 72.6 mW with 24 uA into ibias at ff_cold, 1.98 V, which no row limits (datasheet, section 5) |
-| function_tt | <= 3 deg | 0.053 deg | tt | S9 | extracted | 2.95 deg | met; the signed phase of Q against I (datasheet, section 3) |
-| function | <= 3 deg | 0.137 deg | ss_cold | S9 | extracted | 2.86 deg | met |
-| stability (rs 25, 50, 100 ohm) | >= 45 deg | 106.4 deg | ss_cold, rs 100 | S9 | extracted amplifier and network, switch path from a copy of the drawn mixer, in the time-invariant network | 61.4 deg | met |
-| cm_stability | >= 45 deg | 56.21 deg | ff_cold | S9 | extracted | 11.21 deg | met |
-| startup | <= 2 us | 0.093 us | ss_cold | S9 | extracted | 1.91 us | met |
-| model_agreement | <= 1 dB | 0.332 dB | tt | S7 | model against a transistor gain run, extracted | 0.668 dB | met |
-| iip3_oob (stretch) | >= +20 dBm | +23.7 dBm | ss_cold | S9 | model | 3.7 dB | met |
-| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.084 dB | tt, sample 2 | S9 | extracted | 0.216 dB | met |
+| gain | >= 14 dB | 21.80 dB | ff_cold | S12 | extracted | 7.80 dB | met |
+| rejection_80mhz | >= 30 dB | 35.18 dB | ff_cold | S12 | extracted | 5.18 dB | met |
+| blocker_drop | <= 1.0 dB | 0.471 dB | ss_cold | S12 | extracted | 0.529 dB | met; 0.525 dB at ss_hot in S7 was mostly the plain pad diodes' numerical error (doc/notes/pad-diode-internal-node.md) |
+| s11 (0.4 and 0.9 GHz) | <= -8 dB | -9.63 dB | ss_hot, 0.9 GHz | S12 | extracted | 1.63 dB | met |
+| noise_figure | <= 7 dB | 5.60 dB | ss_hot | S12 | extracted amplifier, network and bias, switch path and pad ring from copies of the drawn mixer and of the pad, in the time-invariant network; estimate from .noise | 1.40 dB | met |
+| bandwidth | 4 to 10 MHz | 4.94 to 8.20 MHz | ss_hot, ff_cold | S12 | model | 0.94 MHz (ss_hot) | met |
+| power | <= 60 mW | 56.29 mW | tt | S12 | extracted | 3.71 mW | met; 72.6 mW with 24 uA into ibias at ff_cold, 1.98 V, which no row limits (datasheet, section 5) |
+| function_tt | <= 3 deg | 0.054 deg | tt | S12 | extracted | 2.95 deg | met; the signed phase of Q against I (datasheet, section 3) |
+| function | <= 3 deg | 0.138 deg | ss_cold | S12 | extracted | 2.86 deg | met |
+| stability (rs 25, 50, 100 ohm) | >= 45 deg | 106.4 deg | ss_cold, rs 100 | S12 | extracted amplifier and network, switch path from a copy of the drawn mixer, in the time-invariant network | 61.4 deg | met |
+| cm_stability | >= 45 deg | 56.21 deg | ff_cold | S12 | extracted | 11.21 deg | met |
+| startup | <= 2 us | 0.093 us | ss_cold | S12 | extracted | 1.91 us | met |
+| model_agreement | <= 1 dB | 0.397 dB | tt | S12 | model against a transistor gain run, extracted | 0.603 dB | met |
+| iip3_oob (stretch) | >= +20 dBm | +23.8 dBm | ss_cold | S12 | model | 3.8 dB | met |
+| iq_mismatch (stretch, 10 samples at tt) | <= 0.3 dB | 0.089 dB | tt, sample 4 | S12 | extracted | 0.211 dB | met |
 | divider_fmax (own) | >= 2.3 GHz | 2.4 GHz | ss_cold | S7 | extracted | 0.1 GHz | met |
-| lo_overlap (own, least signed gap) | >= 0 ps | 11.46 ps | ff_cold | S7 | extracted | 11.46 ps | met |
+| lo_overlap (own, least signed gap) | >= 0 ps | 11.48 ps | ff_cold | S12 | extracted | 11.48 ps | met |
 | lo_overlap_mismatch (own, 10 samples at ff_cold) | >= 0 ps | 9.26 ps | ff_cold, sample 2 | S7 | extracted | 9.26 ps | met |
 | lo_overlap_clock_skew (own, ckn 5 ps early and late) | >= 0 ps | 6.93 ps | ff_cold, ckn 5 ps late | S7 | extracted | 6.93 ps | met |
 | lo_overlap_clock_duty (own, ckp at 49 and 51%) | >= 0 ps | 6.94 ps | ff_cold, 51% | S7 | extracted | 6.94 ps | met |
-| lo_gap_target (own, design target) | >= 10 ps | 11.46 ps | ff_cold | S9 | extracted | 1.46 ps | met |
+| lo_gap_target (own, design target) | >= 10 ps | 11.48 ps | ff_cold | S12 | extracted | 1.48 ps | met |
 | lo_pulses (own) | 8 gates | 8 gates | every corner | S7 | extracted | | met |
 | lo_gap (own) | <= 5 % | 4.41 % | ss_hot | S7 | extracted | 0.59 % | met |
 | lo_gap_mismatch (own, 10 samples at ss_cold) | <= 5 % | 4.84 % | ss_cold, sample 10 | S7 | extracted | 0.16 % | met |
-| lo_edge (own) | <= 60 ps | 55.73 ps | ss_hot | S7 | extracted, 6.33 ohm lumped on each gate net | 4.27 ps | met |
+| lo_edge (own) | <= 60 ps | 55.75 ps | ss_hot | S12 | extracted, 6.33 ohm lumped on each gate net | 4.27 ps | met |
 | lodiv_escape (own) | <= 10 periods | 0.35 periods | ss_cold | S7 | extracted | 9.65 | met |
 | lodiv_escape_mismatch (own, 10 samples at tt) | <= 10 periods | 0.21 periods | tt, sample 3 | S7 | extracted | 9.79 | met |
 | switch_vov (own) | >= 0.3 V | 0.310 V | ss_cold | S7 | extracted | 0.010 V | met; 0.270 V at fs, -20 C, 1.62 V (doc/crossed_corners.md, pending) |
@@ -87,7 +86,7 @@ corner. Rows that are not met stand in signoff/pending with their reasons.
 | amp_headroom_hot_low (own, ff, 85 C, 1.62 V) | >= 50 mV | 104.2 mV | ff, 85 C, 1.62 V | S7 | extracted | 54.2 mV | met |
 | amp_headroom_ibias_high (own, 24 uA) | >= 50 mV | 71.4 mV | ss_cold | S7 | extracted | 21.4 mV | met |
 | amp_headroom_ibias_low_hot (own, 16 uA, ff, 85 C, 1.62 V) | >= 50 mV | 99.2 mV | ff, 85 C, 1.62 V | S7 | extracted | 49.2 mV | met |
-| gain_ibias_low (own, 16 uA) | >= 14 dB | 21.36 dB | ss_hot | S7 | extracted | 7.36 dB | met |
+| gain_ibias_low (own, 16 uA) | >= 14 dB | 21.73 dB | ss_hot | S12 | extracted | 7.73 dB | met |
 | off_current (own) | <= 100 uA | 13.9 uA | ss_hot | S7 | extracted | 86.1 uA | met |
 | off_current_hot_low (own, ff, 85 C, 1.62 V) | <= 100 uA | 34.9 uA | ff, 85 C, 1.62 V | S7 | extracted | 65.1 uA | met |
 | restart (own) | <= 2 us | 0.117 us | ss_cold | S7 | extracted | 1.88 us | met |
@@ -125,7 +124,7 @@ The drawn cells' own configurations, run in the same `make check`, give the figu
 | signoff/aldpole_bias.toml | clean | matched | 1933 um2 | vcm_offset -5 to +5 mV | -2.21 mV, ss_cold |
 | signoff/aldpole_decap.toml | clean | matched | 91813 um2 | decap_c >= 450 pF | 500.1 pF, ss_hot |
 
-Run S7 planted five faults in signoff/aldpole.toml (S9 caught the same four and missed the same one). It caught four: with the Q outputs crossed at the receiver's
+Run S7 planted five faults in signoff/aldpole.toml (S9 and S12 caught the same four and missed the same one). It caught four: with the Q outputs crossed at the receiver's
 level, function_tt read 179.9 deg at tt; with Ra1 shorted in the schematic and the drawn
 network, stability read -2.88 deg at ss_cold with rs = 100 ohm; with C1 built from twice its
 units in the schematic and the drawn network, the model's bandwidth read 2.30 to 3.46 MHz (ss_hot to ff_cold); with pb1's
