@@ -21,7 +21,10 @@ runs before those changes (commits 59643e4 and 512604d), on the same 8-core mach
 Run S9 is the clean clone of commit 95f80ab, with the RF pins' pad diodes on the kit's ESD
 models (doc/notes/pad-diode-internal-node.md). That change took the offstate bench from 396 s
 to 230 s a run. The later commits, up to d6343a4, add the LO supply pair to the mixer and the
-field to aldpole_rx and keep the supplies ideal; their clean-clone run is not in this table.
+field to aldpole_rx and keep the supplies ideal. Their clean-clone run S12 (commit d6343a4,
+59.5 minutes on 8 cores, idle but for itself) took 239.9 CPU-minutes of user time, over the
+200 that let CI finish on a 2-core host; its gain run at tt was not timed after it, so it has
+no ratio here.
 One sign-off holds 17 gain runs (4 corners, 10 samples at tt for iq_mismatch, gain_ibias_low and
 two faults), so everything else has about 19 gain runs of the 36; in S9 it used about 26. The
 largest parts left are the c1_double fault's four reruns of the whole model bench (25 minutes
