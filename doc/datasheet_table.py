@@ -25,6 +25,8 @@ END = "<!-- datasheet_table.py end -->"
 # model bench figures that are not the model's alone
 TRANSISTOR_FIGURES = {"model.transistor_gain_db"}
 AGAINST_FIGURES = {"model.agree_db"}
+# words after "model" in the column "from" where the transistor receiver gives less
+MODEL_ONLY = {"iip3_oob": "on transistors the receiver misses +20 dBm at ss_cold with -10 dBm tones"}
 
 
 class TableError(Exception):
@@ -150,7 +152,7 @@ def source_text(row, found):
     if row["figure"] in AGAINST_FIGURES:
         return f"model against {netlists}"
     if row["figure"].startswith("model.") and row["figure"] not in TRANSISTOR_FIGURES:
-        return "model"
+        return "; ".join(["model"] + ([MODEL_ONLY[row["name"]]] if row["name"] in MODEL_ONLY else []))
     return netlists
 
 

@@ -454,6 +454,12 @@ row names another run, figures are from the sign-off run named in the README (se
      - The transistor run takes one tone and a 10 ps step; the model runs take seconds.
      - The sign-off run took 124.7 CPU-minutes in all, within the 200 CPU-minute budget
        (benches/README.md).
+   * - MR9
+     - The README and datasheet gave the model's iip3_oob as the receiver's; the transistor
+       receiver misses +20 dBm at ss_cold with -10 dBm tones.
+     - moderate
+     - Both tables and Figure 5 say so.
+     - None: judged on the model (pending, review_model_fidelity).
 
 
 6. Review of the drawn receiver

@@ -175,7 +175,7 @@ The figures below come from the sign-off run S7 of the README, the whole make ch
 | cm_stability |  | 56.2 (ff_cold) | 58.2 | 60.2 (ss_cold) | deg | >= 45 | extracted | build/signoff/aldpole |
 | startup |  | 0.063 (ff_cold) | 0.072 | 0.093 (ss_cold) | us | <= 2 | extracted | build/signoff/aldpole |
 | model_agreement |  | 0.192 (ss_cold) | 0.332 | 0.332 (tt) | dB | <= 1 | model against extracted | build/signoff/aldpole |
-| iip3_oob (stretch) |  | 23.7 (ss_cold) | 32.4 | 35.7 (ff_cold) | dBm | >= 20 | model | build/signoff/aldpole |
+| iip3_oob (stretch) |  | 23.7 (ss_cold) | 32.4 | 35.7 (ff_cold) | dBm | >= 20 | model; on transistors the receiver misses +20 dBm at ss_cold with -10 dBm tones | build/signoff/aldpole |
 | iq_mismatch (stretch) | 10 samples, tt | 0.01 (tt s6) | 0.06 | 0.12 (tt s5) | dB | <= 0.3 | extracted | build/signoff/aldpole |
 
 The project's own rows, of signoff/aldpole.toml and of the drawn cells' configurations, are given below in the same way.
@@ -286,7 +286,8 @@ the model's compression, not a bound on the receiver's.
 
 Figure 5. IIP3 from two -10 dBm tones at +f and +(2f + 0.5 MHz), with the IM3 product at
 0.5 MHz below the LO, against f, model (build/records/CORNER/iip3.csv of the `make records` run
-named above). The point at f = 80 MHz is the stretch row iip3_oob.
+named above). The point at f = 80 MHz is the stretch row iip3_oob. On transistors the receiver
+misses +20 dBm at ss_cold with two -10 dBm tones.
 
 ### 6.5 Noise figure
 
