@@ -152,7 +152,8 @@ def source_text(row, found):
     if row["figure"] in AGAINST_FIGURES:
         return f"model against {netlists}"
     if row["figure"].startswith("model.") and row["figure"] not in TRANSISTOR_FIGURES:
-        return "; ".join(["model"] + ([MODEL_ONLY[row["name"]]] if row["name"] in MODEL_ONLY else []))
+        note = MODEL_ONLY.get(row["name"])
+        return f"model; {note}" if note else "model"
     return netlists
 
 
